@@ -1,15 +1,27 @@
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-PYTHON ?= python3
+LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+# benches' post scripts run python3 from PATH, so the environment's comes first
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIG := signoff/strumdac.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 LEAVES := strumdac_inv strumdac_tg strumdac_biasamp
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CTRL := build/ctrl/strumdac_ctrl.spice
 
-.PHONY: all netlists ctrl function test signoff cases decks clean
+.PHONY: all venv netlists ctrl function test signoff cases decks clean
 
-all: netlists ctrl
+all: venv netlists ctrl
+
+venv: $(VENV)/ready
+
+$(VENV)/ready:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check numpy scipy matplotlib pytest
+	touch $@
 
 netlists: $(NETLISTS)
 
@@ -23,25 +35,28 @@ ctrl: $(CTRL)
 
 build/ctrl/strumdac_ctrl.v: rtl/strumdac_ctrl.sv synth/strumdac_ctrl.ys
 	@mkdir -p build/ctrl
+	@test -f $(LIBERTY) || { echo "no liberty at $(LIBERTY)"; exit 1; }
+	ln -sf $(LIBERTY) build/ctrl/cells.lib
 	yosys -q -s synth/strumdac_ctrl.ys
 
-$(CTRL): build/ctrl/strumdac_ctrl.v scripts/ctrl_to_spice.py
+$(CTRL): build/ctrl/strumdac_ctrl.v scripts/ctrl_to_spice.py | venv
 	$(PYTHON) scripts/ctrl_to_spice.py
 
 # main job: the whole macro at the typical corner
 function: all
 	signoff sim $(CONFIG) function --corner typical
 
-test:
+test: venv
 	$(PYTHON) -m pytest -q tests
 
+# every configuration, as CI runs them
 signoff: all
-	signoff run $(CONFIG)
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-cases:
+cases: venv
 	$(PYTHON) tests/cases/make_cases.py
 
-decks:
+decks: venv
 	$(PYTHON) benches/make_function_deck.py
 
 clean:

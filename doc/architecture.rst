@@ -1,0 +1,220 @@
+Architecture
+============
+
+strumdac is a 6-bit voltage-output DAC macro for SKY130, for supplies of 1.2 to 1.32 V
+and temperatures of 0 to 70 C. A string of 64 res_high_po units of 200 Ohm between vrefl
+(0.2 V) and vrefh (1.0 V) is tapped by a binary tree of transmission gates. The tap drives
+an inverting amplifier made of an inverter-based two-stage OTA, Rin and Rf, so the output
+is 2 vcm - V(tap) = 1.2 V - V(tap), that is 0.2 V + code x 12.5 mV. Every inverter cell of
+the OTA runs from an internal rail vddi and is held at its trip point (vcm) by adaptive
+forward body bias on the NMOS p-wells (vbn) and the PMOS n-wells (vbp).
+
+Signal path
+-----------
+
+The selector, string, gain network and control logic are as in the first cut. Rin and Rf
+are 400 kOhm of res_high_po (Rf with a 16 kOhm unit in series that restores the end-point
+LSB), and a MIM lead capacitor Cf across Rf matches C(sum). Rf (C(sum) + end capacitance)
+must stay under 0.15 us at the slow corner, which caps C(sum) near 0.33 pF.
+
+The OTA is the Vieru-Nauta input stage (inverters I1, I2 on inp and inn, common-mode sense
+I3, I4 into the diode I5, cancel I6, I7), diode and cross-coupled loads with an 800 kOhm
+differential load resistor, and a push-pull output stage driven from o1 with a Miller
+capacitor and nulling resistor. Every OTA inverter is split into always-on units and units
+on switched rails that run in fast mode only.
+
+Unit inverter
+-------------
+
+The unit changes from an nfet_01v8_lvt to a standard nfet_01v8 beside the
+pfet_01v8_lvt. Single-device runs of the kit models at vddi = 1.15 V with both wells at
+0.25 V show why:
+
+.. list-table::
+   :header-rows: 1
+
+   * - NMOS of the unit
+     - body effect on the trip point
+     - trip point spread, tt, ss 0 C, ff 70 C, tt 0 and 70 C
+     - trip point spread, sf and fs at 27 C
+   * - nfet_01v8_lvt
+     - -0.12 V/V
+     - 71 mV
+     - 162 mV
+   * - nfet_01v8
+     - -0.20 V/V
+     - 23 mV
+     - 112 mV
+
+The standard NMOS tracks the lvt PMOS over temperature, and its well has nearly twice the
+authority over the trip point. The unit is sized for an offset sigma of 4 mV: about twice
+the gate area of the first cut (starting point nfet 1.5/3 um, pfet_lvt 2.5/2.5 um, trip
+point 0.597 V and 0.76 uA at typical with both wells at 0.25 V). The five units on inn
+then load sum with about 0.28 pF, within the C(sum) cap, and Cf grows to match. The speed
+lost to the larger gate capacitance comes out of the settling margin (0.70 us against 2 us
+and 1.25 us against 20 us at the slow corner in the first cut).
+
+Bias network
+------------
+
+Three loops set the wells and the rail. Their amplifiers take their tails from one
+resistor-fed bias, so every loop has gain from the first microsecond.
+
+**AN, trip point.** A replica inverter (unit cell on vddi, vbn and vbp) with its input at
+vcm has its output held at vcm by AN driving vbn. AN is a PMOS-input stage with an NMOS
+mirror (strumdac_biasamp), whose output reaches within about 60 mV of vss so that vbn can
+go down to about 0.1 V with 30 mV of range left. vbn carries a 15 pF MIM capacitor and is
+the loop's dominant pole, below half of the replica-node pole.
+
+**AP, cell current.** A PMOS replica unit (gate at vcm, body vbp) feeds offset set-resistor
+legs, and AP drives vbp through a resistive feedback divider, so the PMOS current is partly
+regulated: where the PMOS is weak (ss, sf) AP raises its forward bias, where it is strong
+(ff, fs) AP lowers it. Both moves also push the trip point the way that AN needs, so the
+skew corners share the work between the wells. AP becomes an NMOS-input stage with a PMOS
+mirror (a new leaf, strumdac_biasamp_n), so that vbp can rise above vddi up to about
+vdd - 0.15 V (reverse body bias on the PMOS) where the PMOS is strong. AP's gain is set so
+that vbp stays inside its range and inside the forward-bias windows at every corner.
+vbp carries 4 pF.
+
+**AR, rail.** vddi is held at 1.15 V (23/12 of vcm through a res_high_po divider) by a
+pfet_01v8_lvt pass device of W = 40 um, L = 0.5 um, driven by AR. AR is the new
+NMOS-input, PMOS-mirror leaf as well, so its output reaches within about 0.15 V of vdd,
+above the pass gate's level at 1.32 V and light load (about 1.0 V). The loop is
+compensated by a MIM capacitor from the pass gate to vdd that makes the gate the dominant
+pole, with the unity-gain frequency near 0.2 MHz, far below the vddi pole (the cells'
+PMOS transconductance on 20 pF, 3 MHz or more). The gate capacitor to vdd also keeps the
+pass device's source-gate voltage steady through supply steps.
+
+Expected operating points
+-------------------------
+
+Estimated from single-device runs (unit of the starting size, trip at vcm, AP's law taken
+as a forward-bias change of 0.15 V per e-fold of PMOS replica current); the bias bench
+gives the measured values. Forward bias fp is vddi - vbp.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - vbn, V
+     - fp, V
+     - cell current against typical
+     - pass gate, V
+   * - tt 1.2 V 27 C
+     - 0.23
+     - 0.25
+     - 1
+     - 0.5
+   * - ss 1.2 V 0 C
+     - 0.24
+     - 0.47
+     - 0.6
+     - 0.45
+   * - ff 1.32 V 70 C
+     - 0.31
+     - 0.11
+     - 2.2
+     - 0.7
+   * - ff 1.2 V 70 C
+     - 0.31
+     - 0.11
+     - 2.2
+     - 0.4
+   * - ff 1.2 V 0 C
+     - 0.26
+     - 0.20
+     - 1.2
+     - 0.5
+   * - tt 1.32 V 70 C
+     - 0.26
+     - 0.17
+     - 1.4
+     - 0.85
+   * - sf 1.2 V 27 C
+     - 0.05 (AN near its end; trip point 5 mV low with vbn at 0)
+     - 0.48
+     - 0.6
+     - 0.5
+   * - fs 1.2 V 27 C
+     - 0.52
+     - 0.12
+     - 2.0
+     - 0.45
+
+The skew corners sf and fs sit at the edges of the wells' authority: with the starting
+unit they need about 0.55 V of vbn between them. The unit's N/P ratio and AP's gain are
+therefore set together to place those two corners symmetrically, and AP's reach above
+vddi adds reverse bias on the PMOS at fs.
+
+Forward-bias windows and junction current
+-----------------------------------------
+
+Junction current at 70 C limits the forward bias to 0.35 V per well, and 0.5 V at 0 C.
+At 27 C the window is taken as 0.44 V, linear in temperature between the two. The well
+junction current must stay under 1 % of the amplifier's supply current at every corner.
+
+Operating range checks
+----------------------
+
+Each loop must sit at least 30 mV inside its measured output range with 55 deg of phase
+margin, the trip point within 20 mV of vcm, and vddi free of ripple (1 mV peak to peak over
+the last microseconds of the bias bench) at the typical, slow and fast corners and at
+these crossings of the specification's ranges, in both modes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - process
+     - vdd, V
+     - temperature, C
+     - resistors and capacitors
+   * - ss_hi_cold
+     - ss
+     - 1.32
+     - 0
+     - high
+   * - ff_lo_hot
+     - ff
+     - 1.2
+     - 70
+     - low
+   * - ff_lo_cold
+     - ff
+     - 1.2
+     - 0
+     - low
+   * - tt_hi_hot
+     - tt
+     - 1.32
+     - 70
+     - typical
+   * - ss_lo_cold_rlow
+     - ss
+     - 1.2
+     - 0
+     - low
+   * - ff_hi_hot_rhigh
+     - ff
+     - 1.32
+     - 70
+     - high
+   * - sf
+     - sf
+     - 1.2
+     - 27
+     - typical
+   * - fs
+     - fs
+     - 1.2
+     - 27
+     - typical
+
+Mode change
+-----------
+
+The output must move by no more than 0.5 LSB when the mode changes at codes 0 and 63. The
+first cut moved 0.8 LSB at code 63 at the slow corner because the low-power output stage
+(6 of 16 units) loses gain near the top of the range, where Rf loads it. The low-power
+output stage keeps more units on, so that the loop gain at the ends of the range differs
+little between the modes.

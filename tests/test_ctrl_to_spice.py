@@ -1,0 +1,33 @@
+import json
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+from ctrl_to_spice import KIT_SPICE, convert, kit_pin_orders  # noqa: E402
+
+CASES = Path(__file__).parent / "cases"
+
+
+def load(name):
+    return json.loads((CASES / name).read_text())
+
+
+def test_idle_tie_output_gets_a_net_of_its_own():
+    text = convert(load("ctrl_tie.json"), kit_pin_orders(KIT_SPICE), "ctrl_tie.json")
+    lines = {line.split()[0]: line.split() for line in text.splitlines() if line.startswith("x")}
+    # kit order VGND VNB VPB VPWR HI LO
+    assert lines["xconb_1_0"][1:] == ["vss", "vss", "vdd", "vdd", "s0", "xconb_1_0_lo", "sky130_fd_sc_hd__conb_1"]
+    # kit order A VGND VNB VPB VPWR X
+    assert lines["xmode_drive"][1:] == ["fast", "vss", "vss", "vdd", "vdd", "mode", "sky130_fd_sc_hd__buf_2"]
+
+
+def test_open_input_still_fails():
+    with pytest.raises(ValueError, match="pin A"):
+        convert(load("ctrl_open_input.json"), kit_pin_orders(KIT_SPICE), "ctrl_open_input.json")
+
+
+def test_missing_kit_netlist_fails():
+    with pytest.raises(FileNotFoundError):
+        kit_pin_orders(Path("no_such_kit.spice"))
