@@ -33,7 +33,7 @@ xq vq vq vddq 0 vbp vbn strumdac_inv
 
 .control
 set num_threads=1
-tran 20n 60u 0 50n
+tran 20n 60u 0 20n
 meas tran vbn_v avg v(vbn) from=55u to=60u
 meas tran vbp_v avg v(vbp) from=55u to=60u
 meas tran vddi_v avg v(vddi) from=55u to=60u
@@ -43,6 +43,9 @@ meas tran cell_a avg i(vcell) from=55u to=60u
 meas tran well_n_a avg i(vwell_n) from=55u to=60u
 meas tran well_p_a avg i(vwell_p) from=55u to=60u
 meas tran idd_a avg i(vsup) from=55u to=60u
+* the rail's swing over the same window, so that an oscillation cannot hide in an average
+meas tran vddi_max max v(vddi) from=55u to=60u
+meas tran vddi_min min v(vddi) from=55u to=60u
 let trip_mv = (vq_v - vcm_v) * 1e3
 let trip_error_mv = abs(trip_mv)
 let forward_n_v = vbn_v
@@ -52,6 +55,7 @@ let cell_ua = cell_a * 1e6
 let junction_na = (abs(well_n_a) + abs(well_p_a)) * 1e9
 let idd_ua = -idd_a * 1e6
 let junction_pct = junction_na * 1e-3 / idd_ua * 100
+let ripple_mv = (vddi_max - vddi_min) * 1e3
 echo "vbn_v = $&vbn_v"
 echo "vbp_v = $&vbp_v"
 echo "vddi_v = $&vddi_v"
@@ -64,5 +68,6 @@ echo "cell_ua = $&cell_ua"
 echo "junction_na = $&junction_na"
 echo "junction_pct = $&junction_pct"
 echo "idd_amp_ua = $&idd_ua"
+echo "ripple_mv = $&ripple_mv"
 .endc
 .end

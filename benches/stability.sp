@@ -15,21 +15,31 @@ rrefl drefl vrefl 100
 vcm_src dcm 0 0.6
 rcm dcm vcm 100
 
-* mid-scale code 32 through 1 kohm
-vhigh dhigh 0 {vdd}
-vlow dlow 0 0
-rs0 dlow s0 1k
-rsb0 dhigh s_b0 1k
-rs1 dlow s1 1k
-rsb1 dhigh s_b1 1k
-rs2 dlow s2 1k
-rsb2 dhigh s_b2 1k
-rs3 dlow s3 1k
-rsb3 dhigh s_b3 1k
-rs4 dlow s4 1k
-rsb4 dhigh s_b4 1k
-rs5 dhigh s5 1k
-rsb5 dlow s_b5 1k
+* select lines through 1 kohm, set per code below
+vsel0 dsel0 0 0
+rs0 dsel0 s0 1k
+vselb0 dselb0 0 {vdd}
+rsb0 dselb0 s_b0 1k
+vsel1 dsel1 0 0
+rs1 dsel1 s1 1k
+vselb1 dselb1 0 {vdd}
+rsb1 dselb1 s_b1 1k
+vsel2 dsel2 0 0
+rs2 dsel2 s2 1k
+vselb2 dselb2 0 {vdd}
+rsb2 dselb2 s_b2 1k
+vsel3 dsel3 0 0
+rs3 dsel3 s3 1k
+vselb3 dselb3 0 {vdd}
+rsb3 dselb3 s_b3 1k
+vsel4 dsel4 0 0
+rs4 dsel4 s4 1k
+vselb4 dselb4 0 {vdd}
+rsb4 dselb4 s_b4 1k
+vsel5 dsel5 0 0
+rs5 dsel5 s5 1k
+vselb5 dselb5 0 {vdd}
+rsb5 dselb5 s_b5 1k
 
 vmode dmode 0 {fast * vdd}
 rmode dmode mode 1k
@@ -51,16 +61,36 @@ cload out 0 10p
 vinj out oa dc 0 ac 0
 iinj 0 out dc 0 ac 0
 
+* codes 0, 32 and 63, since the amplifier's gain falls toward the ends of the range
 .control
 set num_threads=1
+echo "" > loop.txt
 op
-echo "range_ota $&v(out) 0 $&v(vddi)" > loop.txt
-alter @vinj[acmag] = 1
-ac dec 20 10 1g
-wrdata ota_v.dat v(oa) v(out)
-alter @vinj[acmag] = 0
-alter @iinj[acmag] = 1
-ac dec 20 10 1g
-wrdata ota_i.dat i(vinj)
+set supply = "$&v(vsup)"
+foreach code 0 32 63
+  let bits = $code
+  let bit = 0
+  while bit < 6
+    if floor(bits / 2) * 2 ne bits
+      alter vsel$&bit dc = $supply
+      alter vselb$&bit dc = 0
+    else
+      alter vsel$&bit dc = 0
+      alter vselb$&bit dc = $supply
+    end
+    let bits = floor(bits / 2)
+    let bit = bit + 1
+  end
+  op
+  echo "range_ota$code $&v(out) 0 $&v(vddi)" >> loop.txt
+  alter @vinj[acmag] = 1
+  ac dec 20 10 1g
+  wrdata ota{$code}_v.dat v(oa) v(out)
+  alter @vinj[acmag] = 0
+  alter @iinj[acmag] = 1
+  ac dec 20 10 1g
+  wrdata ota{$code}_i.dat i(vinj)
+  alter @iinj[acmag] = 0
+end
 .endc
 .end
