@@ -64,26 +64,34 @@ resistor-fed bias, so every loop has gain from the first microsecond.
 vcm has its output held at vcm by AN driving vbn. AN is a PMOS-input stage with an NMOS
 mirror (strumdac_biasamp), whose output reaches within about 60 mV of vss so that vbn can
 go down to about 0.1 V with 30 mV of range left. vbn carries a 15 pF MIM capacitor and is
-the loop's dominant pole, below half of the replica-node pole.
+the loop's dominant pole. The replica stage has a gain of about 30 from vbn, so the loop's
+unity-gain frequency is about 30 times AN's gm over 15 pF. That frequency, not only the
+pole of vbn, must stay below a third of the replica-node pole at every corner, which the
+bias_loop bench shows by the loop's own margin.
 
 **AP, cell current.** A PMOS replica unit (gate at vcm, body vbp) feeds offset set-resistor
 legs, and AP drives vbp through a resistive feedback divider, so the PMOS current is partly
 regulated: where the PMOS is weak (ss, sf) AP raises its forward bias, where it is strong
 (ff, fs) AP lowers it. Both moves also push the trip point the way that AN needs, so the
 skew corners share the work between the wells. AP becomes an NMOS-input stage with a PMOS
-mirror (a new leaf, strumdac_biasamp_n), so that vbp can rise above vddi up to about
-vdd - 0.15 V (reverse body bias on the PMOS) where the PMOS is strong. AP's gain is set so
-that vbp stays inside its range and inside the forward-bias windows at every corner.
-vbp carries 4 pF.
+mirror (a new leaf, strumdac_biasamp_n). Its input devices are wide lvt NMOS, which
+leave about 0.1 V on the tail at ss and 0 C, and its mirror is sized for about 0.1 V of
+saturation. Its output then reaches about vdd - 0.15 V, which is 1.05 V at 1.2 V, so fp
+cannot fall below about 0.1 V at the lowest supply and reverse bias is available only at
+1.32 V. AP's gain is set so that vbp stays 30 mV inside that range and inside the
+forward-bias windows at every corner. vbp carries 4 pF.
 
 **AR, rail.** vddi is held at 1.15 V (23/12 of vcm through a res_high_po divider) by a
 pfet_01v8_lvt pass device of W = 40 um, L = 0.5 um, driven by AR. AR is the new
 NMOS-input, PMOS-mirror leaf as well, so its output reaches within about 0.15 V of vdd,
 above the pass gate's level at 1.32 V and light load (about 1.0 V). The loop is
 compensated by a MIM capacitor from the pass gate to vdd that makes the gate the dominant
-pole, with the unity-gain frequency near 0.2 MHz, far below the vddi pole (the cells'
-PMOS transconductance on 20 pF, 3 MHz or more). The gate capacitor to vdd also keeps the
-pass device's source-gate voltage steady through supply steps.
+pole. The pass stage's gain spreads from about 0.25 (ss, 1.2 V, full load, pass device in
+triode) to about 1.2 (ff, 1.32 V, 0 C, low-power load), and the vddi pole falls to about
+1.5 MHz in the second case, so the gate capacitor is sized there: a unity-gain frequency of
+at most about 0.3 MHz at ff, 1.32 V, 0 C in low-power mode, which leaves it near 0.1 MHz at
+ss and 1.2 V. The gate capacitor to vdd also keeps the pass device's source-gate voltage
+steady through supply steps.
 
 Expected operating points
 -------------------------
@@ -142,9 +150,16 @@ gives the measured values. Forward bias fp is vddi - vbp.
      - 0.45
 
 The skew corners sf and fs sit at the edges of the wells' authority: with the starting
-unit they need about 0.55 V of vbn between them. The unit's N/P ratio and AP's gain are
-therefore set together to place those two corners symmetrically, and AP's reach above
-vddi adds reverse bias on the PMOS at fs.
+unit they need about 0.55 V of vbn between them, against about 0.35 V between AN's floor
+(0.09 V with its range margin) and the forward-bias window. At 70 C the lowest trip point
+that fs can reach inside the window is 43 mV high, and the highest that sf can reach is
+about 22 mV low, so no N/P ratio brings both within 20 mV. The unit's N/P ratio and AP's
+gain are set to split that shortfall between the two, and where a further trip control
+(such as a small share of vbn fed into the rail's divider, so that vddi moves the trip
+point) cannot be added within the output stage's headroom, the skew corners are kept as
+crossings whose trip error is printed, and the amplifier's own rows (linearity, phase
+margin, mode change) are judged there too, since they and not the trip point are what the
+user sees.
 
 Forward-bias windows and junction current
 -----------------------------------------
@@ -208,6 +223,21 @@ these crossings of the specification's ranges, in both modes:
      - fs
      - 1.2
      - 27
+     - typical
+   * - ff_hi_cold
+     - ff
+     - 1.32
+     - 0
+     - low
+   * - sf_cold, sf_hot
+     - sf
+     - 1.2
+     - 0, 70
+     - typical
+   * - fs_cold, fs_hot
+     - fs
+     - 1.2
+     - 0, 70
      - typical
 
 Mode change

@@ -2,7 +2,11 @@ Design review
 =============
 
 The plan was reviewed before any circuit was designed, by reading and hand calculation.
-A second review of the plan added four cases (C1 to C4). Each row gives the failing case,
+A second review of the plan added four cases (C1 to C4). The first cut was then reviewed
+as a circuit, by runs of its own benches at corners, crossings, codes and seeds beyond the
+sign-off configuration (F1 to F7). The redesigned bias and rail plan was reviewed before it
+was built, by a reader who had only the specification and that plan, with single-device
+runs of the kit models (D1 to D5). Each row gives the failing case,
 its severity, the change made, and the bench or test that shows it now. Results are from
 the sign-off run named in the datasheet, on the schematic, unless a row says otherwise.
 

@@ -3,15 +3,21 @@
 * can break each loop there; strumdac_amp joins an_out to vbn, ap_out to vbp and ar_out to drive
 
 * tail bias
-* resistor-fed diode, so every amplifier has current as soon as vdd rises
+* resistor-fed diodes, so every amplifier has current as soon as vdd rises
 XMB vb vb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 1.4 Mohm sets 0.42 uA in the diode and every tail at 1.2 V
 XRB vb vss vss sky130_fd_pr__res_high_po_0p35 L=1500
+* the nmos-input amplifiers' tails
+XMBN vbt vbt vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRBN vdd vbt vss sky130_fd_pr__res_high_po_0p35 L=1500
 
 * rail loop AR
-* W 20 puts the gate near 0.44 V at 1.2 V and 0.69 V at 1.32 V with 38 uA, inside the amplifier's span
-XMPASS vddi drive vdd vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XAR sense_rail vcm ar_out vb vdd vss strumdac_biasamp
+* W 40 keeps the gate above 0.35 V at 1.2 V with the fast corner's load
+XMPASS vddi drive vdd vdd sky130_fd_pr__pfet_01v8_lvt W=40 L=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* nmos input, so the output reaches the gate's level at 1.32 V and light load
+XAR sense_rail vcm ar_out vbt vdd vss strumdac_biasamp_n
+* the gate is the dominant pole, far below the vddi pole; tied to vdd to hold the gate-source voltage
+XCG drive vdd sky130_fd_pr__cap_mim_m3_1 W=30 L=33
 * 11 over 12 units of 100 kohm sets vddi to 23/12 of vcm with 0.5 uA
 XRR1 vddi rr1 vss sky130_fd_pr__res_high_po_0p35 L=107
 XRR2 rr1 rr2 vss sky130_fd_pr__res_high_po_0p35 L=107
@@ -50,9 +56,9 @@ XCN2 vbn vss sky130_fd_pr__cap_mim_m3_1 W=30 L=125
 * pmos replica
 * replica units match the cell pmos
 * the drain switches are pmos because an nmos with its source at 0.69 V starves the replica
-XMP1 sense vcm vddi vbp sky130_fd_pr__pfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMP2 drain2 vcm vddi vbp sky130_fd_pr__pfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMP3 drain3 vcm vddi vbp sky130_fd_pr__pfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP1 sense vcm vddi vbp sky130_fd_pr__pfet_01v8_lvt W=2.5 L=2.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMP2 drain2 vcm vddi vbp sky130_fd_pr__pfet_01v8_lvt W=2.5 L=2.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMP3 drain3 vcm vddi vbp sky130_fd_pr__pfet_01v8_lvt W=2.5 L=2.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XMS2 sense mode_b drain2 vddi sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMS3 sense mode_b drain3 vddi sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -84,7 +90,8 @@ XRC5 rc4 bottom3 vss sky130_fd_pr__res_high_po_0p35 L=258
 XMB3 bottom3 mode vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * pmos well loop AP
-XAP sense tap_well ap_out vb vdd vss strumdac_biasamp
+* nmos input, so vbp can rise above vddi where the pmos is strong
+XAP sense tap_well ap_out vbt vdd vss strumdac_biasamp_n
 * feedback of 3/4 gives vbp a gain of only 4/3 over the replica drain
 * 7.4 Mohm in all, so the divider takes 0.12 uA of the 0.42 uA tail
 XRF1 ap_out tap_well vss sky130_fd_pr__res_high_po_0p35 L=2000

@@ -14,8 +14,8 @@ N 60 -230 120 -230 {lab=in}
 N 200 -290 240 -290 {lab=vbp}
 N 200 -170 240 -170 {lab=vbn}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 180 -290 0 0 {name=M2
-W=2
-L=2
+W=2.5
+L=2.5
 nf=1
 mult=1
 ad="'W * 0.29'" pd="'2*(W + 0.29)'"
@@ -25,16 +25,16 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 180 -170 0 0 {name=M1
-W=0.42
-L=2
+C {sky130_fd_pr/nfet_01v8.sym} 180 -170 0 0 {name=M1
+W=1.5
+L=3
 nf=1
 mult=1
 ad="'W * 0.29'" pd="'2*(W + 0.29)'"
 as="'W * 0.29'" ps="'2*(W + 0.29)'"
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
+model=nfet_01v8
 spiceprefix=X
 }
 C {devices/ipin.sym} 60 -230 0 0 {name=p1 lab=in}
@@ -43,5 +43,5 @@ C {devices/iopin.sym} 200 -320 3 0 {name=p3 lab=vddi}
 C {devices/iopin.sym} 200 -140 1 0 {name=p4 lab=vss}
 C {devices/iopin.sym} 240 -290 0 0 {name=p5 lab=vbp}
 C {devices/iopin.sym} 240 -170 0 0 {name=p6 lab=vbn}
-T {unit cell: lvt pair, L = 2 for gain and matching} 40 -400 0 0 0.3 0.3 {}
-T {M2 W = 2: trips at vcm with about 0.25 V on each well at tt} 40 -370 0 0 0.3 0.3 {}
+T {unit cell: standard nmos, whose trip point tracks the lvt pmos over temperature} 40 -400 0 0 0.3 0.3 {}
+T {gate area about twice the first cut's for the offset; trips at vcm with 0.25 V on each well at tt} 40 -370 0 0 0.3 0.3 {}
