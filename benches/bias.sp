@@ -24,7 +24,7 @@ cw_vbp vbp 0 20f
 * dac network with the tap near vcm
 vtap_src dtap 0 0.6
 rtap dtap tap 8k
-xgain tap sum out 0 strumdac_gain
+xgain tap sum out mode mode_b vdd 0 strumdac_gain
 cload out 0 10p
 
 * unit cell tied at its trip point, on the amplifier's rail and wells

@@ -27,17 +27,20 @@ cw_vbp vbp 0 20f
 
 vtap_src dtap 0 0.6
 rtap dtap tap 8k
-xgain tap sum out 0 strumdac_gain
+xgain tap sum out mode mode_b vdd 0 strumdac_gain
 cload out 0 10p
 
-* output range of the loop amplifier, open loop, on the block's own tail bias
+* output range of each loop amplifier, open loop, on copies of the block's own tail biases
 bcopy vb_copy 0 v = v(xbias.vb)
+bcopy_n vbt_copy 0 v = v(xbias.vbt)
 vrange_in range_in 0 0.6
 xrange range_in vcm range_out vb_copy vdd 0 strumdac_biasamp
+vrange_ar_in range_ar_in 0 0.6
+xrange_ar range_ar_in vcm range_ar_out vbt_copy vdd 0 strumdac_biasamp_n
 
 * output range of ap with its feedback divider, as in strumdac_bias
 vrange_ap_in range_ap_in 0 0.69
-xrange_ap range_ap_in range_ap_fb range_ap_out vb_copy vdd 0 strumdac_biasamp
+xrange_ap range_ap_in range_ap_fb range_ap_out vbt_copy vdd 0 strumdac_biasamp_n
 xrange_ap_r1 range_ap_out range_ap_fb 0 sky130_fd_pr__res_high_po_0p35 l=2000
 xrange_ap_r2 range_ap_fb range_ap_r2 0 sky130_fd_pr__res_high_po_0p35 l=2000
 xrange_ap_r3 range_ap_r2 range_ap_r3 0 sky130_fd_pr__res_high_po_0p35 l=2000
@@ -47,7 +50,7 @@ xrange_ap_r4 range_ap_r3 0 0 sky130_fd_pr__res_high_po_0p35 l=2000
 set num_threads=1
 op
 echo "level_an $&v(vbn) 1" > loop.txt
-echo "level_ar $&v(drive) 1" >> loop.txt
+echo "level_ar $&v(drive) 3" >> loop.txt
 echo "level_ap $&v(vbp) 2" >> loop.txt
 echo "forward_n_v = $&v(vbn)"
 let forward_p = v(vddi) - v(vbp)
@@ -57,6 +60,8 @@ dc vrange_in 0.45 0.75 2m
 wrdata sweep1.dat v(range_out)
 dc vrange_ap_in 0.3 1.1 5m
 wrdata sweep2.dat v(range_ap_out)
+dc vrange_ar_in 0.45 0.75 2m
+wrdata sweep3.dat v(range_ar_out)
 
 alter @vinj_an[acmag] = 1
 ac dec 20 10 100meg

@@ -1,4 +1,4 @@
-.subckt strumdac_gain tap sum out vss
+.subckt strumdac_gain tap sum out mode mode_b vdd vss
 
 * rin, four 100 kohm units; 400 kohm keeps the selector share under a quarter lsb
 * and the resistor pole (about 50 ff end to end) far above the 1.5 mhz crossover
@@ -8,7 +8,12 @@ xrin3 rin2 rin3 vss sky130_fd_pr__res_high_po w=0.35 l=99.5
 xrin4 rin3 sum vss sky130_fd_pr__res_high_po w=0.35 l=99.5
 
 * rf, equal to rin for a gain of -1
-xrf1 sum rf1 vss sky130_fd_pr__res_high_po w=0.35 l=99.5
+* the loop gain at the ends of the range is higher in fast mode, so fast mode shorts a
+* trim unit; it sits at the sum end, where the gate's resistance does not move with the code
+* 6.4 kohm, 1.5 % of rf, evens the end-point outputs of the two modes
+xrt sum rt vss sky130_fd_pr__res_high_po w=0.35 l=6
+xst sum rt mode mode_b vss vdd strumdac_tg
+xrf1 rt rf1 vss sky130_fd_pr__res_high_po w=0.35 l=99.5
 xrf2 rf1 rf2 vss sky130_fd_pr__res_high_po w=0.35 l=99.5
 xrf3 rf2 rf3 vss sky130_fd_pr__res_high_po w=0.35 l=99.5
 xrf4 rf3 rf4 vss sky130_fd_pr__res_high_po w=0.35 l=99.5

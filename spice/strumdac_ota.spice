@@ -2,7 +2,7 @@
 
 * fast-mode rails
 * one switch pair per output node, because a shared floating rail leaks between o1, o2 and out in low-power mode
-* widths keep the drop under 5 mV at the group current (two units on o1 and on o2, ten on out)
+* widths keep the drop under 5 mV at the group current (two units on o1 and on o2, eight on out)
 xsp1 vddf1 mode_b vddi vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsn1 vssf1 mode vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsp2 vddf2 mode_b vddi vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -49,16 +49,17 @@ xx2 o1 o2 vddi vss vbp vbn strumdac_inv
 xrd o1 o2 vss sky130_fd_pr__res_high_po_0p35 l=800
 
 * output inverter
-* sixteen units keep the output pole near crossover with 10 pF; six stay on in low-power
-* mode, since rf loads fewer units too hard near the top of the range
+* sixteen units keep the output pole near crossover with 10 pF; eight stay on in low-power
+* mode, so that the loop gain at codes 0 and 63 moves the output by under half an lsb
+* when the mode changes
 xo1 o1 out vddi vss vbp vbn strumdac_inv
 xo2 o1 out vddi vss vbp vbn strumdac_inv
 xo3 o1 out vddi vss vbp vbn strumdac_inv
 xo4 o1 out vddi vss vbp vbn strumdac_inv
 xo5 o1 out vddi vss vbp vbn strumdac_inv
 xo6 o1 out vddi vss vbp vbn strumdac_inv
-xo7 o1 out vddfo vssfo vbp vbn strumdac_inv
-xo8 o1 out vddfo vssfo vbp vbn strumdac_inv
+xo7 o1 out vddi vss vbp vbn strumdac_inv
+xo8 o1 out vddi vss vbp vbn strumdac_inv
 xo9 o1 out vddfo vssfo vbp vbn strumdac_inv
 xo10 o1 out vddfo vssfo vbp vbn strumdac_inv
 xo11 o1 out vddfo vssfo vbp vbn strumdac_inv
