@@ -12,7 +12,7 @@ LEAVES := strumdac_inv strumdac_tg strumdac_biasamp strumdac_biasamp_n
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CTRL := build/ctrl/strumdac_ctrl.spice
 
-.PHONY: all venv netlists ctrl function test signoff cases decks clean
+.PHONY: all venv netlists ctrl function test signoff mismatch cases decks clean
 
 all: venv netlists ctrl
 
@@ -52,6 +52,16 @@ test: venv
 # every configuration, as CI runs them
 signoff: all
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# offset and linearity over 40 fixed-seed mismatch samples at the three corners, too long for CI
+mismatch: all
+	@mkdir -p build/mismatch
+	@for corner in typical slow fast; do \
+		for bench in offset linearity; do \
+			signoff sim $(CONFIG) $$bench --corner $$corner --samples 40 > build/mismatch/$$bench.$$corner.log 2>&1 || exit 1; \
+			grep '^row' build/mismatch/$$bench.$$corner.log; \
+		done; \
+	done
 
 cases: venv
 	$(PYTHON) tests/cases/make_cases.py
