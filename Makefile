@@ -12,9 +12,12 @@ LEAVES := strumdac_inv strumdac_tg strumdac_biasamp strumdac_biasamp_n
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CTRL := build/ctrl/strumdac_ctrl.spice
 
-.PHONY: all venv netlists ctrl function test signoff cases decks clean
+LVS := build/lvs/strumdac_amp.spice
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-all: venv netlists ctrl
+.PHONY: all venv netlists ctrl layout picture function test signoff cases decks clean
+
+all: venv netlists ctrl layout
 
 venv: $(VENV)/ready
 
@@ -41,6 +44,22 @@ build/ctrl/strumdac_ctrl.v: rtl/strumdac_ctrl.sv synth/strumdac_ctrl.ys
 
 $(CTRL): build/ctrl/strumdac_ctrl.v scripts/ctrl_to_spice.py | venv
 	$(PYTHON) scripts/ctrl_to_spice.py
+
+layout: build/layout/strumdac_amp.gds $(LVS)
+
+build/layout/strumdac_amp.gds: layout/strumdac_amp.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/strumdac_amp.tcl > build/layout/magic.log 2>&1
+	@grep "strumdac_amp:" build/layout/magic.log
+	@test -s $@
+
+# the drawn cell's schematic: leaves, then the levels above
+$(LVS): $(NETLISTS) spice/strumdac_ota.spice spice/strumdac_bias.spice spice/strumdac_amp.spice
+	@mkdir -p build/lvs
+	cat $(NETLISTS) spice/strumdac_ota.spice spice/strumdac_bias.spice spice/strumdac_amp.spice > $@
+
+picture: build/layout/strumdac_amp.gds | venv
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/strumdac_amp.gds doc/img/strumdac_amp_layout.png
 
 # main job: the whole macro at the typical corner
 function: all

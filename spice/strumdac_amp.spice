@@ -1,9 +1,4 @@
 .subckt strumdac_amp vcm sum out vdd vss mode mode_b
 xbias vdd vss vcm vddi vbn vbp mode mode_b vbn vbp drive drive strumdac_bias
 xota vcm sum out vdd vddi vss vbn vbp mode mode_b strumdac_ota
-
-* wire load estimate
-cw_vddi vddi vss 20f
-cw_vbn vbn vss 20f
-cw_vbp vbp vss 20f
 .ends strumdac_amp
