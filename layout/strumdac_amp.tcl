@@ -82,8 +82,8 @@ set units {
     x1 {o2 o1 vddi vss} x2 {o1 o2 vddi vss}
     q {vcm qrep vddi vss}
 }
-foreach k {1 2 3 4 5 6} {dict set units out$k {o1 out vddi vss}}
-foreach k {7 8 9 10 11 12 13 14 15 16} {dict set units out$k {o1 out vddfo vssfo}}
+foreach k {1 2 3 4 5 6 7 8} {dict set units out$k {o1 out vddi vss}}
+foreach k {9 10 11 12 13 14 15 16} {dict set units out$k {o1 out vddfo vssfo}}
 
 # inputs and their common-mode partners about one centre, replica between dummies
 set array {
