@@ -64,9 +64,10 @@ set bar_max 100
 
 # capacitors: top plate, bottom plate, w, l, copies
 set capacitors {
-    {vddi  vss 30 166 2}
+    {vddi  vss 30 166 1}
+    {comp  out 30 50 1}
     {vbn   vss 30 125 2}
-    {vbp   vss 30 66  1 drive vdd 30 33 1 out comp 28 28 1}
+    {vbp   vss 30 66  1 drive vdd 30 33 1}
 }
 
 # inverter units: input, output, upper and lower rail

@@ -42,9 +42,8 @@ XRR20 rr19 rr20 vss sky130_fd_pr__res_high_po_0p35 L=107
 XRR21 rr20 rr21 vss sky130_fd_pr__res_high_po_0p35 L=107
 XRR22 rr21 rr22 vss sky130_fd_pr__res_high_po_0p35 L=107
 XRR23 rr22 vss vss sky130_fd_pr__res_high_po_0p35 L=107
-* 20 pF carries the load's steps and sets the output pole
+* 10 pF carries the load's steps; the gate capacitor, not this one, sets the loop's dominant pole
 XCR1 vddi vss sky130_fd_pr__cap_mim_m3_1 W=30 L=166
-XCR2 vddi vss sky130_fd_pr__cap_mim_m3_1 W=30 L=166
 
 * nmos well loop AN
 XQ vcm qrep vddi vss vbp vbn strumdac_inv

@@ -70,9 +70,11 @@ xo15 o1 out vddfo vssfo vbp vbn strumdac_inv
 xo16 o1 out vddfo vssfo vbp vbn strumdac_inv
 
 * miller compensation
-* 1.6 pF sets crossover near 0.6 MHz in low-power mode
+* 3 pF holds crossover near 0.65 MHz in low-power mode and 1.2 MHz in fast mode, below the
+* internal poles of the larger units, with the drawn wiring
+* bottom plate on out, since its parasitic on comp would move the zero
 * 31 kohm places the zero for phase margin in both modes
-xcc out comp sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xcc comp out sky130_fd_pr__cap_mim_m3_1 w=30 l=50
 xrz comp o1 vss sky130_fd_pr__res_high_po_0p35 l=30
 
 .ends
