@@ -8,7 +8,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIG := signoff/strumdac.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-LEAVES := strumdac_inv strumdac_tg strumdac_biasamp strumdac_biasamp_n
+LEAVES := strumdac_inv strumdac_tg strumdac_biasamp strumdac_biasamp_n strumdac_wellamp_n
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CTRL := build/ctrl/strumdac_ctrl.spice
 

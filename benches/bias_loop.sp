@@ -35,14 +35,14 @@ bcopy vb_copy 0 v = v(xbias.vb)
 vrange_in range_in 0 0.6
 xrange range_in vcm range_out vb_copy vdd 0 strumdac_biasamp
 
-* output range of ap: nmos-input leaf on the nmos tail bias, loaded by its feedback divider,
+* output range of ap: its own leaf on the nmos tail bias, loaded by its feedback divider,
 * differential input swept open loop around the common mode that ap sees in the block. a closed
 * loop puts its steepest slope where the pair turns on, and a common mode that follows the
 * output latches the pair off, so neither gives the range.
 bcopy_n vbt_copy 0 v = v(xbias.vbt)
 bcopy_fb range_ap_fb 0 v = v(xbias.tap_well)
 vrange_ap_in range_ap_in range_ap_fb 0
-xrange_ap range_ap_in range_ap_fb range_ap_out vbt_copy vdd 0 strumdac_biasamp_n
+xrange_ap range_ap_in range_ap_fb range_ap_out vbt_copy vdd 0 strumdac_wellamp_n
 xrange_ap_r1 range_ap_out range_ap_tap 0 sky130_fd_pr__res_high_po_0p35 l=2000
 xrange_ap_r2 range_ap_tap range_ap_r2 0 sky130_fd_pr__res_high_po_0p35 l=2000
 xrange_ap_r3 range_ap_r2 range_ap_r3 0 sky130_fd_pr__res_high_po_0p35 l=2000

@@ -49,9 +49,10 @@ XCR2 vddi vss sky130_fd_pr__cap_mim_m3_1 W=30 L=166
 * nmos well loop AN
 XQ vcm qrep vddi vss vbp vbn strumdac_inv
 XAN qrep vcm an_out vb vdd vss strumdac_biasamp
-* 15 pF makes vbn the dominant pole, far below the replica output pole
+* 22 pF makes vbn the dominant pole, a third of the replica output pole at the slow corner
 XCN1 vbn vss sky130_fd_pr__cap_mim_m3_1 W=30 L=125
 XCN2 vbn vss sky130_fd_pr__cap_mim_m3_1 W=30 L=125
+XCN3 vbn vss sky130_fd_pr__cap_mim_m3_1 W=30 L=125
 
 * pmos replica
 * replica units match the cell pmos
@@ -90,8 +91,8 @@ XRC5 rc4 bottom3 vss sky130_fd_pr__res_high_po_0p35 L=258
 XMB3 bottom3 mode vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * pmos well loop AP
-* nmos input, so vbp can rise above vddi where the pmos is strong
-XAP sense tap_well ap_out vbt vdd vss strumdac_biasamp_n
+* nmos input and a wide mirror, so vbp can rise above vddi where the pmos is strong
+XAP sense tap_well ap_out vbt vdd vss strumdac_wellamp_n
 * feedback of 3/4 gives vbp a gain of only 4/3 over the replica drain
 * 7.4 Mohm in all, so the divider takes 0.12 uA of the 0.42 uA tail
 XRF1 ap_out tap_well vss sky130_fd_pr__res_high_po_0p35 L=2000

@@ -16,8 +16,8 @@ xrf4 rf3 rf4 vss sky130_fd_pr__res_high_po w=0.35 l=99.5
 * amplifier's gain near the rails take 2.5 to 4.5 % off the end-point lsb, and this gives most of it back
 xrf5 rf4 out vss sky130_fd_pr__res_high_po w=0.35 l=15.1
 
-* cf matches c(sum) (ota input 0.12 pf, rin end and wire 0.03 pf) to keep the feedback factor flat
-xcf out sum sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+* cf matches c(sum) (ota input 0.28 pf, rin end and wire 0.03 pf) to keep the feedback factor flat
+xcf out sum sky130_fd_pr__cap_mim_m3_1 w=12.3 l=12.3
 
 * wire load estimate
 cw_tap tap vss 8f
