@@ -29,8 +29,8 @@ set row_m_vdd {
     pfet_01v8_lvt 4   4    an_tail vb vdd
     pfet_01v8_lvt 2   2    ar_dmir ar_dmir vdd
     pfet_01v8_lvt 2   2    drive ar_dmir vdd
-    pfet_01v8_lvt 2   2    ap_dmir ap_dmir vdd
-    pfet_01v8_lvt 2   2    vbp ap_dmir vdd
+    pfet_01v8_lvt 8   2    ap_dmir ap_dmir vdd
+    pfet_01v8_lvt 8   2    vbp ap_dmir vdd
 }
 set row_m_tail {
     pfet_01v8_lvt 4   1    an_dmir qrep an_tail
@@ -66,7 +66,7 @@ set bar_max 100
 set capacitors {
     {vddi  vss 30 166 1}
     {comp  out 30 50 1}
-    {vbn   vss 30 125 2}
+    {vbn   vss 30 125 3}
     {vbp   vss 30 66  1 drive vdd 30 33 1}
 }
 
