@@ -87,3 +87,55 @@ The first function bench ran 160 us with clk at 10 MHz throughout and did not fi
 20 minutes, because every clock edge holds the time step down in a circuit of about 1,500
 devices. The clock now runs in bursts of three pulses around each load, and the windows are
 3 us in fast mode and 6 us in low-power mode, for 72 us in about 5 minutes.
+
+The entries below were met while the bias network was redesigned and the amplifier drawn.
+Figures are from `signoff sim` runs of single benches on the schematic unless an entry says
+extracted.
+
+Rail loop oscillation at high supply and cold
+---------------------------------------------
+
+At ss, 1.32 V, 0 C the first cut's vddi swung 94 mV peak to peak in low-power mode and
+119 mV in fast mode (bias bench with the new peak-to-peak figure). AR's output and vddi
+were both low-impedance poles of similar frequency, with a loop gain of about 25 where the
+pass device leaves triode. AR is now an NMOS-input stage (strumdac_biasamp_n), the pass
+device is 40 um wide, and a 2 pF MIM capacitor from the pass gate to vdd makes the gate the
+dominant pole. The same crossing now reads 0 mV of ripple and 71 to 74 deg of margin on AR.
+
+Trip point range of the lvt NMOS unit
+-------------------------------------
+
+With the lvt NMOS in the unit, vbn had to span from below 0 V (sf) to 0.58 V (fs). Runs of
+one unit at vddi = 1.15 V showed a trip-point spread of 71 mV over tt, ss at 0 C and ff at
+70 C with both wells fixed, and a body effect on the trip point of only -0.12 V/V. With
+nfet_01v8 the spread is 23 mV and the body effect -0.20 V/V, so the unit now uses the
+standard NMOS. The skew corners still need 0.5 V of vbn between them (see the review table).
+
+Phase margin of the larger unit on the drawn amplifier
+------------------------------------------------------
+
+The unit's gate area doubled for the offset, which lowered every internal pole of the OTA
+by about as much. With the first cut's 1.6 pF Miller capacitor the stability bench read
+58 and 51 deg on the schematic and 51 and 44 deg on the extracted layout at typical, and
+38 deg at the fast corner in fast mode (extracted). A smaller output unit raised the margin
+by about 8 deg but moved the output by 0.55 LSB on a mode change, and was dropped. The
+Miller capacitor is now 3 pF with its bottom plate on out, in a band of its own in the
+layout, where the second 10 pF vddi capacitor was; the gate-compensated rail loop no longer
+needs that capacitor. The extracted margin is now 64 to 73 deg at the three corners.
+
+Miller capacitor over the riser column
+--------------------------------------
+
+The first try at a larger Miller capacitor widened its capacitor band past the block's
+edge, where the MIM's metal3 bottom plate shorted the metal3 port risers (LVS: out, vdd,
+vss and vcm shorted). The capacitor now has a band of its own within the block's width.
+
+Output shift on a mode change
+-----------------------------
+
+With six output units on in low-power mode, the output moved 6.9 mV (0.55 LSB) at code 63
+at the slow corner when the mode changed, because the loop gain at the ends of the range
+is about half that of fast mode. Eight units on in low-power mode brought it to 5.1 mV at
+the slow corner but 7.3 mV at ss, 1.2 V, 0 C with resistors low. A 6.4 kOhm unit at the sum
+end of Rf, shorted by a transmission gate in fast mode, evens the two modes' end-point gain.
+The worst shift over the three corners and the crossings tried is now 4.9 mV (0.39 LSB).

@@ -90,7 +90,9 @@ the sign-off run named in the datasheet, on the schematic, unless a row says oth
      - Fatal
      - The deep n-well holds NMOS only; every PMOS on vbp sits in its own n-well.
      - LVS of the drawn amplifier
-     - Not drawn yet (listed).
+     - The drawn strumdac_amp matches its schematic in LVS. With one replica PMOS moved
+       into the deep n-well (planted fault pmos_in_deep_nwell), LVS fails: vdd takes a
+       pfet_01v8_lvt body.
    * - C1
      - Body bias alone cannot give the current ratio between fast and low-power mode;
        both modes draw nearly the same.
@@ -125,3 +127,102 @@ the sign-off run named in the datasheet, on the schematic, unless a row says oth
        within 10 % of the same core's.
      - startup bench, tests/test_waves.py (stuck and wrong-mode records)
      - Met at every corner and mode; the tests pass.
+   * - F1
+     - The rail loop oscillates at ss, 1.32 V, 0 C (vddi 91 to 115 mV peak to peak), and the
+       bias bench's averages hid it.
+     - Major
+     - AR is an NMOS-input leaf, the pass device is 40 um wide, and a 2 pF MIM capacitor
+       from the pass gate to vdd makes the gate the dominant pole. The bias bench prints
+       vddi's peak-to-peak swing after start-up, with its own row at 1 mV.
+     - bias and bias_loop benches at the corners (rail_ripple, bias_loop_margin) and in the
+       crossing configuration
+     - RESULT_F1
+   * - F2
+     - AR cannot raise the pass gate to its level at 1.32 V and light load (134 mV short at
+       the fast corner).
+     - Major
+     - AR is the NMOS-input, PMOS-mirror leaf strumdac_biasamp_n, whose output reaches
+       within about 0.15 V of vdd; the bias_loop bench sweeps that leaf's own range.
+     - ar_range at the corners and crossings
+     - RESULT_F2
+   * - F3
+     - vbn alone cannot absorb P/N skew: the trip point is 35 mV off at sf, vbn reaches 0.58
+       V at fs.
+     - Major
+     - The unit's NMOS is nfet_01v8 (body effect on the trip point -0.20 V/V against -0.12,
+       and a third of the temperature spread); AP is an NMOS-input stage with a wide mirror
+       so that vbp reaches closer to vdd. The skew corners are still beyond the wells'
+       authority.
+     - bias and bias_loop benches in the crossing configuration, sf and fs at 0, 27 and 70 C
+     - RESULT_F3
+   * - F4
+     - The offset margin rests on a minimum-width NMOS: sigma 6.9 mV, worst sample 21 mV.
+     - Major
+     - The unit is nfet_01v8 1.5/3 um with pfet_01v8_lvt 2.5/2.5 um, about twice the gate
+       area, and Cf is re-matched to C(sum). The Miller capacitor grows to 3 pF for the
+       lower internal poles.
+     - offset and offset_sigma (40 samples) in sign-off, and make mismatch
+     - RESULT_F4
+   * - F5
+     - The output moves by up to 0.8 LSB when the mode changes at code 63, and no bench sees
+       it.
+     - Major
+     - Eight of the sixteen output units stay on in low-power mode, and a 6.4 kOhm unit at
+       the sum end of Rf is shorted in fast mode, which evens the end-point gain of the two
+       modes. The stability bench reports the loop gain at codes 0, 32 and 63.
+     - mode bench (row mode_shift at 0.5 LSB) at the corners and crossings, stability bench
+     - RESULT_F5
+   * - F6
+     - The synthesis reads an absolute kit path, and the cell mapping stops on a tie cell's
+       idle output.
+     - Minor
+     - make links the Liberty from PDK_ROOT into build/ctrl; scripts/ctrl_to_spice.py gives
+       an idle output pin a net of its own and still fails on an open input.
+     - tests/test_ctrl_to_spice.py
+     - The three tests pass.
+   * - F7
+     - make test fails on a fresh machine without pytest.
+     - Minor
+     - make builds build/venv with numpy, scipy, matplotlib and pytest where it is missing;
+       .ci/run calls make all, make test and make signoff.
+     - make test in a clean clone with an empty HOME (the CI run)
+     - RESULT_F7
+   * - D1
+     - fs at 70 C needs vbn of about 0.6 V, 58 % of the cell current in junction current.
+     - Fatal
+     - sf and fs at 0 and 70 C are crossings in CI. No further trip control was added: a
+       share of vbn into the rail divider would need tens of MOhm and raises vddi toward the
+       supply. The amplifier's own rows are judged at those crossings.
+     - crossing configuration, sf_hot and fs_hot
+     - RESULT_D1
+   * - D2
+     - sf is out of AN's range at every temperature; the trip point is 22 mV low with AN at
+       its floor.
+     - Major
+     - As D1. The N/P ratio moves both skew corners the same way and cannot split them.
+     - crossing configuration, sf, sf_cold and sf_hot
+     - RESULT_D2
+   * - D3
+     - AP's and AR's NMOS-input leaf tops out near vdd - 0.15 V, so fp cannot fall below
+       about 0.1 V at 1.2 V.
+     - Major
+     - AP has its own leaf with a four times wider PMOS mirror (strumdac_wellamp_n); the
+       plan no longer claims reverse bias at 1.2 V.
+     - ap_range and ar_range at the corners and crossings
+     - RESULT_D3
+   * - D4
+     - AN's margin depends on its gm through the replica's gain of about 30; the plan's rule
+       on the pole of vbn does not bound it.
+     - Major
+     - vbn carries 22 pF; the loop's own margin is the criterion, in the bias_loop bench at
+       every corner and crossing.
+     - bias_loop_margin at the corners and crossings, startup bench
+     - RESULT_D4
+   * - D5
+     - The pass stage's gain spreads from 0.24 to 1.16, and the vddi pole falls to 1.5 MHz
+       at ff, 1.32 V, 0 C in low-power mode.
+     - Major
+     - The gate capacitor was sized with that crossing in the crossing configuration
+       (ff_hi_cold); vddi now carries 10 pF, which raises the vddi pole.
+     - bias_loop bench at ff_hi_cold and ss_hi_cold
+     - RESULT_D5
