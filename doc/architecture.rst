@@ -52,7 +52,9 @@ the gate area of the first cut (starting point nfet 1.5/3 um, pfet_lvt 2.5/2.5 u
 point 0.597 V and 0.76 uA at typical with both wells at 0.25 V). The five units on inn
 then load sum with about 0.28 pF, within the C(sum) cap, and Cf grows to match. The speed
 lost to the larger gate capacitance comes out of the settling margin (0.70 us against 2 us
-and 1.25 us against 20 us at the slow corner in the first cut).
+and 1.25 us against 20 us at the slow corner in the first cut): every internal pole of the
+OTA falls by about the ratio of gate areas, so the Miller capacitor grows from 1.6 pF to
+3 pF, with its bottom plate on out.
 
 Bias network
 ------------
@@ -74,12 +76,13 @@ legs, and AP drives vbp through a resistive feedback divider, so the PMOS curren
 regulated: where the PMOS is weak (ss, sf) AP raises its forward bias, where it is strong
 (ff, fs) AP lowers it. Both moves also push the trip point the way that AN needs, so the
 skew corners share the work between the wells. AP becomes an NMOS-input stage with a PMOS
-mirror (a new leaf, strumdac_biasamp_n). Its input devices are wide lvt NMOS, which
+mirror (strumdac_wellamp_n, the NMOS-input leaf with a four times wider mirror). Its input devices are wide lvt NMOS, which
 leave about 0.1 V on the tail at ss and 0 C, and its mirror is sized for about 0.1 V of
 saturation. Its output then reaches about vdd - 0.15 V, which is 1.05 V at 1.2 V, so fp
 cannot fall below about 0.1 V at the lowest supply and reverse bias is available only at
 1.32 V. AP's gain is set so that vbp stays 30 mV inside that range and inside the
-forward-bias windows at every corner. vbp carries 4 pF.
+forward-bias windows at every corner. vbp carries 4 pF, and vbn 22 pF for AN's margin at
+the slow corner.
 
 **AR, rail.** vddi is held at 1.15 V (23/12 of vcm through a res_high_po divider) by a
 pfet_01v8_lvt pass device of W = 40 um, L = 0.5 um, driven by AR. AR is the new
@@ -246,5 +249,7 @@ Mode change
 The output must move by no more than 0.5 LSB when the mode changes at codes 0 and 63. The
 first cut moved 0.8 LSB at code 63 at the slow corner because the low-power output stage
 (6 of 16 units) loses gain near the top of the range, where Rf loads it. The low-power
-output stage keeps more units on, so that the loop gain at the ends of the range differs
-little between the modes.
+output stage keeps eight of its sixteen units on, and a 6.4 kOhm unit at the sum end of Rf
+is shorted by a transmission gate in fast mode, which evens the end-point gain of the two
+modes. The gate sits where both of its terminals stay near vcm, so its resistance does not
+move with the code.

@@ -11,8 +11,8 @@ set row_m_n {
     nfet_01v8     1   0.15 bottom2 mode vss
     nfet_01v8     1   0.15 bottom3 mode vss
     nfet_01v8     2   4    vbt vbt vss
-    nfet_01v8     1   2    an_dmir an_dmir vss
-    nfet_01v8     1   2    vbn an_dmir vss
+    nfet_01v8     4   2    an_dmir an_dmir vss
+    nfet_01v8     4   2    vbn an_dmir vss
     nfet_01v8     2   4    ar_tail vbt vss
     nfet_01v8_lvt 4   1    ar_dmir sense_rail ar_tail
     nfet_01v8_lvt 4   1    drive vcm ar_tail
@@ -33,8 +33,8 @@ set row_m_vdd {
     pfet_01v8_lvt 8   2    vbp ap_dmir vdd
 }
 set row_m_tail {
-    pfet_01v8_lvt 4   1    an_dmir qrep an_tail
-    pfet_01v8_lvt 4   1    vbn vcm an_tail
+    pfet_01v8_lvt 4   1    an_dmir qrep an_s1
+    pfet_01v8_lvt 4   1    vbn vcm an_s2
 }
 set row_m_vddi {
     pfet_01v8_lvt 1   0.35 sense mode_b drain2
@@ -58,6 +58,8 @@ set resistors {
     1500 {vb 1 vss}
     1500 {vdd 1 vbt}
     800  {o1 1 o2}
+    320  {an_tail 1 an_s1}
+    320  {an_tail 1 an_s2}
     30   {comp 1 o1}
 }
 set bar_max 100
