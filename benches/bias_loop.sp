@@ -62,7 +62,7 @@ echo "forward_p_v = $&forward_p"
 
 dc vrange_in 0.45 0.75 2m
 wrdata sweep1.dat v(range_out)
-dc vrange_ap_in -50m 50m 0.2m
+dc vrange_ap_in -50m 50m 0.5m
 wrdata sweep2.dat v(range_ap_out)
 dc vrange_ar_in 0.45 0.75 2m
 wrdata sweep3.dat v(range_ar_out)

@@ -1,46 +1,74 @@
-"""Types out the README's table of results from a sign-off run's values.csv."""
+"""Types out a table of results from a sign-off run's values.csv and its configuration."""
 
+import argparse
 import csv
-import sys
+import re
 import tomllib
 from collections import defaultdict
-
-ARGS = [arg for arg in sys.argv[1:] if arg != "--rst"]
-VALUES = ARGS[0] if ARGS else "build/signoff/strumdac/spec/values.csv"
-RST = "--rst" in sys.argv
-CORNERS = ["typical", "slow", "fast"]
+from pathlib import Path
 
 
-def limits():
-    rows = {}
-    for path in ("signoff/strumdac.limits.toml", "signoff/strumdac.toml"):
-        with open(path, "rb") as handle:
-            for spec in tomllib.load(handle).get("spec", []):
-                bound = f"max {spec['max']}" if "max" in spec else f"min {spec['min']}"
-                rows[spec["name"]] = (bound, spec.get("unit", ""), "max" in spec, spec.get("stretch", False))
-    return rows
+def load(path):
+    with open(path, "rb") as handle:
+        config = tomllib.load(handle)
+    if "include" in config:
+        included = load(config["include"])
+        for key in ("spec", "corner"):
+            config[key] = included.get(key, []) + config.get(key, [])
+    return config
 
 
-def main():
-    bounds = limits()
+def views(config):
+    """What each bench simulates: the drawn amplifier where the deck instantiates it."""
+    drawn = any(cell.get("layout") for cell in config.get("cell", []))
+    result = {}
+    for bench in config.get("bench", []):
+        deck = Path(bench["deck"]).read_text() if "deck" in bench else ""
+        uses_amp = re.search(r"^x\S*\s.*\bstrumdac_(amp|core|strumdac)\s*$", deck, re.M) is not None
+        result[bench["name"]] = "extracted" if drawn and uses_amp else "schematic"
+    return result
+
+
+def table(config, values):
+    corners = [corner["name"] for corner in config["corner"]]
+    view_of = views(config)
+    bounds = {}
+    for spec in config.get("spec", []):
+        bound = f"max {spec['max']}" if "max" in spec else f"min {spec['min']}"
+        bounds[spec["name"]] = (bound, spec.get("unit", ""), "max" in spec, spec.get("stretch", False),
+                                spec["figure"].split(".")[0])
     worst = defaultdict(dict)
-    with open(VALUES) as handle:
+    with open(values) as handle:
         for record in csv.DictReader(handle):
             name, where = record["row"], record["where"]
+            if name not in bounds:
+                continue
             corner = where.split()[0]
             value = float(record["value"])
             is_max = bounds[name][2]
             previous = worst[name].get(corner)
             if previous is None or (value > previous if is_max else value < previous):
                 worst[name][corner] = value
-    header = ["row", "limit", "typical", "slow", "fast", "unit"]
+    header = ["row", "limit", *corners, "unit", "netlist"]
     rows = []
-    for name, (bound, unit, _, stretch) in bounds.items():
-        cells = [f"{worst[name][c]:.3g}" if c in worst[name] else "" for c in CORNERS]
+    for name, (bound, unit, _, stretch, bench) in bounds.items():
+        cells = [f"{worst[name][c]:.3g}" if c in worst[name] else "" for c in corners]
+        view = view_of.get(bench, "layout" if bench == "strumdac_amp" else "")
         if not any(cells):
-            cells = ["not built"] + [""] * 2
-        rows.append([f"{name} (stretch)" if stretch else name, bound, *cells, unit])
-    if RST:
+            cells = ["not built"] + [""] * (len(corners) - 1)
+            view = ""
+        rows.append([f"{name} (stretch)" if stretch else name, bound, *cells, unit, view])
+    return header, rows
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--config", default="signoff/strumdac.toml")
+    parser.add_argument("--rst", action="store_true")
+    parser.add_argument("values", nargs="?", default="build/signoff/strumdac/spec/values.csv")
+    args = parser.parse_args()
+    header, rows = table(load(args.config), args.values)
+    if args.rst:
         print(".. list-table::\n   :header-rows: 1\n")
         for row in [header] + rows:
             print("\n".join(f"   {'*' if k == 0 else ' '} - {cell}".rstrip() for k, cell in enumerate(row)))
