@@ -6,8 +6,10 @@ strumdac is a 6-bit voltage-output DAC macro for SKY130. The output is
 the mode are loaded together on a rising clock edge while load is high, and a pin selects
 a fast mode or a low-power mode.
 
-Every figure here is from the schematic (transistor-level netlists with junction areas and
-estimated wire loads; the amplifier is not drawn yet), unless a line says otherwise.
+The amplifier (OTA and bias network, strumdac_amp) is drawn, and every figure of a bench that
+contains it is simulated from its extracted layout (C only). The string, selector, gain
+network and logic are simulated from their schematics with junction areas and estimated wire
+loads. Each table says which netlist gave each row.
 
 Pins
 ----
@@ -71,222 +73,37 @@ The code selects tap t(64 - code) of the string, so that the output, 1.2 V minus
 rises with the code. The inversion is made in the wiring of the selector tree alone. The
 amplifier is an inverting stage around vcm: Rin of 400 kOhm, Rf of 400 kOhm plus a
 16 kOhm unit that restores the gain lost to the string and selector resistance, and a lead
-capacitor Cf matched to the summing node.
+capacitor Cf matched to the summing node. In fast mode a transmission gate shorts a
+6.4 kOhm trim unit at the summing end of Rf, so that the end points of both modes agree.
 
-The OTA and its bias loops run from an internal rail vddi of 1.15 V. Loop AN holds the trip
-point of every inverter cell at vcm through the NMOS p-wells. Loop AP sets the PMOS n-wells
-from a replica with a low, defined gain, so that the cell current follows the process corner
-within the allowed forward bias. In low-power mode the fast-only units of every OTA inverter
-are switched off, and the replica takes one unit with a three times larger set resistor,
-so that the wells sit at the same voltages in both modes.
+The OTA's inverter cells (nfet_01v8 1.5/3 um in an isolated p-well, pfet_01v8_lvt
+2.5/2.5 um) run from an internal rail vddi of about 1.145 V, held by loop AR through a
+40 um lvt pass device whose gate capacitor to vdd sets the loop's dominant pole. Loop AN
+holds the trip point of every cell at vcm through the NMOS p-wells (vbn, 22 pF). Loop AP
+sets the PMOS n-wells (vbp, 4 pF) from a PMOS replica with a low, defined gain, so that the
+cell current follows the process corner within the allowed forward bias: about half of
+typical at the slow corner and twice at the fast corner. In low-power mode the fast-only
+units of every OTA inverter are switched off (eight of the sixteen output units stay on),
+and the replica takes one unit with a three times larger set resistor, so that the wells sit
+at the same voltages in both modes.
 
 After power-up, rst_n must be held low until vdd has settled. The output reaches its code
-about 3 us after the end of a 10 us supply ramp (startup bench).
+within about 6 us of the end of a 10 us supply ramp at every corner (startup bench). A
+change of mode with the code held moves the output by less than 0.5 LSB (mode bench).
 
-Characteristics
----------------
-
-From the sign-off run named in README.md, worst over both modes where a row is judged in
-both. The slow corner is ss, 1.2 V, 0 C with resistors and capacitors high, the fast corner
-ff, 1.32 V, 70 C with resistors and capacitors low.
-
-.. list-table::
-   :header-rows: 1
-
-   * - row
-     - limit
-     - typical
-     - slow
-     - fast
-     - unit
-   * - function_typical
-     - max 1
-     - 0.185
-     -
-     -
-     - LSB
-   * - function
-     - max 1
-     - 0.185
-     - 0.191
-     - 0.212
-     - LSB
-   * - inl
-     - max 1
-     - 0.184
-     - 0.188
-     - 0.254
-     - LSB
-   * - dnl
-     - max 0.5
-     - 0.0421
-     - 0.021
-     - 0.0533
-     - LSB
-   * - inl_yield
-     - min 0.95
-     -
-     - 1
-     -
-     -
-   * - offset
-     - max 25
-     - 21
-     -
-     -
-     - mV
-   * - offset_sigma (stretch)
-     - max 3
-     - 6.93
-     -
-     -
-     - mV
-   * - phase_margin
-     - min 55
-     - 71.6
-     - 73.9
-     - 70.5
-     - deg
-   * - settle_fast
-     - max 2
-     - 0.479
-     - 0.705
-     - 0.348
-     - us
-   * - settle_lp
-     - max 20
-     - 0.927
-     - 1.25
-     - 0.464
-     - us
-   * - supply_fast
-     - max 60
-     - 35.1
-     -
-     -
-     - uA
-   * - supply_lp
-     - max 25
-     - 20.9
-     -
-     -
-     - uA
-   * - bias_loop_margin
-     - min 55
-     - 70.3
-     - 0
-     - 0
-     - deg
-   * - startup
-     - max 100
-     - 2.96
-     - 3.37
-     - 2.89
-     - us
-   * - model_inl
-     - max 0.25
-     - not built
-     -
-     -
-     - LSB
-   * - logic_bench
-     - max 0
-     - not built
-     -
-     -
-     -
-   * - logic_reset
-     - max 0
-     - not built
-     -
-     -
-     -
-   * - logic_setup_slack
-     - min 0
-     - not built
-     -
-     -
-     - ns
-   * - logic_hold_slack
-     - min 0
-     - not built
-     -
-     -
-     - ns
-   * - logic_route
-     - max 0
-     - not built
-     -
-     -
-     -
-   * - selector_share
-     - max 0.15
-     - 0.0439
-     - 0.0874
-     - 0.0235
-     - LSB
-   * - trip_error
-     - max 20
-     - 0.109
-     - 0.134
-     - 1.11
-     - mV
-   * - junction_current
-     - max 1
-     - 7.96e-05
-     - 0.00108
-     - 0.731
-     - %
-   * - mode_ratio
-     - min 1.5
-     - 1.69
-     - 1.68
-     - 1.59
-     -
-   * - ap_range
-     - min 30
-     - 110
-     - 113
-     - 78.5
-     - mV
-   * - ar_range
-     - min 30
-     - 247
-     - 315
-     - -134
-     - mV
-   * - startup_state
-     - max 1
-     - 1.93e-05
-     - 4.64e-05
-     - 1.4e-05
-     - LSB
-   * - forward_bias_hot
-     - max 0.35
-     -
-     -
-     - 0.47
-     - V
-   * - forward_bias_cold
-     - max 0.5
-     -
-     - 0.426
-     -
-     - V
-
-Rows that are not met, and the model, logic bench, flow, layout and planted faults not built
-yet, are listed in signoff/pending. The bias loops miss their phase-margin row at the slow
-and fast corners, where the loop amplifiers leave their output ranges.
-
-Curves
+Layout
 ------
 
-The plots are made by scripts/plot_results.py from the run's bench folders.
+strumdac_amp is drawn by layout/strumdac_amp.tcl (``make layout``) from the kit's device
+generators. The NMOS of the inverter units and the replica sit in one row in an isolated
+p-well inside the deep n-well, with the input inverters and their common-mode partners
+interdigitated about a common centre and dummies at the row ends and around the replica.
+Every PMOS on vbp sits in one n-well 4.5 um clear of the deep n-well. The resistors are
+res_high_po_0p35 bars, and the MIM capacitors (vddi, vbn, vbp, the pass gate, the Miller
+capacitor) lie over the devices and resistors. The block is 251.8 um x 189.5 um
+(0.048 mm2), passes the kit's DRC decks with no error and matches its schematic in LVS
+(configuration signoff/strumdac_amp.toml).
 
-.. image:: img/transfer_inl.png
+.. image:: img/strumdac_amp_layout.png
 
-Transfer curve and INL against the line through codes 0 and 63, typical corner, both modes.
-
-.. image:: img/settling.png
-
-Full-scale steps (code 0 to 63 at 1 us and back) into 10 pF at the slow corner.
+CHARACTERISTICS

@@ -139,3 +139,55 @@ is about half that of fast mode. Eight units on in low-power mode brought it to 
 the slow corner but 7.3 mV at ss, 1.2 V, 0 C with resistors low. A 6.4 kOhm unit at the sum
 end of Rf, shorted by a transmission gate in fast mode, evens the two modes' end-point gain.
 The worst shift over the three corners and the crossings tried is now 4.9 mV (0.39 LSB).
+
+AN's margin at the cold crossings
+---------------------------------
+
+AN had 51 deg at the slow corner with 15 pF on vbn. 22 pF brought it to 61 deg there, but
+the cold crossings at 1.32 V still read 45 and 51 deg (ss, 1.32 V, 0 C) and 53 deg (ff,
+1.32 V, 0 C), because AN's resistor-fed tail carries more current at the higher supply and
+the replica's gain of about 30 multiplies AN's gm into the crossover. AN's input pair now
+has 300 kOhm in each source, which holds its gm near a third of the bare pair's, and its
+NMOS mirror is 4 um wide, which lowers the floor of its range to about 0.13 V. AN now has
+80 deg or more at every corner and crossing where it is inside its range (crossing run,
+schematic).
+
+Skew corners beyond the wells' authority
+----------------------------------------
+
+At sf the NMOS is strong and the PMOS weak, at fs the reverse. Three attempts were made to
+hold both inside AN's and AP's ranges and the forward-bias windows:
+
+1. First cut, lvt NMOS and AP of gain 4/3 with a PMOS-input stage: vbn would have to span
+   from below 0 V (sf) to 0.58 V (fs).
+2. Standard NMOS unit and an NMOS-input AP (strumdac_biasamp_n): vbn 0.007 V at sf (AN at
+   its floor, trip point 11.6 mV low) and 0.49 V at fs (bias bench at the crossings).
+3. AP with a four times wider mirror (strumdac_wellamp_n), which raises the top of its
+   range from about 1.05 V to 1.16 V at typical: no change at sf, where the PMOS well is
+   already at its window (fp 0.42 V at 27 C, 0.47 V at 0 C), and fs still needs vbn of
+   0.49 V (0.44 V at 70 C), with 1.04 % junction current at fs, 70 C.
+
+The unit's N/P ratio moves both skew corners the same way, so no ratio splits them, and a
+share of vbn fed into the rail divider would need tens of MOhm of res_high_po and would
+push vddi toward the supply. The trip point stays within 12.6 mV of vcm at sf and 16.9 mV
+at fs, 70 C, and the amplifier's own rows (INL, DNL, phase margin, mode change) are met at
+every skew crossing. The rows an_range, bias_loop_margin, forward_bias_room,
+forward_bias_hot and junction_current stay listed at those crossings.
+
+AP at the top of its range at 70 C and 1.2 V
+--------------------------------------------
+
+Where the PMOS is strong and the supply low (ff and fs at 1.2 V and 70 C), AP would place
+vbp within about 50 mV of vddi, above what an amplifier output reaches at 1.2 V. Attempts:
+
+1. PMOS-input AP with an NMOS mirror: top of range near 1.0 V, 134 mV short at the fast
+   corner.
+2. NMOS-input AP with a 2 um PMOS mirror: top near 1.05 to 1.10 V, 3 and 13 mV inside at
+   the fast corner.
+3. The same with an 8 um mirror: 60 mV or more inside at the fast corner, but still 46 mV
+   beyond at ff, 1.2 V, 70 C, 2 mV at ff, 1.32 V, 70 C with resistors high, and 40 and
+   107 mV at fs and fs, 70 C.
+
+There AP stops regulating the cell current, and AN alone holds the trip point, with vbn at
+0.27 V (ff, 1.2 V, 70 C), inside the window. The row ap_range stays listed at those
+crossings.

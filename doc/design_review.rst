@@ -6,9 +6,10 @@ A second review of the plan added four cases (C1 to C4). The first cut was then 
 as a circuit, by runs of its own benches at corners, crossings, codes and seeds beyond the
 sign-off configuration (F1 to F7). The redesigned bias and rail plan was reviewed before it
 was built, by a reader who had only the specification and that plan, with single-device
-runs of the kit models (D1 to D5). Each row gives the failing case,
-its severity, the change made, and the bench or test that shows it now. Results are from
-the sign-off run named in the datasheet, on the schematic, unless a row says otherwise.
+runs of the kit models (D1 to D5). Each row gives the failing case, its severity, the
+change made, and the bench or test that shows it now. Results are from the sign-off run
+named in the datasheet (the three corners, with the amplifier extracted where a bench
+contains it, and the crossings on the schematic), unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -27,7 +28,7 @@ the sign-off run named in the datasheet, on the schematic, unless a row says oth
      - Every PMOS that conducts at vcm is pfet_01v8_lvt; the inverter NMOS is
        nfet_01v8_lvt.
      - bias bench
-     - Trip error 0.1 mV at typical, 1.1 mV at most over the three corners.
+     - Trip error 0.07 mV at most over the three corners.
    * - R2
      - Forward body bias alone cannot hold the cells at the fast corner, where the PMOS
        sees 0.72 V at trip.
@@ -36,23 +37,22 @@ the sign-off run named in the datasheet, on the schematic, unless a row says oth
        temperature, and the cell current is let go at the ends of the range.
      - bias bench (rows trip_error, junction_current, forward_bias_hot,
        forward_bias_cold), bias_loop bench
-     - Holds the trip point at every corner. At the fast corner vbn reaches 0.41 to
-       0.47 V, over the 0.35 V window at 70 C, and the rail loop leaves its range at
-       1.32 V (open, listed).
+     - Holds the trip point at every corner, with vbn at 0.28 V at the fast corner, inside
+       the 0.35 V window. The skew crossings are open (F3, D1, D2).
    * - R3
      - Rin and Rf of 1 MOhm put their own pole near crossover.
      - Major
      - Rin = Rf = 400 kOhm of res_high_po, string of 64 x 200 Ohm, Cf matched to C(sum).
      - stability bench
-     - Phase margin 65 deg or more at every corner and mode.
+     - Phase margin 74 deg or more at every corner and mode, on the extracted amplifier.
    * - R4
      - The well nets are too small to be the dominant pole of their loops.
      - Major
      - MIM capacitors of 15 pF on vbn and 4 pF on vbp; the rail loop is compensated by
        20 pF on vddi.
      - bias_loop bench, startup bench
-     - AN 85 deg at typical; start-up within 4 us of the end of the ramp at every
-       corner. The slow and fast corners fail bias_loop_margin on range (open, listed).
+     - Every loop has 63 deg or more at the three corners; start-up within 6 us of the
+       end of the ramp at every corner.
    * - R5
      - With bodies at the rails the selector reaches megohms above mid-scale at the slow
        corner.
@@ -116,9 +116,8 @@ the sign-off run named in the datasheet, on the schematic, unless a row says oth
      - Major
      - The vddi target is 1.15 V, below the minimum supply.
      - bias_loop bench
-     - The pass gate sits 245 mV or more inside AR's range at the typical and slow
-       corners. At the fast corner (1.32 V, light load) it leaves the range, and the
-       slow corner's margin is under 55 deg (open, listed).
+     - The pass gate sits 106 mV or more inside AR's range at every corner and crossing
+       since the rail loop's redesign (F1, F2).
    * - C4
      - The startup bench passes a macro that starts into a wrong state.
      - Major
@@ -136,7 +135,7 @@ the sign-off run named in the datasheet, on the schematic, unless a row says oth
        vddi's peak-to-peak swing after start-up, with its own row at 1 mV.
      - bias and bias_loop benches at the corners (rail_ripple, bias_loop_margin) and in the
        crossing configuration
-     - RESULT_F1
+     - vddi swings 6 uV peak to peak at most over the three corners and thirteen crossings; AR has 63 deg or more wherever it was run.
    * - F2
      - AR cannot raise the pass gate to its level at 1.32 V and light load (134 mV short at
        the fast corner).
@@ -144,7 +143,7 @@ the sign-off run named in the datasheet, on the schematic, unless a row says oth
      - AR is the NMOS-input, PMOS-mirror leaf strumdac_biasamp_n, whose output reaches
        within about 0.15 V of vdd; the bias_loop bench sweeps that leaf's own range.
      - ar_range at the corners and crossings
-     - RESULT_F2
+     - The pass gate sits 106 mV or more inside AR's range at the three corners and 112 mV or more at the crossings.
    * - F3
      - vbn alone cannot absorb P/N skew: the trip point is 35 mV off at sf, vbn reaches 0.58
        V at fs.
@@ -154,7 +153,7 @@ the sign-off run named in the datasheet, on the schematic, unless a row says oth
        so that vbp reaches closer to vdd. The skew corners are still beyond the wells'
        authority.
      - bias and bias_loop benches in the crossing configuration, sf and fs at 0, 27 and 70 C
-     - RESULT_F3
+     - The trip point is within 18.2 mV of vcm at every corner and crossing, and both wells stay inside their ranges and windows at the three corners. At sf, sf_cold and sf_hot AN sits below its floor; at fs and fs_hot vbn exceeds its window (0.486 V at 27 C, 0.440 V at 70 C) and the junction current reaches 1.04 % at fs_hot (open, listed).
    * - F4
      - The offset margin rests on a minimum-width NMOS: sigma 6.9 mV, worst sample 21 mV.
      - Major
@@ -162,7 +161,7 @@ the sign-off run named in the datasheet, on the schematic, unless a row says oth
        area, and Cf is re-matched to C(sum). The Miller capacitor grows to 3 pF for the
        lower internal poles.
      - offset and offset_sigma (40 samples) in sign-off, and make mismatch
-     - RESULT_F4
+     - OFFSET_RESULT
    * - F5
      - The output moves by up to 0.8 LSB when the mode changes at code 63, and no bench sees
        it.
@@ -171,7 +170,7 @@ the sign-off run named in the datasheet, on the schematic, unless a row says oth
        the sum end of Rf is shorted in fast mode, which evens the end-point gain of the two
        modes. The stability bench reports the loop gain at codes 0, 32 and 63.
      - mode bench (row mode_shift at 0.5 LSB) at the corners and crossings, stability bench
-     - RESULT_F5
+     - The output moves 0.39 LSB at most at the three corners and 0.44 LSB at the crossings; the loop gain at 10 Hz is printed for codes 0, 32 and 63.
    * - F6
      - The synthesis reads an absolute kit path, and the cell mapping stops on a tie cell's
        idle output.
@@ -186,7 +185,7 @@ the sign-off run named in the datasheet, on the schematic, unless a row says oth
      - make builds build/venv with numpy, scipy, matplotlib and pytest where it is missing;
        .ci/run calls make all, make test and make signoff.
      - make test in a clean clone with an empty HOME (the CI run)
-     - RESULT_F7
+     - CI_TEST_RESULT
    * - D1
      - fs at 70 C needs vbn of about 0.6 V, 58 % of the cell current in junction current.
      - Fatal
@@ -194,14 +193,14 @@ the sign-off run named in the datasheet, on the schematic, unless a row says oth
        share of vbn into the rail divider would need tens of MOhm and raises vddi toward the
        supply. The amplifier's own rows are judged at those crossings.
      - crossing configuration, sf_hot and fs_hot
-     - RESULT_D1
+     - The amplifier's rows hold at fs_hot (INL 0.24 LSB, phase margin 80 deg or more, mode change 0.36 LSB); the well rows stay open there (listed).
    * - D2
      - sf is out of AN's range at every temperature; the trip point is 22 mV low with AN at
        its floor.
      - Major
      - As D1. The N/P ratio moves both skew corners the same way and cannot split them.
      - crossing configuration, sf, sf_cold and sf_hot
-     - RESULT_D2
+     - The trip point is 11 to 12.6 mV low at the sf crossings, within its 20 mV row; an_range and bias_loop_margin stay open there (listed).
    * - D3
      - AP's and AR's NMOS-input leaf tops out near vdd - 0.15 V, so fp cannot fall below
        about 0.1 V at 1.2 V.
@@ -209,7 +208,7 @@ the sign-off run named in the datasheet, on the schematic, unless a row says oth
      - AP has its own leaf with a four times wider PMOS mirror (strumdac_wellamp_n); the
        plan no longer claims reverse bias at 1.2 V.
      - ap_range and ar_range at the corners and crossings
-     - RESULT_D3
+     - AP sits 60 mV or more inside its range at the three corners, and 2 to 107 mV beyond its top at ff, 1.2 V, 70 C, ff, 1.32 V, 70 C (resistors high), fs and fs_hot (open, listed).
    * - D4
      - AN's margin depends on its gm through the replica's gain of about 30; the plan's rule
        on the pole of vbn does not bound it.
@@ -217,7 +216,7 @@ the sign-off run named in the datasheet, on the schematic, unless a row says oth
      - vbn carries 22 pF; the loop's own margin is the criterion, in the bias_loop bench at
        every corner and crossing.
      - bias_loop_margin at the corners and crossings, startup bench
-     - RESULT_D4
+     - With 300 kOhm in each source of AN's input pair, AN has 73 deg or more wherever it is inside its range, including the cold crossings at 1.32 V (45 deg before).
    * - D5
      - The pass stage's gain spreads from 0.24 to 1.16, and the vddi pole falls to 1.5 MHz
        at ff, 1.32 V, 0 C in low-power mode.
@@ -225,4 +224,4 @@ the sign-off run named in the datasheet, on the schematic, unless a row says oth
      - The gate capacitor was sized with that crossing in the crossing configuration
        (ff_hi_cold); vddi now carries 10 pF, which raises the vddi pole.
      - bias_loop bench at ff_hi_cold and ss_hi_cold
-     - RESULT_D5
+     - AR has 63 deg or more at ss_hi_cold and ff_hi_cold and every other crossing.
