@@ -1,5 +1,4 @@
 strumdac_amp drawn: rail and output with the tap at vcm, read from a transient after a supply ramp
-.include spice/strumdac_gain.spice
 
 vsup vsup 0 pwl(0 0 10u {vdd})
 rsup vsup vdd 1
@@ -12,10 +11,12 @@ rmode_b dmode_b mode_b 1k
 
 xamp vcm sum out vdd 0 mode mode_b strumdac_amp
 
-* dac network with the tap at vcm, so the output sits at vcm too
+* rin and rf as in the dac, with the tap at vcm, so the output sits at vcm too
 vtap_src dtap 0 0.6
 rtap dtap tap 8k
-xgain tap sum out 0 strumdac_gain
+xrin tap sum 0 sky130_fd_pr__res_high_po w=0.35 l=398
+xrf sum out 0 sky130_fd_pr__res_high_po w=0.35 l=398
+xcf out sum sky130_fd_pr__cap_mim_m3_1 w=12.3 l=12.3
 cload out 0 10p
 
 .control
