@@ -69,7 +69,9 @@ go down to about 0.1 V with 30 mV of range left. vbn carries a 15 pF MIM capacit
 the loop's dominant pole. The replica stage has a gain of about 30 from vbn, so the loop's
 unity-gain frequency is about 30 times AN's gm over 15 pF. That frequency, not only the
 pole of vbn, must stay below a third of the replica-node pole at every corner, which the
-bias_loop bench shows by the loop's own margin.
+bias_loop bench shows by the loop's own margin. AN's input pair therefore has 300 kOhm in each
+source, which holds its gm near a third of the bare pair's whatever the supply, and its
+NMOS mirror is 4 um wide, which lowers the floor of its range to about 0.13 V.
 
 **AP, cell current.** A PMOS replica unit (gate at vcm, body vbp) feeds offset set-resistor
 legs, and AP drives vbp through a resistive feedback divider, so the PMOS current is partly

@@ -106,4 +106,593 @@ capacitor) lie over the devices and resistors. The block is 251.8 um x 189.5 um
 
 .. image:: img/strumdac_amp_layout.png
 
-CHARACTERISTICS
+Characteristics
+---------------
+
+From the sign-off run named in README.md, worst over both modes where a row is judged in
+both. The slow corner is ss, 1.2 V, 0 C with resistors and capacitors high, the fast corner
+ff, 1.32 V, 70 C with resistors and capacitors low. The netlist column gives extracted where
+the bench ran the drawn amplifier from its extracted layout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - typical
+     - slow
+     - fast
+     - unit
+     - netlist
+   * - function_typical
+     - max 1
+     - 0.227
+     -
+     -
+     - LSB
+     - extracted
+   * - function
+     - max 1
+     - 0.227
+     - 0.34
+     - 0.178
+     - LSB
+     - extracted
+   * - inl
+     - max 1
+     - 0.164
+     - 0.171
+     - 0.189
+     - LSB
+     - extracted
+   * - dnl
+     - max 0.5
+     - 0.0205
+     - 0.0202
+     - 0.0404
+     - LSB
+     - extracted
+   * - inl_yield
+     - min 0.95
+     -
+     - 1
+     -
+     -
+     - extracted
+   * - offset
+     - max 25
+     - 6.94
+     -
+     -
+     - mV
+     - extracted
+   * - offset_sigma (stretch)
+     - max 3
+     - 3.06
+     -
+     -
+     - mV
+     - extracted
+   * - phase_margin
+     - min 55
+     - 78.2
+     - 78
+     - 74.6
+     - deg
+     - extracted
+   * - settle_fast
+     - max 2
+     - 0.796
+     - 1.26
+     - 0.771
+     - us
+     - extracted
+   * - settle_lp
+     - max 20
+     - 1.67
+     - 2.64
+     - 1.09
+     - us
+     - extracted
+   * - supply_fast
+     - max 60
+     - 33.1
+     -
+     -
+     - uA
+     - extracted
+   * - supply_lp
+     - max 25
+     - 21.7
+     -
+     -
+     - uA
+     - extracted
+   * - bias_loop_margin
+     - min 55
+     - 82.6
+     - 79.9
+     - 84.1
+     - deg
+     - schematic
+   * - startup
+     - max 100
+     - 4.02
+     - 5.77
+     - 3.28
+     - us
+     - extracted
+   * - model_inl
+     - max 0.25
+     - not built
+     -
+     -
+     - LSB
+     -
+   * - logic_bench
+     - max 0
+     - not built
+     -
+     -
+     -
+     -
+   * - logic_reset
+     - max 0
+     - not built
+     -
+     -
+     -
+     -
+   * - logic_setup_slack
+     - min 0
+     - not built
+     -
+     -
+     - ns
+     -
+   * - logic_hold_slack
+     - min 0
+     - not built
+     -
+     -
+     - ns
+     -
+   * - logic_route
+     - max 0
+     - not built
+     -
+     -
+     -
+     -
+   * - selector_share
+     - max 0.15
+     - 0.0439
+     - 0.0874
+     - 0.0235
+     - LSB
+     - schematic
+   * - trip_error
+     - max 20
+     - 0.0731
+     - 0.0746
+     - 0.0457
+     - mV
+     - schematic
+   * - rail_ripple
+     - max 1
+     - 0
+     - 0
+     - 0
+     - mV
+     - schematic
+   * - junction_current
+     - max 1
+     - 0.000239
+     - 0.000907
+     - 0.0179
+     - %
+     - schematic
+   * - mode_ratio
+     - min 1.5
+     - 1.58
+     - 1.57
+     - 1.59
+     -
+     - extracted
+   * - an_range
+     - min 30
+     - 89.6
+     - 69.1
+     - 129
+     - mV
+     - schematic
+   * - ap_range
+     - min 30
+     - 170
+     - 323
+     - 59.6
+     - mV
+     - schematic
+   * - ar_range
+     - min 30
+     - 258
+     - 297
+     - 106
+     - mV
+     - schematic
+   * - startup_state
+     - max 1
+     - 0.00028
+     - 0.000697
+     - 2.61e-05
+     - LSB
+     - extracted
+   * - forward_bias_hot
+     - max 0.35
+     -
+     -
+     - 0.283
+     - V
+     - schematic
+   * - forward_bias_cold
+     - max 0.5
+     -
+     - 0.415
+     -
+     - V
+     - schematic
+   * - mode_shift
+     - max 0.5
+     - 0.297
+     - 0.0952
+     - 0.391
+     - LSB
+     - extracted
+
+Rows that are not met yet, the model, the logic bench and flow and their planted faults are
+listed in signoff/pending.
+
+Crossings
+---------
+
+The same run judges the short benches on the schematic at thirteen crossings of the supply,
+temperature and process ranges (signoff/strumdac_crossings.toml), with the limits of the
+rows above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - ss_hi_cold
+     - ff_lo_hot
+     - ff_lo_cold
+     - tt_hi_hot
+     - ss_lo_cold_rlow
+     - ff_hi_hot_rhigh
+     - sf
+     - fs
+     - ff_hi_cold
+     - sf_cold
+     - sf_hot
+     - fs_cold
+     - fs_hot
+     - unit
+     - netlist
+   * - inl
+     - max 1
+     - 0.163
+     - 0.196
+     - 0.165
+     - 0.162
+     - 0.2
+     - 0.161
+     - 0.171
+     - 0.191
+     - 0.153
+     - 0.192
+     - 0.164
+     - 0.175
+     - 0.236
+     - LSB
+     - schematic
+   * - dnl
+     - max 0.5
+     - 0.0183
+     - 0.0564
+     - 0.0232
+     - 0.0303
+     - 0.0243
+     - 0.0305
+     - 0.018
+     - 0.0327
+     - 0.022
+     - 0.0218
+     - 0.02
+     - 0.0253
+     - 0.205
+     - LSB
+     - schematic
+   * - phase_margin
+     - min 55
+     - 82.5
+     - 84.3
+     - 80.9
+     - 85.6
+     - 72.5
+     - 69.2
+     - 79.5
+     - 86.9
+     - 79.6
+     - 77.2
+     - 82.1
+     - 88.7
+     - 89.6
+     - deg
+     - schematic
+   * - bias_loop_margin
+     - min 55
+     - 77.9
+     - 0
+     - 82.1
+     - 80.5
+     - 73.2
+     - 0
+     - 0
+     - 0
+     - 79
+     - 0
+     - 0
+     - 84.6
+     - 0
+     - deg
+     - schematic
+   * - trip_error
+     - max 20
+     - 0.0873
+     - 0.0507
+     - 0.0733
+     - 0.0671
+     - 0.0682
+     - 0.0697
+     - 12.2
+     - 0.631
+     - 0.0782
+     - 12.6
+     - 11.5
+     - 0.0156
+     - 18.2
+     - mV
+     - schematic
+   * - junction_current
+     - max 1
+     - 0.000761
+     - 0.0147
+     - 7.94e-05
+     - 0.00838
+     - 0.00166
+     - 0.00813
+     - 0.012
+     - 0.229
+     - 8.53e-05
+     - 0.00508
+     - 0.0298
+     - 0.0245
+     - 1.04
+     - %
+     - schematic
+   * - an_range
+     - min 30
+     - 54.3
+     - 134
+     - 131
+     - 92.3
+     - 96.4
+     - 93.6
+     - -134
+     - 234
+     - 138
+     - -129
+     - -134
+     - 296
+     - 202
+     - mV
+     - schematic
+   * - ap_range
+     - min 30
+     - 432
+     - -46.1
+     - 141
+     - 165
+     - 347
+     - -1.64
+     - 332
+     - -39.8
+     - 246
+     - 377
+     - 245
+     - 32.5
+     - -107
+     - mV
+     - schematic
+   * - ar_range
+     - min 30
+     - 351
+     - 221
+     - 322
+     - 178
+     - 232
+     - 112
+     - 205
+     - 222
+     - 253
+     - 219
+     - 171
+     - 277
+     - 186
+     - mV
+     - schematic
+   * - rail_ripple
+     - max 1
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0.006
+     - 0
+     - 0
+     - 0
+     - 0.004
+     - 0.006
+     - mV
+     - schematic
+   * - forward_bias_hot
+     - max 0.35
+     -
+     - 0.275
+     -
+     - 0.241
+     -
+     - 0.248
+     -
+     -
+     -
+     -
+     - 0.345
+     -
+     - 0.44
+     - V
+     - schematic
+   * - forward_bias_cold
+     - max 0.5
+     - 0.409
+     -
+     - 0.268
+     -
+     - 0.442
+     -
+     -
+     -
+     - 0.271
+     - 0.47
+     -
+     - 0.482
+     -
+     - V
+     - schematic
+   * - forward_bias_room
+     - max 0.44
+     -
+     -
+     -
+     -
+     -
+     -
+     - 0.426
+     - 0.486
+     -
+     -
+     -
+     -
+     -
+     - V
+     - schematic
+   * - mode_shift
+     - max 0.5
+     - 0.158
+     - 0.362
+     - 0.329
+     - 0.379
+     - 0.322
+     - 0.437
+     - 0.119
+     - 0.377
+     - 0.374
+     - 0.185
+     - 0.255
+     - 0.368
+     - 0.363
+     - LSB
+     - schematic
+
+The amplifier's own rows hold at every crossing. At the skew corners sf and fs the two wells
+lack the authority to hold both loops inside their ranges (the trip point itself stays
+within 20 mV), at fs the NMOS well exceeds its forward-bias window, and at ff with 1.2 V and
+70 C AP reaches the top of its range while AN holds the trip point. These rows are listed in
+signoff/pending.
+
+Mismatch
+--------
+
+``make mismatch`` runs the offset and linearity benches over 40 fixed-seed mismatch samples
+in each mode at the three corners, with the amplifier from its extracted layout (`signoff
+sim`, run on 2026-12-24 on the circuit of this release). Every sample of both benches also passed
+its small-step check, so none latched.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - mode
+     - offset sigma, mV
+     - worst offset, mV
+     - worst INL, LSB
+     - samples within 1 LSB INL
+   * - typical
+     - low-power
+     - 3.06
+     - 6.94
+     - 0.210
+     - 40 of 40
+   * - typical
+     - fast
+     - 1.88
+     - 4.34
+     - 0.187
+     - 40 of 40
+   * - slow
+     - low-power
+     - 3.18
+     - 7.51
+     - 0.219
+     - 40 of 40
+   * - slow
+     - fast
+     - 1.98
+     - 4.49
+     - 0.196
+     - 40 of 40
+   * - fast
+     - low-power
+     - 2.97
+     - 6.63
+     - 0.264
+     - 40 of 40
+   * - fast
+     - fast
+     - 1.82
+     - 4.19
+     - 0.192
+     - 40 of 40
+
+No sample failed. The offset sigma meets the design target of 4 mV in both modes, and the
+specification's 3 mV stretch in fast mode only. The sign-off run judges offset at the
+typical corner and INL yield at the slow corner, with its own seeds.
+
+Curves
+------
+
+The plots are made by scripts/plot_results.py from the same run's bench folders.
+
+.. image:: img/transfer_inl.png
+
+Transfer curve and INL against the line through codes 0 and 63, typical corner, both modes,
+amplifier extracted.
+
+.. image:: img/settling.png
+
+Full-scale steps (code 0 to 63 at 1 us and back) into 10 pF at the slow corner, amplifier
+extracted.

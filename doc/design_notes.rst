@@ -149,7 +149,7 @@ the cold crossings at 1.32 V still read 45 and 51 deg (ss, 1.32 V, 0 C) and 53 d
 the replica's gain of about 30 multiplies AN's gm into the crossover. AN's input pair now
 has 300 kOhm in each source, which holds its gm near a third of the bare pair's, and its
 NMOS mirror is 4 um wide, which lowers the floor of its range to about 0.13 V. AN now has
-80 deg or more at every corner and crossing where it is inside its range (crossing run,
+73 deg or more at every corner and crossing where it is inside its range (sign-off run,
 schematic).
 
 Skew corners beyond the wells' authority
@@ -191,3 +191,13 @@ vbp within about 50 mV of vddi, above what an amplifier output reaches at 1.2 V.
 There AP stops regulating the cell current, and AN alone holds the trip point, with vbn at
 0.27 V (ff, 1.2 V, 70 C), inside the window. The row ap_range stays listed at those
 crossings.
+
+Offset sigma after AN's degeneration
+------------------------------------
+
+The sign-off run before AN's input pair was degenerated read an offset sigma of 2.15 mV in
+low-power mode at typical (40 samples); the run after it reads 3.06 mV on the same seeds,
+with the worst sample moving from 4.2 to 6.9 mV. A likely cause is AN's DC gain, which fell
+by about three, so that the replica loop's own mismatch leaves a larger shared trip error;
+that was not checked. The design target of 4 mV still holds
+at the three corners, and the 3 mV stretch row is met in fast mode only.

@@ -161,7 +161,7 @@ contains it, and the crossings on the schematic), unless a row says otherwise.
        area, and Cf is re-matched to C(sum). The Miller capacitor grows to 3 pF for the
        lower internal poles.
      - offset and offset_sigma (40 samples) in sign-off, and make mismatch
-     - OFFSET_RESULT
+     - Offset sigma 3.06 mV in low-power and 1.88 mV in fast mode at typical over 40 samples, worst sample 6.94 mV (sign-off run); 3.18 mV at most at the slow and fast corners (make mismatch). The 3 mV stretch row is met in fast mode only.
    * - F5
      - The output moves by up to 0.8 LSB when the mode changes at code 63, and no bench sees
        it.
@@ -185,7 +185,7 @@ contains it, and the crossings on the schematic), unless a row says otherwise.
      - make builds build/venv with numpy, scipy, matplotlib and pytest where it is missing;
        .ci/run calls make all, make test and make signoff.
      - make test in a clean clone with an empty HOME (the CI run)
-     - CI_TEST_RESULT
+     - The CI run in a clean clone with an empty HOME built the environment and passed its 38 tests.
    * - D1
      - fs at 70 C needs vbn of about 0.6 V, 58 % of the cell current in junction current.
      - Fatal

@@ -23,13 +23,46 @@ strumdac is a 6-bit voltage-output DAC macro for SKY130 that sets the comparator
 
 ## Results
 
-RESULTS_INTRO
+Every figure below comes from the sign-off run made on 2026-12-24 in a clean clone with an empty HOME, as CI runs it (`.ci/run`, 22 minutes on 8 cores). Corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.2 V, 0 C, resistors and capacitors high) and fast (ff, 1.32 V, 70 C, low). Where a row is judged in both modes, the worst mode is given.
 
-MAIN_TABLE
+| row | limit | typical | slow | fast | unit | netlist |
+|---|---|---|---|---|---|---|
+| function_typical | max 1 | 0.227 |  |  | LSB | extracted |
+| function | max 1 | 0.227 | 0.34 | 0.178 | LSB | extracted |
+| inl | max 1 | 0.164 | 0.171 | 0.189 | LSB | extracted |
+| dnl | max 0.5 | 0.0205 | 0.0202 | 0.0404 | LSB | extracted |
+| inl_yield | min 0.95 |  | 1 |  |  | extracted |
+| offset | max 25 | 6.94 |  |  | mV | extracted |
+| offset_sigma (stretch) | max 3 | 3.06 |  |  | mV | extracted |
+| phase_margin | min 55 | 78.2 | 78 | 74.6 | deg | extracted |
+| settle_fast | max 2 | 0.796 | 1.26 | 0.771 | us | extracted |
+| settle_lp | max 20 | 1.67 | 2.64 | 1.09 | us | extracted |
+| supply_fast | max 60 | 33.1 |  |  | uA | extracted |
+| supply_lp | max 25 | 21.7 |  |  | uA | extracted |
+| bias_loop_margin | min 55 | 82.6 | 79.9 | 84.1 | deg | schematic |
+| startup | max 100 | 4.02 | 5.77 | 3.28 | us | extracted |
+| model_inl | max 0.25 | not built |  |  | LSB |  |
+| logic_bench | max 0 | not built |  |  |  |  |
+| logic_reset | max 0 | not built |  |  |  |  |
+| logic_setup_slack | min 0 | not built |  |  | ns |  |
+| logic_hold_slack | min 0 | not built |  |  | ns |  |
+| logic_route | max 0 | not built |  |  |  |  |
+| selector_share | max 0.15 | 0.0439 | 0.0874 | 0.0235 | LSB | schematic |
+| trip_error | max 20 | 0.0731 | 0.0746 | 0.0457 | mV | schematic |
+| rail_ripple | max 1 | 0 | 0 | 0 | mV | schematic |
+| junction_current | max 1 | 0.000239 | 0.000907 | 0.0179 | % | schematic |
+| mode_ratio | min 1.5 | 1.58 | 1.57 | 1.59 |  | extracted |
+| an_range | min 30 | 89.6 | 69.1 | 129 | mV | schematic |
+| ap_range | min 30 | 170 | 323 | 59.6 | mV | schematic |
+| ar_range | min 30 | 258 | 297 | 106 | mV | schematic |
+| startup_state | max 1 | 0.00028 | 0.000697 | 2.61e-05 | LSB | extracted |
+| forward_bias_hot | max 0.35 |  |  | 0.283 | V | schematic |
+| forward_bias_cold | max 0.5 |  | 0.415 |  | V | schematic |
+| mode_shift | max 0.5 | 0.297 | 0.0952 | 0.391 | LSB | extracted |
 
 The table is typed out by `scripts/results_table.py` from that run's values.csv; the netlist column says whether a row's bench ran the drawn amplifier from its extracted layout (the string, selector, gain network and logic stay schematic) or the schematic alone. In the same run the planted faults cross_pair_strong (the OTA's cross-coupled pair doubled, in the netlist and the layout script) made the offset row fail and pmos_in_deep_nwell (a replica PMOS moved into the deep n-well) made LVS fail, as they must.
 
-The drawn amplifier (signoff/strumdac_amp.toml) passes DRC with no error, matches its schematic in LVS, is extracted with capacitance only and measures AMP_AREA.
+The drawn amplifier (signoff/strumdac_amp.toml) passes DRC with no error, matches its schematic in LVS, is extracted with capacitance only and measures 47,704 um2 (251.8 um x 189.5 um, 0.048 mm2, against the plan's 0.04 mm2).
 
 The short benches also run at thirteen crossings of the supply, temperature and process ranges (signoff/strumdac_crossings.toml, schematic). Their results are in the datasheet. The amplifier's rows (INL, DNL, phase margin, mode change) are met at every crossing. At the skew corners sf and fs, and at ff with 1.2 V and 70 C, a well loop leaves its range, and at fs the NMOS well exceeds its forward-bias window; those rows are listed in `signoff/pending` with their figures and the three attempts recorded in doc/design_notes.rst.
 
@@ -47,7 +80,7 @@ The tests of the measurement scripts:
 
 Both build the Python environment (build/venv, with numpy, scipy, matplotlib and pytest) where it is missing. `make layout` draws the amplifier into build/layout and writes its LVS netlist, `make picture` renders doc/img/strumdac_amp_layout.png, and `make mismatch` runs the offset and linearity benches over 40 mismatch samples at the three corners, which is too long for CI.
 
-CI (`.ci/run`) runs `make all`, `make test` and `make signoff`, which calls `signoff run` on every configuration in signoff/. CI_TIME
+CI (`.ci/run`) runs `make all`, `make test` and `make signoff`, which calls `signoff run` on every configuration in signoff/. The whole CI run took 1321 s (22 minutes) on 8 cores in a clean clone.
 
 ## Tools
 
