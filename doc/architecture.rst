@@ -65,9 +65,9 @@ resistor-fed bias, so every loop has gain from the first microsecond.
 **AN, trip point.** A replica inverter (unit cell on vddi, vbn and vbp) with its input at
 vcm has its output held at vcm by AN driving vbn. AN is a PMOS-input stage with an NMOS
 mirror (strumdac_biasamp), whose output reaches within about 60 mV of vss so that vbn can
-go down to about 0.1 V with 30 mV of range left. vbn carries a 15 pF MIM capacitor and is
+go down to about 0.1 V with 30 mV of range left. vbn carries 22 pF of MIM capacitance and is
 the loop's dominant pole. The replica stage has a gain of about 30 from vbn, so the loop's
-unity-gain frequency is about 30 times AN's gm over 15 pF. That frequency, not only the
+unity-gain frequency is about 30 times AN's gm over 22 pF. That frequency, not only the
 pole of vbn, must stay below a third of the replica-node pole at every corner, which the
 bias_loop bench shows by the loop's own margin. AN's input pair therefore has 300 kOhm in each
 source, which holds its gm near a third of the bare pair's whatever the supply, and its

@@ -88,8 +88,9 @@ and the replica takes one unit with a three times larger set resistor, so that t
 at the same voltages in both modes.
 
 After power-up, rst_n must be held low until vdd has settled. The output reaches its code
-within about 6 us of the end of a 10 us supply ramp at every corner (startup bench). A
-change of mode with the code held moves the output by less than 0.5 LSB (mode bench).
+within 5.8 us of the end of a 10 us supply ramp at every corner (startup bench, sign-off
+run, amplifier extracted). A change of mode with the code held moves the output by 0.39 LSB
+at most (mode bench, sign-off run, amplifier extracted).
 
 Layout
 ------
