@@ -11,29 +11,53 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from measure.dac import codes_from, errors_lsb  # noqa: E402
-from measure.records import read_records, table  # noqa: E402
+from measure.records import one, read_records, table  # noqa: E402
 
 RUN = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/strumdac/spec")
 OUT = Path("doc/img")
 MODES = {"fast_1": "fast mode", "fast_0": "low-power mode"}
+CORNERS = ("typical", "slow", "fast")
+
+
+def linearity_outputs(corner, suffix):
+    path = RUN / "linearity" / f"{corner}_{suffix}" / "linearity.txt"
+    return codes_from(table(read_records(path), "vout", 2, path), path)
 
 
 def inl_plot():
-    figure, (transfer, inl) = plt.subplots(1, 2, figsize=(8, 3.2), dpi=80)
-    for suffix, label in MODES.items():
-        path = RUN / "linearity" / f"typical_{suffix}" / "linearity.txt"
-        outputs = codes_from(table(read_records(path), "vout", 2, path), path)
-        codes = sorted(outputs)
-        errors, _, _ = errors_lsb(outputs)
-        transfer.plot(codes, [outputs[c] for c in codes], label=label)
-        inl.plot(codes, [errors[c] for c in codes], marker=".", label=label)
-    transfer.set(xlabel="code", ylabel="out (V)", title="transfer, typical")
-    inl.set(xlabel="code", ylabel="INL (LSB)", title="INL, typical", ylim=(-1, 1))
-    for axes in (transfer, inl):
-        axes.grid(True, alpha=0.3)
-        axes.legend(fontsize=8)
+    figure, axes = plt.subplots(2, 2, figsize=(8, 5), dpi=80, sharex=True)
+    for column, (suffix, label) in enumerate(MODES.items()):
+        for corner in CORNERS:
+            outputs = linearity_outputs(corner, suffix)
+            codes = sorted(outputs)
+            errors, _, _ = errors_lsb(outputs)
+            inl = [errors[c] for c in codes]
+            dnl = [0.0] + [errors[c] - errors[c - 1] for c in codes[1:]]
+            axes[0, column].plot(codes, inl, marker=".", label=corner)
+            axes[1, column].plot(codes, dnl, marker=".", label=corner)
+        axes[0, column].set(title=f"INL, {label}", ylabel="INL (LSB)", ylim=(-0.5, 0.5))
+        axes[1, column].set(title=f"DNL, {label}", ylabel="DNL (LSB)", xlabel="code", ylim=(-0.25, 0.25))
+    for panel in axes.flat:
+        panel.grid(True, alpha=0.3)
+        panel.legend(fontsize=7)
     figure.tight_layout()
-    figure.savefig(OUT / "transfer_inl.png")
+    figure.savefig(OUT / "inl_dnl.png")
+
+
+def offset_plot():
+    figure, panel = plt.subplots(figsize=(5, 3.2), dpi=80)
+    for suffix, label in MODES.items():
+        folders = sorted((RUN / "offset").glob(f"typical_{suffix}_sample_*"))
+        if not folders:
+            raise SystemExit(f"no offset samples for typical_{suffix} in {RUN}")
+        offsets = [one(read_records(folder / "offset.txt"), "vos") * 1e3 for folder in folders]
+        panel.hist(offsets, bins=np.arange(-10, 10.5, 1), alpha=0.6,
+                   label=f"{label}, {len(offsets)} samples, sigma {np.std(offsets, ddof=1):.2f} mV")
+    panel.set(xlabel="input-referred offset (mV)", ylabel="samples", title="offset before trim, typical")
+    panel.grid(True, alpha=0.3)
+    panel.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(OUT / "offset_histogram.png")
 
 
 def settling_plot():
@@ -58,3 +82,4 @@ if __name__ == "__main__":
     OUT.mkdir(parents=True, exist_ok=True)
     inl_plot()
     settling_plot()
+    offset_plot()

@@ -18,12 +18,23 @@ def load(path):
     return config
 
 
+# command benches: what each one simulates or reads
+COMMAND_VIEWS = {
+    "model": "model, extracted",
+    "logic": "RTL, gate-level",
+    "flow": "routed",
+}
+
+
 def views(config):
     """What each bench simulates: the drawn amplifier where the deck instantiates it."""
     drawn = any(cell.get("layout") for cell in config.get("cell", []))
     result = {}
     for bench in config.get("bench", []):
-        deck = Path(bench["deck"]).read_text() if "deck" in bench else ""
+        if "command" in bench:
+            result[bench["name"]] = COMMAND_VIEWS.get(bench["name"], "")
+            continue
+        deck = Path(bench["deck"]).read_text()
         uses_amp = re.search(r"^x\S*\s.*\bstrumdac_(amp|core|strumdac)\s*$", deck, re.M) is not None
         result[bench["name"]] = "extracted" if drawn and uses_amp else "schematic"
     return result
