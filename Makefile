@@ -15,7 +15,7 @@ CTRL := build/ctrl/strumdac_ctrl.spice
 LVS := build/lvs/strumdac_amp.spice
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all venv netlists ctrl layout picture function test signoff mismatch cases decks clean
+.PHONY: all venv netlists ctrl logic flow layout picture function test signoff mismatch cases decks clean
 
 all: venv netlists ctrl layout
 
@@ -44,6 +44,14 @@ build/ctrl/strumdac_ctrl.v: rtl/strumdac_ctrl.sv synth/strumdac_ctrl.ys
 
 $(CTRL): build/ctrl/strumdac_ctrl.v scripts/ctrl_to_spice.py | venv
 	$(PYTHON) scripts/ctrl_to_spice.py
+
+# the logic's testbench and reset test in Icarus, on the RTL and the synthesised netlist
+logic: build/ctrl/strumdac_ctrl.v
+	python3 scripts/logic_bench.py
+
+# the stock OpenROAD flow on the synthesised netlist, into build/flow
+flow: build/ctrl/strumdac_ctrl.v
+	flow/run.sh
 
 layout: build/layout/strumdac_amp.gds $(LVS)
 

@@ -255,3 +255,49 @@ output stage keeps eight of its sixteen units on, and a 6.4 kOhm unit at the sum
 is shorted by a transmission gate in fast mode, which evens the end-point gain of the two
 modes. The gate sits where both of its terminals stay near vcm, so its resistance does not
 move with the code.
+
+Control logic
+-------------
+
+strumdac_ctrl holds the code and the mode in seven flip-flops with asynchronous reset. They
+are clocked through a dlclkp_1 clock gate enabled by load, so that code and fast are taken
+together on a rising clk edge while load is high and the registers see no clock edge while
+load is low. The gate's latch holds load while clk is high, so load must meet setup to the
+rising edge only. Kit cells drive the outputs: buf_8 and inv_8 for the selector lines, buf_2
+and inv_2 for the amplifier's mode switches.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Register
+     - Bits
+     - Reset
+     - Drives
+   * - code_q
+     - 6
+     - 0
+     - s[5:0], s_b[5:0]
+   * - fast_q
+     - 1
+     - 0 (low-power mode)
+     - mode, mode_b
+
+rst_n must rise while load is low. The gate then holds the register clock still, so the
+release of reset is not timed.
+
+The testbench runs in Icarus on the RTL and on the Yosys netlist, both with the kit's
+functional cell models. It resets the logic with every input active, loads every code in
+each mode on consecutive edges, changes code and fast with load low, loads on single and
+alternate edges, raises load for less than a period between two rising edges, changes the
+mode with the code held, and resets in the middle of a cycle. After every cycle it compares
+each output and the number of gated clock edges with its own expectation. A reset test
+starts with every input unknown and counts the output bits that are still unknown once
+rst_n is low, while the clock runs with load low.
+
+The stock OpenROAD flow places and routes the same Yosys netlist that scripts/ctrl_to_spice.py
+maps for the transistor benches, and repairs timing at ss_n40C_1v28 and ff_n40C_1v56 with a
+5 % derate. The kit has no Liberty at 1.2 to 1.32 V, and these are its nearest libraries.
+Inputs are constrained with 10 ns of maximum and zero minimum external delay, so hold is met
+at the pins by the macro alone. The run checks that the routed design starts from that
+netlist and keeps the RTL's kit cells, reads setup and hold slack with extracted wires,
+counts DRC and antenna violations, and writes the pin timing of the datasheet.

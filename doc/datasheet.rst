@@ -38,7 +38,7 @@ Pins
      - register clock, 50 MHz at most
    * - rst_n
      - digital in
-     - asynchronous reset, active low: code 0, low-power mode
+     - asynchronous reset, active low: code 0, low-power mode; must rise while load is low
    * - load
      - digital in
      - sampled on the rising clk edge; when high, code and fast are taken together
@@ -91,6 +91,88 @@ After power-up, rst_n must be held low until vdd has settled. The output reaches
 within 5.8 us of the end of a 10 us supply ramp at every corner (startup bench, sign-off
 run, amplifier extracted). A change of mode with the code held moves the output by 0.39 LSB
 at most (mode bench, sign-off run, amplifier extracted).
+
+Logic timing
+------------
+
+Times are in ns at the macro's pins, against the rising edge of clk, and include the clock
+gate and clock tree inside the macro. They come from the routed logic with extracted wires and
+a 5 % derate (flow/run.sh, build/flow/timing.txt). The slow corner is the kit's
+ss_n40C_1v28 library and the fast corner its ff_n40C_1v56 library, the nearest to the supply
+range. The outputs carry their routed wires alone. A negative hold time means that the input
+may change before the edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input
+     - Corner
+     - Setup
+     - Hold
+   * - code
+     - slow
+     - 4.006
+     - -1.578
+   * - fast
+     - slow
+     - 3.998
+     - -1.650
+   * - load
+     - slow
+     - 5.538
+     - -3.703
+   * - code
+     - fast
+     - 0.452
+     - -0.267
+   * - fast
+     - fast
+     - 0.450
+     - -0.278
+   * - load
+     - fast
+     - 0.791
+     - -0.672
+
+.. list-table::
+   :header-rows: 1
+
+   * - Output
+     - Corner
+     - Clock to output, min
+     - Clock to output, max
+   * - s
+     - slow
+     - 4.826
+     - 5.438
+   * - s_b
+     - slow
+     - 4.318
+     - 5.026
+   * - mode
+     - slow
+     - 4.097
+     - 4.962
+   * - mode_b
+     - slow
+     - 3.841
+     - 4.447
+   * - s
+     - fast
+     - 0.847
+     - 0.951
+   * - s_b
+     - fast
+     - 0.763
+     - 0.860
+   * - mode
+     - fast
+     - 0.719
+     - 0.836
+   * - mode_b
+     - fast
+     - 0.656
+     - 0.768
 
 Layout
 ------

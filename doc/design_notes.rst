@@ -67,6 +67,44 @@ Reset in the logic bench
 With rst_n low from time 0, Icarus never sees a falling edge on the asynchronous reset, and
 the flip-flops stay unknown. The bench now drives rst_n from 1 to 0 after time 0.
 
+Gated-clock count during reset
+------------------------------
+
+The first logic testbench held load high during reset and expected no edge on the gated
+clock, so it reported one failure on the RTL and one on the netlist. The clock gate passes
+every edge while load is high, reset or not, and only the registers ignore it. The bench now
+expects that edge and checks that the outputs stay at their reset values.
+
+Hold repair on load in the stock flow
+-------------------------------------
+
+The first flow run stopped in the clock-tree step with RSZ-3009 (insert_buffer failed on
+load). The clock gate was marked dont_touch to keep it a dlclkp_1, and the resizer then found
+no load on the net from the pin load when it tried to add hold delay ahead of the gate, whose
+hold slack at the fast corner (44 ps) was below the 0.1 ns margin. The gate is now kept at its
+size by placing dlclkp_2 and dlclkp_4 on the dont_use list, and only the selector and mode
+drivers are dont_touch. The run script checks that every kit cell of the RTL is still in
+place after routing.
+
+Hold at the slow corner
+-----------------------
+
+Before the clock tree was built, hold slack from code to the registers was -0.94 ns at the
+slow corner and -0.18 ns at the fast corner, with zero minimum input delay. The clock reaches
+the registers through the clock gate (0.79 ns at ss_n40C_1v28) while the data arrive
+directly. The flow now repairs hold at both corners with eight dlygate4sd3_1 cells on code,
+fast and load, which gives 0.27 ns of hold slack at the fast corner and 1.58 ns at the slow
+one.
+
+Mapping a netlist with a tie cell
+---------------------------------
+
+With the clock gate's enable tied high (the planted fault load_gate_bypassed), Yosys adds a
+conb_1 whose LO pin it leaves out of both the connections and the port directions of the
+JSON netlist. scripts/ctrl_to_spice.py then stops on that pin, so `make ctrl` fails on such a
+netlist. The fault is built with the Verilog netlist alone (its logic bench needs nothing
+more), and the mapping script is unchanged.
+
 End-point LSB in low-power mode
 -------------------------------
 

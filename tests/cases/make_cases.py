@@ -127,6 +127,64 @@ def record_cases():
     write("record_empty.txt", [])
 
 
+def logic_cases():
+    failed = ["fail fast load: s is 000000, expected 101010 at 150000 ps",
+              "fail fast load: s_b is 111111, expected 010101 at 150000 ps",
+              "fail hold with load low: mode is 000001, expected 000000 at 870000 ps"]
+    finish = "tb/strumdac_ctrl_tb.sv:164: $finish called at 5340000 (1ps)"
+    write("logic_pass.log", ["checks = 1240", "failures = 0", "end of logic bench", finish])
+    write("logic_three_fails.log", failed + ["checks = 1240", "failures = 3", "end of logic bench", finish])
+    write("logic_stopped.log", failed[:1])
+    write("logic_miscounted.log", failed + ["checks = 1240", "failures = 2", "end of logic bench", finish])
+    write("logic_garbled.log", ["checks = 1240", "failures = none", "end of logic bench", finish])
+    write("logic_nothing_checked.log", ["checks = 0", "failures = 0", "end of logic bench", finish])
+    write("reset_two_unknown.log", ["unknown output bit 13 at 25000 ps", "unknown output bit 0 at 25000 ps",
+                                    "samples = 22", "unknown_outputs = 2", "end of reset test"])
+    write("reset_stopped.log", ["unknown output bit 13 at 25000 ps", "samples = 22"])
+
+
+def flow_report(setup, hold, antennas=0, cells=None, last=True, extra=()):
+    """A report as flow/report.tcl writes it; setup and hold map corner to worst slack."""
+    libraries = {"slow": "sky130_fd_sc_hd__ss_n40C_1v28", "fast": "sky130_fd_sc_hd__ff_n40C_1v56"}
+    kept = {"load_gate": "dlclkp_1", "mode_drive": "buf_2", "mode_b_drive": "inv_2"}
+    for k in range(6):
+        kept[f"select_drive\\[{k}\\].true_drive"] = "buf_8"
+        kept[f"select_drive\\[{k}\\].complement_drive"] = "inv_8"
+    kept.update(cells or {})
+    lines = [f"library {corner} {name}" for corner, name in libraries.items()]
+    lines += [f"cell {name} sky130_fd_sc_hd__{cell}" for name, cell in kept.items()]
+    lines += ["period 20.000000", f"antenna_violations {antennas}"]
+    for corner in libraries:
+        lines += [f"slack {corner} setup {setup[corner]}", f"slack {corner} hold {hold[corner]}"]
+    for corner, scale in (("slow", 1.0), ("fast", 0.125)):
+        lines += [f"input {corner} code {20 - 4.0 * scale:.6f} {1.5 * scale:.6f}",
+                  f"input {corner} fast {20 - 3.9 * scale:.6f} {1.6 * scale:.6f}",
+                  f"input {corner} load {20 - 5.5 * scale:.6f} {3.7 * scale:.6f}",
+                  f"output {corner} s {20 - 5.4 * scale:.6f} {4.8 * scale:.6f}",
+                  f"output {corner} s_b {20 - 5.0 * scale:.6f} {4.3 * scale:.6f}",
+                  f"output {corner} mode {20 - 4.9 * scale:.6f} {4.1 * scale:.6f}",
+                  f"output {corner} mode_b {20 - 4.4 * scale:.6f} {3.8 * scale:.6f}"]
+    lines += list(extra)
+    return lines + (["end"] if last else [])
+
+
+def flow_cases():
+    write("flow_slow_setup_fast_hold.txt", flow_report({"slow": 4.4, "fast": 9.2}, {"slow": 1.6, "fast": 0.27}, 1))
+    write("flow_fast_setup_slow_hold.txt", flow_report({"slow": 9.2, "fast": 4.4}, {"slow": 0.27, "fast": 1.6}))
+    write("flow_truncated.txt", flow_report({"slow": 4.4, "fast": 9.2}, {"slow": 1.6, "fast": 0.27}, last=False))
+    write("flow_garbled.txt", flow_report({"slow": 4.4, "fast": "9.2ns"}, {"slow": 1.6, "fast": 0.27}))
+    write("flow_no_output.txt", [line for line in flow_report({"slow": 4.4, "fast": 9.2}, {"slow": 1.6, "fast": 0.27})
+                                 if not line.startswith("output fast mode_b")])
+    write("flow_resized_driver.txt", flow_report({"slow": 4.4, "fast": 9.2}, {"slow": 1.6, "fast": 0.27},
+                                                 cells={"select_drive\\[3\\].true_drive": "buf_4"}))
+    drc = ["violation type: Short", "    srcs: net12 net14", "    bbox = ( 20.1, 31.2 ) - ( 20.4, 31.5 ) on Layer met1",
+           "violation type: Metal Spacing", "    srcs: net3 PIN/code[2]", "    bbox = ( 4.1, 12.0 ) - ( 4.2, 12.3 ) on Layer met2"]
+    write("flow_drc_two.rpt", drc)
+    write("flow_route_two.log", ["[INFO DRT-0199]   Number of violations = 5.", "[INFO DRT-0199]   Number of violations = 2."])
+    write("flow_route_zero.log", ["[INFO DRT-0199]   Number of violations = 5.", "[INFO DRT-0199]   Number of violations = 0."])
+    write("flow_route_cut.log", ["[INFO DRT-0195] Start detailed routing."])
+
+
 if __name__ == "__main__":
     record_cases()
     linearity_cases()
@@ -135,3 +193,5 @@ if __name__ == "__main__":
     loop_cases()
     startup_cases()
     selector_cases()
+    logic_cases()
+    flow_cases()

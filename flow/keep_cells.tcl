@@ -1,0 +1,5 @@
+foreach pattern {select_drive* mode_drive mode_b_drive} {
+  foreach inst [get_cells $pattern] {
+    set_dont_touch $inst
+  }
+}

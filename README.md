@@ -74,6 +74,11 @@ The main job, the whole macro with its logic at the typical corner (reset, then 
 
     make function
 
+The logic's testbench and reset test in Icarus, on the RTL and the synthesised netlist, and the stock OpenROAD flow on that netlist (into build/flow, with the pin timing in build/flow/timing.txt, about 75 s on one core):
+
+    make logic
+    make flow
+
 The tests of the measurement scripts:
 
     make test
@@ -84,7 +89,7 @@ CI (`.ci/run`) runs `make all`, `make test` and `make signoff`, which calls `sig
 
 ## Tools
 
-The project needs the machine's tools where they are installed: ngspice 45, xschem, Magic, netgen and KLayout (with its Python module in `PYTHON_EXE`, for the layout picture), Yosys (with read_slang), Icarus Verilog, GNU make, Python 3 with venv, and the SKY130 kit under `PDK_ROOT`. Sign-off uses the `signoff` command, which the project does not contain. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+The project needs the machine's tools where they are installed: ngspice 45, xschem, Magic, netgen and KLayout (with its Python module in `PYTHON_EXE`, for the layout picture), Yosys (with read_slang), Icarus Verilog, OpenROAD with the stock OpenROAD flow under `FLOW_HOME`, GNU make, Python 3 with venv, and the SKY130 kit under `PDK_ROOT`. Sign-off uses the `signoff` command, which the project does not contain. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 ## Layout of the repository
 
@@ -94,9 +99,11 @@ The project needs the machine's tools where they are installed: ngspice 45, xsch
 | spice/ | hand-written subcircuits of the levels above, and the string and selector typed out by scripts/gen_string_selector.py |
 | layout/ | the Magic script that draws strumdac_amp |
 | rtl/, synth/ | the control logic in SystemVerilog and its Yosys script |
-| scripts/ | netlist generators, the logic-to-SPICE mapping by pin name, the results table, the datasheet plots and the layout picture |
+| tb/ | the logic's self-checking testbench and reset test for Icarus |
+| flow/ | the stock OpenROAD flow's configuration, constraints and run script for the logic |
+| scripts/ | netlist generators, the logic-to-SPICE mapping by pin name, the Icarus runs of the logic, the results table, the datasheet plots and the layout picture |
 | benches/ | ngspice decks, one per bench; function.sp is typed out by benches/make_function_deck.py |
-| measure/ | measurement scripts that turn the benches' records into figures |
+| measure/ | measurement scripts that turn the benches' records, the Icarus logs and the flow's reports into figures |
 | tests/ | tests of the measurement and mapping scripts, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations (the whole macro, the drawn amplifier, the crossings), the locked limits and the pending list |
 | doc/ | architecture, datasheet, design review, design notes and plots |
