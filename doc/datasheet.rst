@@ -100,7 +100,10 @@ gate and clock tree inside the macro. They come from the routed logic with extra
 a 5 % derate (flow/run.sh, build/flow/timing.txt). The slow corner is the kit's
 ss_n40C_1v28 library and the fast corner its ff_n40C_1v56 library, the nearest to the supply
 range. The outputs carry their routed wires alone. A negative hold time means that the input
-may change before the edge.
+may change before the edge. The same run gives 4.46 ns of setup slack and 0.27 ns of hold
+slack against the constraints of the flow (10 ns of maximum and zero minimum input delay),
+with no routing DRC or antenna violation. The logic testbench and the reset test report no
+failed check and no unknown output on the RTL and on the synthesised netlist.
 
 .. list-table::
    :header-rows: 1
@@ -432,8 +435,8 @@ the bench ran the drawn amplifier from its extracted layout.
      - LSB
      - extracted
 
-Rows that are not met yet, the model, the logic bench and flow and their planted faults are
-listed in signoff/pending.
+Rows that are not met yet, the model and its planted fault are listed in signoff/pending.
+The logic rows were built after this run. Their figures are given under Logic timing.
 
 Crossings
 ---------
