@@ -102,8 +102,10 @@ Mapping a netlist with a tie cell
 With the clock gate's enable tied high (the planted fault load_gate_bypassed), Yosys adds a
 conb_1 whose LO pin it leaves out of both the connections and the port directions of the
 JSON netlist. scripts/ctrl_to_spice.py then stops on that pin, so `make ctrl` fails on such a
-netlist. The fault is built with the Verilog netlist alone (its logic bench needs nothing
-more), and the mapping script is unchanged.
+netlist. The script now reads the output pins of every kit cell from the typical Liberty and
+gives an output that the netlist leaves out a net of its own, as it already did for an idle
+output that the netlist names. An input left out still stops it. The fault is still built
+with the Verilog netlist alone, since its logic bench needs nothing more.
 
 End-point LSB in low-power mode
 -------------------------------

@@ -10,7 +10,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "build" / "ctrl" / "strumdac_ctrl.json"
 OUTPUT = ROOT / "build" / "ctrl" / "strumdac_ctrl.spice"
-KIT_SPICE = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd"
+KIT_SPICE = KIT / "spice/sky130_fd_sc_hd.spice"
+KIT_LIBERTY = KIT / "lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
 TOP = "strumdac_ctrl"
 
 PORTS = (["clk", "rst_n", "load", "fast"]
@@ -28,6 +30,26 @@ def kit_pin_orders(path):
         if len(fields) > 1 and fields[0].lower() == ".subckt":
             orders[fields[1]] = fields[2:]
     return orders
+
+
+def kit_output_pins(path):
+    # yosys drops an idle pin of a tie cell from the netlist altogether, so directions come from liberty
+    outputs = {}
+    cell = pin = None
+    with open(path) as handle:
+        for line in handle:
+            text = line.strip()
+            if text.startswith("cell ("):
+                cell, pin = text.split('"')[1], None
+            elif text.startswith("pin (") and cell:
+                pin = text.split('"')[1]
+            elif text.startswith("direction") and cell and pin:
+                if "output" in text:
+                    outputs.setdefault(cell, set()).add(pin)
+                pin = None
+    if not outputs:
+        raise ValueError(f"{path}: no output pins read")
+    return outputs
 
 
 def bit_names(module):
@@ -48,7 +70,7 @@ def spice_name(text):
     return re.sub(r"[^A-Za-z0-9_]", "_", text.strip("\\ ")).strip("_")
 
 
-def convert(design, orders, source):
+def convert(design, orders, source, outputs=None):
     module = design["modules"][TOP]
     names = bit_names(module)
 
@@ -82,7 +104,8 @@ def convert(design, orders, source):
             bits = cell["connections"].get(pin)
             if bits and len(bits) == 1 and isinstance(bits[0], int):
                 nodes.append(names.get(bits[0], f"net{bits[0]}"))
-            elif not bits and cell.get("port_directions", {}).get(pin) == "output":
+            elif not bits and (cell.get("port_directions", {}).get(pin) == "output"
+                               or pin in (outputs or {}).get(kind, ())):
                 # an output that nothing reads, such as the idle pin of a tie cell
                 nodes.append(f"{instance}_{pin.lower()}")
             else:
@@ -95,7 +118,7 @@ def convert(design, orders, source):
 def main():
     design = json.loads(NETLIST.read_text())
     try:
-        text = convert(design, kit_pin_orders(KIT_SPICE), NETLIST.relative_to(ROOT))
+        text = convert(design, kit_pin_orders(KIT_SPICE), NETLIST.relative_to(ROOT), kit_output_pins(KIT_LIBERTY))
     except ValueError as error:
         sys.exit(str(error))
     OUTPUT.write_text(text)

@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
-from ctrl_to_spice import KIT_SPICE, convert, kit_pin_orders  # noqa: E402
+from ctrl_to_spice import KIT_LIBERTY, KIT_SPICE, convert, kit_output_pins, kit_pin_orders  # noqa: E402
 
 CASES = Path(__file__).parent / "cases"
 
@@ -21,6 +21,24 @@ def test_idle_tie_output_gets_a_net_of_its_own():
     assert lines["xconb_1_0"][1:] == ["vss", "vss", "vdd", "vdd", "s0", "xconb_1_0_lo", "sky130_fd_sc_hd__conb_1"]
     # kit order A VGND VNB VPB VPWR X
     assert lines["xmode_drive"][1:] == ["fast", "vss", "vss", "vdd", "vdd", "mode", "sky130_fd_sc_hd__buf_2"]
+
+
+def test_tie_output_left_out_of_the_netlist_gets_a_net_of_its_own():
+    text = convert(load("ctrl_tie_bare.json"), kit_pin_orders(KIT_SPICE), "ctrl_tie_bare.json",
+                   kit_output_pins(KIT_LIBERTY))
+    lines = {line.split()[0]: line.split() for line in text.splitlines() if line.startswith("x")}
+    assert lines["xconb_1_0"][1:] == ["vss", "vss", "vdd", "vdd", "s0", "xconb_1_0_lo", "sky130_fd_sc_hd__conb_1"]
+
+
+def test_tie_output_left_out_fails_without_directions():
+    with pytest.raises(ValueError, match="pin LO"):
+        convert(load("ctrl_tie_bare.json"), kit_pin_orders(KIT_SPICE), "ctrl_tie_bare.json")
+
+
+def test_kit_outputs_are_outputs_only():
+    outputs = kit_output_pins(KIT_LIBERTY)
+    assert outputs["sky130_fd_sc_hd__conb_1"] == {"HI", "LO"}
+    assert outputs["sky130_fd_sc_hd__dlclkp_1"] == {"GCLK"}
 
 
 def test_open_input_still_fails():
