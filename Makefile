@@ -15,7 +15,7 @@ CTRL := build/ctrl/strumdac_ctrl.spice
 LVS := build/lvs/strumdac_amp.spice
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all venv netlists ctrl layout picture function test signoff mismatch cases decks clean
+.PHONY: all venv netlists ctrl layout picture function test signoff mismatch cases decks clean model model-settling model-yield
 
 all: venv netlists ctrl layout
 
@@ -81,6 +81,21 @@ mismatch: all
 			grep '^row' build/mismatch/$$bench.$$corner.log; \
 		done; \
 	done
+
+# behavioural model; the two modes' runs may build it at once, so the file is moved in whole
+model: build/model/strumdac.osdi
+
+build/model/strumdac.osdi: model/strumdac.va
+	@mkdir -p build/model
+	openvaf $< -o $@.$$$$ && mv $@.$$$$ $@
+
+# model against transistor settling at the three corners, both modes
+model-settling: all model
+	$(PYTHON) -m model.settling
+
+# model INL over 1000 string-mismatch draws a mode, slow corner
+model-yield: all model
+	$(PYTHON) -m model.mismatch
 
 cases: venv
 	$(PYTHON) tests/cases/make_cases.py

@@ -255,3 +255,62 @@ output stage keeps eight of its sixteen units on, and a 6.4 kOhm unit at the sum
 is shorted by a transmission gate in fast mode, which evens the end-point gain of the two
 modes. The gate sits where both of its terminals stay near vcm, so its resistance does not
 move with the code.
+
+Behavioural model
+-----------------
+
+The Verilog-A model (strumdac_model) describes the core from vrefh, vrefl, vcm, the six
+select lines, mode, vdd and vss to out. The string is 64 resistors r1 to r64 from vrefl to
+vrefh, so the current that the selected path draws loads the string as it does on silicon.
+Each select line and mode pass through h = (1 + tanh((V - vdd/2) / 20 mV)) / 2, and tap k is
+joined to the internal tap node through a conductance of w(k) G(V(k) - vcm), where w(k) is
+the product of h or 1 - h over the six bits of code 64 - k and G is a sixth-order polynomial
+of the path conductance. Rin joins the tap to sum, and Rf with Cf across it joins sum to out,
+with C(sum) from sum to vss.
+
+The amplifier is an integrator on an internal node x of 1 pF that drives out through Rout:
+
+.. math::
+
+   C_x \frac{dV_x}{dt} = I_{sr} \tanh\left(\frac{g_m (V_{cm} - V_{sum} - d(u))}{I_{sr}}\right),
+   \qquad u = V_{out} - V_{cm}, \qquad g_m = 2 \pi f_x C_x
+
+Here d(u) = vos + g1 u + ... + g7 u^7 is the input error that holds the output at u, so the DC
+gain at that output is 1/d'(u), and vos is the amplifier's own systematic offset. Beyond
+|u| = 0.41 V, d continues along its end slope. I_sr is C_x times the rising or falling slew
+rate, by the sign of the drive. Every amplifier and gain-network parameter has a fast and a
+low-power value, blended by the mode level.
+
+The model bench fits the parameters at each corner from runs of the blocks through the
+corner's models and the sign-off netlist (the drawn amplifier extracted, the rest as
+schematic), then runs the model and the transistor linearity bench over the 64 codes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - source
+   * - r1 to r64
+     - string alone between ideal 0.2 V and 1.0 V, each tap step over the string current
+   * - path_g0 to path_g6
+     - selector between ideal taps, small-signal resistance at each code, fitted as
+       conductance against V(tap) - vcm
+   * - rin, rf, cf
+     - gain network with tap, sum and out driven, four DC points and one 1 MHz point a mode
+   * - csum
+     - the gain network's share at 1 MHz plus the amplifier's input capacitance at 100 kHz
+   * - vos, g1 to g7
+     - amplifier in the inverting network (the fitted Rin and Rf, 10 pF load), DC sweep of the
+       input, V(vcm) - V(sum) against V(out) from 0.19 to 1.01 V
+   * - rout
+     - the same amplifier with its feedback opened for AC by a large inductor, output
+       impedance at the unity-gain frequency with the 10 pF load taken out
+   * - ugf
+     - unity-gain frequency of the same AC run, raised by the pole of rout and 10 pF so that
+       the model's gain is unity at the same frequency
+   * - sr_rise, sr_fall
+     - full-scale input steps in the same network, 30 % to 70 % of the output step
+
+The row model_inl compares the model's INL with the transistors' at every code, each against
+its own line through codes 0 and 63, and model_linearity judges the model's own INL with the
+end-point checks of the inl row.

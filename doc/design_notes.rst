@@ -201,3 +201,38 @@ with the worst sample moving from 4.2 to 6.9 mV. A likely cause is AN's DC gain,
 by about three, so that the replica loop's own mismatch leaves a larger shared trip error;
 that was not checked. The design target of 4 mV still holds
 at the three corners, and the 3 mV stretch row is met in fast mode only.
+
+Selector path as a resistance polynomial
+----------------------------------------
+
+The model first took the selector path as a fourth-order polynomial of resistance against
+tap voltage. The path resistance peaks sharply near 0.66 V, where both devices of each gate
+are weak, and the fit missed it by 386 Ohm at the typical corner. The conductance, the sum
+of the two devices' own, is smooth, and a sixth-order polynomial of it leaves 80 Ohm, which
+is under 0.002 LSB of selector share.
+
+Amplifier gain near the ends of the range
+-----------------------------------------
+
+A fifth-order fit of the amplifier's input error over outputs of 0.15 to 1.05 V left 140 uV
+(fast) and 270 uV (low-power), because the gain falls quickly within 0.1 V of the rails.
+The fit now spans 0.19 to 1.01 V, just beyond the DAC's outputs, with seventh order, which
+leaves 9 and 16 uV. Outside that span the model continues along the end slope.
+
+Output impedance with a partly closed loop
+------------------------------------------
+
+The amplifier's AC runs open the feedback with an inductor in series with Rf. With 1 MH the
+loop still had a gain of about 10 at 10 Hz, and the output impedance read there was the
+closed-loop one. The inductor is now 1 TH, which opens the loop over the whole sweep and
+still shorts it for the DC sweep.
+
+Size of the planted string fault
+--------------------------------
+
+A string unit at four times its length was the first choice of fault. The strip's contact
+heads do not scale with length, so such a unit is about 3.3 times its value, and a step of
+2.3 LSB at mid-scale gives an INL near 1.15 LSB, too close to the 1 LSB limit of
+model_linearity to be a sure catch (an estimate from the kit's head and body resistance, not
+a run). The fault is a slipped decimal point instead (40.1 um in place of 4.01 um), and the
+model_linearity row reads about 3 LSB with it.

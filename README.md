@@ -80,6 +80,8 @@ The tests of the measurement scripts:
 
 Both build the Python environment (build/venv, with numpy, scipy, matplotlib and pytest) where it is missing. `make layout` draws the amplifier into build/layout and writes its LVS netlist, `make picture` renders doc/img/strumdac_amp_layout.png, and `make mismatch` runs the offset and linearity benches over 40 mismatch samples at the three corners, which is too long for CI.
 
+The behavioural model (model/strumdac.va) is compiled by `make model` into build/model/strumdac.osdi. Its bench, `signoff sim signoff/strumdac.toml model --corner typical`, fits the model's parameters from block runs at that corner and compares its INL with the transistors'. `make model-settling` compares the model's full-scale settling with the transistor settling bench at the three corners (build/model/settling.txt), and `make model-yield` runs the model over 1000 string-mismatch draws a mode at the slow corner (build/model/yield.txt).
+
 CI (`.ci/run`) runs `make all`, `make test` and `make signoff`, which calls `signoff run` on every configuration in signoff/. The whole CI run took 1321 s (22 minutes) on 8 cores in a clean clone.
 
 ## Tools
@@ -97,6 +99,7 @@ The project needs the machine's tools where they are installed: ngspice 45, xsch
 | scripts/ | netlist generators, the logic-to-SPICE mapping by pin name, the results table, the datasheet plots and the layout picture |
 | benches/ | ngspice decks, one per bench; function.sp is typed out by benches/make_function_deck.py |
 | measure/ | measurement scripts that turn the benches' records into figures |
-| tests/ | tests of the measurement and mapping scripts, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
+| model/ | the Verilog-A model of the core, its parameter fit, its bench and its decks |
+| tests/ | tests of the measurement, mapping and fit scripts, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations (the whole macro, the drawn amplifier, the crossings), the locked limits and the pending list |
 | doc/ | architecture, datasheet, design review, design notes and plots |
