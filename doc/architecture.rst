@@ -313,4 +313,7 @@ schematic), then runs the model and the transistor linearity bench over the 64 c
 
 The row model_inl compares the model's INL with the transistors' at every code, each against
 its own line through codes 0 and 63, and model_linearity judges the model's own INL with the
-end-point checks of the inl row.
+end-point checks of the inl row. The model is fitted for DC accuracy. Its full-scale settling
+(`make model-settling`) is within 0.15 us of the transistors' in fast mode, and up to 0.49 us
+short of it in low-power mode (at the slow corner), so it should not be used to judge
+settling.

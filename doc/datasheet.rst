@@ -350,8 +350,8 @@ the bench ran the drawn amplifier from its extracted layout.
      - LSB
      - extracted
 
-Rows that are not met yet, the model, the logic bench and flow and their planted faults are
-listed in signoff/pending.
+Rows that are not met yet, the logic bench and flow and the logic's planted fault are listed
+in signoff/pending.
 
 Crossings
 ---------

@@ -23,7 +23,7 @@ INPUT_CAP_HZ = 1e5
 MODES = {1: "fast", 0: "lp"}
 
 # edges of the amplifier's step: start of the fall, and its width in each mode (see decks/amp.sp)
-AMP_WINDOWS = {"start": 1e-6, "fast": 5e-6 + 1e-9, "lp": 25e-6 + 1e-9}
+AMP_WINDOWS = {"start": 1e-6, "fast": 5e-6 + 1e-9, "lp": 10e-6 + 1e-9}
 
 
 class FitError(MeasureError):

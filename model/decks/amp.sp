@@ -8,8 +8,8 @@ vcm vcm 0 0.6
 vmode mode 0 0
 vmode_b mode_b 0 {vdd}
 
-* rin and rf as fitted; the inductor opens the feedback for ac and keeps it for dc
-vin in 0 dc 0.6 ac 0 pulse(0.2 1.0 1u 1n 1n 25u 50u)
+* rin and rf as fitted, with an inductor that opens the feedback for ac and keeps it for dc
+vin in 0 dc 0.6 ac 0 pulse(0.2 1.0 1u 1n 1n 10u 20u)
 rin in sum @RIN@
 rf out fb @RF_LP@
 lf fb sum 1e12
@@ -35,7 +35,8 @@ ac dec 40 10 100meg
 wrdata amp_zout_0.dat v(out)
 alter iout ac = 0
 alter lf = 1e-9
-tran 5n 51u
+alter vin dc = 0.2
+tran 5n 21u
 wrdata amp_tran_0.dat v(out)
 
 * fast mode
@@ -56,6 +57,7 @@ ac dec 40 10 100meg
 wrdata amp_zout_1.dat v(out)
 alter iout ac = 0
 alter lf = 1e-9
+alter vin dc = 0.2
 tran 5n 11u
 wrdata amp_tran_1.dat v(out)
 .endc
