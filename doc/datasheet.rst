@@ -435,8 +435,7 @@ the bench ran the drawn amplifier from its extracted layout.
      - LSB
      - extracted
 
-Rows that are not met yet, the model and its planted fault are listed in signoff/pending.
-The logic rows were built after this run. Their figures are given under Logic timing.
+Rows that are not met are listed in signoff/pending.
 
 Crossings
 ---------
