@@ -266,35 +266,6 @@ load is low. The gate's latch holds load while clk is high, so load must meet se
 rising edge only. Kit cells drive the outputs: buf_8 and inv_8 for the selector lines, buf_2
 and inv_2 for the amplifier's mode switches.
 
-Behavioural model
------------------
-
-The Verilog-A model (strumdac_model) describes the core from vrefh, vrefl, vcm, the six
-select lines, mode, vdd and vss to out. The string is 64 resistors r1 to r64 from vrefl to
-vrefh, so the current that the selected path draws loads the string as it does on silicon.
-Each select line and mode pass through h = (1 + tanh((V - vdd/2) / 20 mV)) / 2, and tap k is
-joined to the internal tap node through a conductance of w(k) G(V(k) - vcm), where w(k) is
-the product of h or 1 - h over the six bits of code 64 - k and G is a sixth-order polynomial
-of the path conductance. Rin joins the tap to sum, and Rf with Cf across it joins sum to out,
-with C(sum) from sum to vss.
-
-The amplifier is an integrator on an internal node x of 1 pF that drives out through Rout:
-
-.. math::
-
-   C_x \frac{dV_x}{dt} = I_{sr} \tanh\left(\frac{g_m (V_{cm} - V_{sum} - d(u))}{I_{sr}}\right),
-   \qquad u = V_{out} - V_{cm}, \qquad g_m = 2 \pi f_x C_x
-
-Here d(u) = vos + g1 u + ... + g7 u^7 is the input error that holds the output at u, so the DC
-gain at that output is 1/d'(u), and vos is the amplifier's own systematic offset. Beyond
-|u| = 0.41 V, d continues along its end slope. I_sr is C_x times the rising or falling slew
-rate, by the sign of the drive. Every amplifier and gain-network parameter has a fast and a
-low-power value, blended by the mode level.
-
-The model bench fits the parameters at each corner from runs of the blocks through the
-corner's models and the sign-off netlist (the drawn amplifier extracted, the rest as
-schematic), then runs the model and the transistor linearity bench over the 64 codes.
-
 .. list-table::
    :header-rows: 1
 
@@ -331,6 +302,38 @@ at the pins by the macro alone. The run checks that the routed design starts fro
 netlist and keeps the RTL's kit cells, reads setup and hold slack with extracted wires,
 counts DRC and antenna violations, and writes the pin timing of the datasheet.
 
+Behavioural model
+-----------------
+
+The Verilog-A model (strumdac_model) describes the core from vrefh, vrefl, vcm, the six
+select lines, mode, vdd and vss to out. The string is 64 resistors r1 to r64 from vrefl to
+vrefh, so the current that the selected path draws loads the string as it does on silicon.
+Each select line and mode pass through h = (1 + tanh((V - vdd/2) / 20 mV)) / 2, and tap k is
+joined to the internal tap node through a conductance of w(k) G(V(k) - vcm), where w(k) is
+the product of h or 1 - h over the six bits of code 64 - k and G is a sixth-order polynomial
+of the path conductance. Rin joins the tap to sum, and Rf with Cf across it joins sum to out,
+with C(sum) from sum to vss.
+
+The amplifier is an integrator on an internal node x of 1 pF that drives out through Rout:
+
+.. math::
+
+   C_x \frac{dV_x}{dt} = I_{sr} \tanh\left(\frac{g_m (V_{cm} - V_{sum} - d(u))}{I_{sr}}\right),
+   \qquad u = V_{out} - V_{cm}, \qquad g_m = 2 \pi f_x C_x
+
+Here d(u) = vos + g1 u + ... + g7 u^7 is the input error that holds the output at u, so the DC
+gain at that output is 1/d'(u), and vos is the amplifier's own systematic offset. Beyond
+|u| = 0.41 V, d continues along its end slope. I_sr is C_x times the rising or falling slew
+rate, by the sign of the drive. Every amplifier and gain-network parameter has a fast and a
+low-power value, blended by the mode level.
+
+The model bench fits the parameters at each corner from runs of the blocks through the
+corner's models and the sign-off netlist (the drawn amplifier extracted, the rest as
+schematic), then runs the model and the transistor linearity bench over the 64 codes.
+
+.. list-table::
+   :header-rows: 1
+
    * - parameter
      - source
    * - r1 to r64
@@ -356,7 +359,9 @@ counts DRC and antenna violations, and writes the pin timing of the datasheet.
 
 The row model_inl compares the model's INL with the transistors' at every code, each against
 its own line through codes 0 and 63, and model_linearity judges the model's own INL with the
-end-point checks of the inl row. The model is fitted for DC accuracy. Its full-scale settling
-(`make model-settling`) is within 0.15 us of the transistors' in fast mode, and up to 0.49 us
-short of it in low-power mode (at the slow corner), so it should not be used to judge
-settling.
+end-point checks of the inl row. The model carries settling through its unity-gain
+frequency, slew rates, output resistance, Cf and C(sum). Its full-scale settling
+(`make model-settling`) is within 0.15 us (18 %) of the transistors' in fast mode and up to
+0.49 us (19 %) short of it in low-power mode, at the slow corner. The amplifier's second
+pole and the slewing of its inner stages are not modelled, so the settling rows are judged on
+the transistors alone.

@@ -8,8 +8,10 @@ a fast mode or a low-power mode.
 
 The amplifier (OTA and bias network, strumdac_amp) is drawn, and every figure of a bench that
 contains it is simulated from its extracted layout (C only). The string, selector, gain
-network and logic are simulated from their schematics with junction areas and estimated wire
-loads. Each table says which netlist gave each row.
+network and the logic's kit cells are simulated from their schematics with junction areas
+and estimated wire loads. The logic is also simulated in Icarus and placed and routed by the
+stock OpenROAD flow, and a Verilog-A model of the analog core is fitted at each corner. Each
+table says which netlist or model gave each row.
 
 Pins
 ----
@@ -87,23 +89,39 @@ units of every OTA inverter are switched off (eight of the sixteen output units 
 and the replica takes one unit with a three times larger set resistor, so that the wells sit
 at the same voltages in both modes.
 
-After power-up, rst_n must be held low until vdd has settled. The output reaches its code
-within 5.8 us of the end of a 10 us supply ramp at every corner (startup bench, sign-off
-run, amplifier extracted). A change of mode with the code held moves the output by 0.39 LSB
-at most (mode bench, sign-off run, amplifier extracted).
+Digital interface
+-----------------
 
-Logic timing
-------------
+The code and the mode are held in seven flip-flops that are clocked through a clock gate
+(dlclkp_1) enabled by load. On a rising edge of clk with load high, code[5:0] and fast are
+taken together. While load is low the registers receive no clock edge, so the output holds
+whatever code and fast do. rst_n clears the registers at once to code 0 in low-power mode
+(0.2 V at out). It must rise while load is low, when the gate holds the register clock
+still, so the release of reset needs no timing.
 
-Times are in ns at the macro's pins, against the rising edge of clk, and include the clock
-gate and clock tree inside the macro. They come from the routed logic with extracted wires and
-a 5 % derate (flow/run.sh, build/flow/timing.txt). The slow corner is the kit's
-ss_n40C_1v28 library and the fast corner its ff_n40C_1v56 library, the nearest to the supply
-range. The outputs carry their routed wires alone. A negative hold time means that the input
-may change before the edge. The same run gives 4.46 ns of setup slack and 0.27 ns of hold
-slack against the constraints of the flow (10 ns of maximum and zero minimum input delay),
-with no routing DRC or antenna violation. The logic testbench and the reset test report no
-failed check and no unknown output on the RTL and on the synthesised netlist.
+.. list-table::
+   :header-rows: 1
+
+   * - Register
+     - Bits
+     - Reset
+     - Drives
+   * - code_q
+     - 6
+     - 0
+     - s[5:0], s_b[5:0] (selector)
+   * - fast_q
+     - 1
+     - 0 (low-power mode)
+     - mode, mode_b (amplifier)
+
+The times below are in ns at the macro's pins, against the rising edge of clk. They include
+the clock gate's own delay and the clock tree inside the macro, and come from the routed
+logic with extracted wires and a 5 % derate (the flow bench of the sign-off run named in README.md, build/flow/timing.txt). The kit has no
+Liberty at 1.2 to 1.32 V, so the slow corner is its ss_n40C_1v28 library and the fast corner
+its ff_n40C_1v56 library, the nearest to the supply range. A negative hold time means that
+the input may change that long before the edge. The transistor-level function bench runs the
+same synthesised netlist at 1.2 V and 1.32 V.
 
 .. list-table::
    :header-rows: 1
@@ -177,28 +195,33 @@ failed check and no unknown output on the RTL and on the synthesised netlist.
      - 0.656
      - 0.768
 
-Layout
-------
+Power-up and mode change
+------------------------
 
-strumdac_amp is drawn by layout/strumdac_amp.tcl (``make layout``) from the kit's device
-generators. The NMOS of the inverter units and the replica sit in one row in an isolated
-p-well inside the deep n-well, with the input inverters and their common-mode partners
-interdigitated about a common centre and dummies at the row ends and around the replica.
-Every PMOS on vbp sits in one n-well 4.5 um clear of the deep n-well. The resistors are
-res_high_po_0p35 bars, and the MIM capacitors (vddi, vbn, vbp, the pass gate, the Miller
-capacitor) lie over the devices and resistors. The block is 251.8 um x 189.5 um
-(0.048 mm2), passes the kit's DRC decks with no error and matches its schematic in LVS
-(configuration signoff/strumdac_amp.toml).
+After power-up, rst_n must be held low until vdd has settled, which leaves code 0 in
+low-power mode. The bias loops and the amplifier need no start-up help. The startup bench
+ramps vdd in 10 us, loads code 42 in either mode and finds the output within 0.5 LSB of its
+settled value 4.0 us (typical), 5.8 us (slow) and 3.3 us (fast) after the end of the ramp at
+most. The settled output agrees with the same core's DC output at that code and mode within
+0.001 LSB (sign-off run, amplifier extracted).
 
-.. image:: img/strumdac_amp_layout.png
+The mode is loaded together with the code. A change of mode with the code held moves the
+settled output by 0.30 LSB (typical), 0.10 LSB (slow) and 0.39 LSB (fast) at most, at codes 0
+and 63 (mode bench, sign-off run, amplifier extracted). The fast-mode idle current is 1.57
+to 1.59 times the low-power one over the three corners (function bench). After any load the
+output settles within the times of the rows settle_fast and settle_lp below.
 
 Characteristics
 ---------------
 
 From the sign-off run named in README.md, worst over both modes where a row is judged in
 both. The slow corner is ss, 1.2 V, 0 C with resistors and capacitors high, the fast corner
-ff, 1.32 V, 70 C with resistors and capacitors low. The netlist column gives extracted where
-the bench ran the drawn amplifier from its extracted layout.
+ff, 1.32 V, 70 C with resistors and capacitors low. The netlist column says what each row's
+bench simulated: extracted where it ran the drawn amplifier from its extracted layout,
+schematic where it ran schematics alone, model, extracted where it compared the Verilog-A
+model with the transistors (amplifier extracted), RTL, gate-level for the Icarus benches, and
+routed for the flow. Every row is met. The logic rows are judged once, by the logic bench and
+the flow at their own Liberty corners.
 
 .. list-table::
    :header-rows: 1
@@ -310,46 +333,46 @@ the bench ran the drawn amplifier from its extracted layout.
      - extracted
    * - model_inl
      - max 0.25
-     - not built
-     -
-     -
+     - 0.00195
+     - 0.00792
+     - 0.00256
      - LSB
-     -
+     - model, extracted
    * - logic_bench
      - max 0
-     - not built
+     - 0
      -
      -
      -
-     -
+     - RTL, gate-level
    * - logic_reset
      - max 0
-     - not built
+     - 0
      -
      -
      -
-     -
+     - RTL, gate-level
    * - logic_setup_slack
      - min 0
-     - not built
+     - 4.46
      -
      -
      - ns
-     -
+     - routed
    * - logic_hold_slack
      - min 0
-     - not built
+     - 0.267
      -
      -
      - ns
-     -
+     - routed
    * - logic_route
      - max 0
-     - not built
+     - 0
      -
      -
      -
-     -
+     - routed
    * - selector_share
      - max 0.15
      - 0.0439
@@ -434,8 +457,96 @@ the bench ran the drawn amplifier from its extracted layout.
      - 0.391
      - LSB
      - extracted
+   * - model_linearity
+     - max 1
+     - 0.164
+     - 0.175
+     - 0.189
+     - LSB
+     - model, extracted
 
-Rows that are not met are listed in signoff/pending.
+Behavioural model
+-----------------
+
+model/strumdac.va (module strumdac_model) describes the analog core for system simulation,
+from vrefh, vrefl, vcm, the select lines s0 to s5, mode, vdd and vss to out. It is compiled by
+OpenVAF (``make model``, build/model/strumdac.osdi) and loaded in ngspice with pre_osdi. Its
+equations and parameters are given in the architecture document. The model bench fits the
+parameters at the corner under test from runs of the string and selector and of the drawn
+amplifier from its extracted layout in each mode, and writes them as an instance card
+(strumdac_model.inc in its run folder). It then runs the model and the transistor linearity
+bench over the 64 codes. In the sign-off run the model's INL is within 0.008 LSB of the
+transistors' at every code, corner and mode (row model_inl, 0.25 LSB), and the model's own
+worst INL is 0.164, 0.175 and 0.189 LSB at the typical, slow and fast corners (row
+model_linearity).
+
+``make model-settling`` compares the model's full-scale settling (code 0 to 63 and back into
+10 pF, to 0.5 LSB, worst edge) with the transistor settling bench at the three corners (run
+on 2026-12-24 on the circuit of this release, amplifier extracted, model fitted at each
+corner). The model settles within 18 % of the transistors in fast mode and up to 19 % early
+in low-power mode. Its amplifier has a single pole, so the settling rows are judged on the
+transistors alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - mode
+     - transistors, us
+     - model, us
+     - difference, us
+   * - typical
+     - fast
+     - 0.796
+     - 0.938
+     - +0.142
+   * - typical
+     - low-power
+     - 1.665
+     - 1.323
+     - -0.342
+   * - slow
+     - fast
+     - 1.258
+     - 1.279
+     - +0.021
+   * - slow
+     - low-power
+     - 2.640
+     - 2.149
+     - -0.491
+   * - fast
+     - fast
+     - 0.771
+     - 0.817
+     - +0.046
+   * - fast
+     - low-power
+     - 1.088
+     - 1.125
+     - +0.037
+
+``make model-yield`` runs the model's INL over 1,000 fixed-seed draws of string mismatch in
+each mode at the slow corner (run on 2026-12-24 on the circuit of this release), with the
+other parameters from that corner's fit. The string unit's sigma, 0.502 %, comes from the
+kit's mismatch parameters for the res_high_po body and its contact heads, with the head share
+of a unit's resistance (0.192) from a run of one strip at the slow corner. No draw fails.
+
+.. list-table::
+   :header-rows: 1
+
+   * - mode
+     - draws within 1 LSB INL
+     - worst INL, LSB
+     - INL without mismatch, LSB
+   * - fast
+     - 1000 of 1000
+     - 0.217
+     - 0.158
+   * - low-power
+     - 1000 of 1000
+     - 0.236
+     - 0.175
 
 Crossings
 ---------
@@ -767,17 +878,43 @@ No sample failed. The offset sigma meets the design target of 4 mV in both modes
 specification's 3 mV stretch in fast mode only. The sign-off run judges offset at the
 typical corner and INL yield at the slow corner, with its own seeds.
 
+Layout
+------
+
+strumdac_amp is drawn by layout/strumdac_amp.tcl (``make layout``) from the kit's device
+generators. The NMOS of the inverter units and the replica sit in one row in an isolated
+p-well inside the deep n-well, with the input inverters and their common-mode partners
+interdigitated about a common centre and dummies at the row ends and around the replica.
+Every PMOS on vbp sits in one n-well 4.5 um clear of the deep n-well. The resistors are
+res_high_po_0p35 bars, and the MIM capacitors (vddi, vbn, vbp, the pass gate, the Miller
+capacitor) lie over the devices and resistors. The block is 251.8 um x 189.5 um
+(0.048 mm2), passes the kit's DRC decks with no error and matches its schematic in LVS
+(configuration signoff/strumdac_amp.toml).
+
+.. image:: img/strumdac_amp_layout.png
+
 Curves
 ------
 
-The plots are made by scripts/plot_results.py from the same run's bench folders.
+The plots are made by scripts/plot_results.py from the bench folders of the sign-off run
+named in README.md.
 
-.. image:: img/transfer_inl.png
+.. image:: img/inl_dnl.png
 
-Transfer curve and INL against the line through codes 0 and 63, typical corner, both modes,
+INL and DNL against the line through codes 0 and 63 at the three corners, both modes,
 amplifier extracted.
 
 .. image:: img/settling.png
 
 Full-scale steps (code 0 to 63 at 1 us and back) into 10 pF at the slow corner, amplifier
 extracted.
+
+.. image:: img/offset_histogram.png
+
+Input-referred offset before trim over the 40 mismatch samples of the offset row at the
+typical corner, both modes, amplifier extracted.
+
+.. image:: img/model_inl.png
+
+INL of the Verilog-A model (points) and of the transistors (lines) at the three corners, both
+modes, each fitted and run by the model bench at its corner.

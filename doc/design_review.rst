@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any circuit was designed, by reading and hand calculation.
 A second review of the plan added four cases (C1 to C4). The first cut was then reviewed
 as a circuit, by runs of its own benches at corners, crossings, codes and seeds beyond the
-sign-off configuration (F1 to F7). The redesigned bias and rail plan was reviewed before it
+sign-off configuration (F1 to F8). The redesigned bias and rail plan was reviewed before it
 was built, by a reader who had only the specification and that plan, with single-device
 runs of the kit models (D1 to D5). Each row gives the failing case, its severity, the
 change made, and the bench or test that shows it now. Results are from the sign-off run
@@ -64,9 +64,11 @@ contains it, and the crossings on the schematic), unless a row says otherwise.
    * - R6
      - Rf Cf is a pole in the signal path and slows settling.
      - Minor
-     - Cf is sized to C(sum) (about 0.15 pF), so Rf Cf stays near 0.07 us.
-     - settling bench
-     - Full-scale settling under 2 us at the slow corner in low-power mode.
+     - Cf is sized to C(sum), about 0.3 pF since the unit grew (F4), so Rf Cf stays near
+       0.13 us. The model carries Rin, Rf, Cf and C(sum).
+     - settling bench, make model-settling
+     - Full-scale settling 1.26 us at most in fast mode and 2.64 us in low-power mode, at the
+       slow corner; the model settles within 19 % of the transistors at every corner and mode.
    * - R7
      - A reversed, stuck or half-gain DAC scores 0 LSB against its own end points; a mode
        pin that never reaches the bias passes.
@@ -186,6 +188,17 @@ contains it, and the crossings on the schematic), unless a row says otherwise.
        .ci/run calls make all, make test and make signoff.
      - make test in a clean clone with an empty HOME (the CI run)
      - The CI run in a clean clone with an empty HOME built the environment and passed its 38 tests.
+   * - F8
+     - A logic netlist with a constant (the planted fault load_gate_bypassed ties the clock
+       gate's enable high) gets a conb_1 whose idle pin Yosys leaves out of the netlist, and
+       the cell mapping stops on it.
+     - Minor
+     - scripts/ctrl_to_spice.py reads each kit cell's output pins from the typical Liberty
+       and gives an output left out of the netlist a net of its own; an input left out
+       still stops it.
+     - tests/test_ctrl_to_spice.py (tie cell with the pin left out, with and without the
+       Liberty's directions)
+     - The six tests pass; the fault's netlist maps.
    * - D1
      - fs at 70 C needs vbn of about 0.6 V, 58 % of the cell current in junction current.
      - Fatal

@@ -1,11 +1,10 @@
 """The model's transfer curve against the transistors': INL error, the model's INL and the table."""
 
-import os
 import sys
 from pathlib import Path
 
 from .dac import LAST_CODE, codes_from, errors_lsb, inl_dnl, step_ok
-from .records import MeasureError, print_figures, read_records, table
+from .records import MeasureError, read_records, run_main, table
 from .settle import settling
 
 FAILED = 999.0
@@ -64,21 +63,7 @@ def compare(folder):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) > 1:
-        print("usage: python3 -m measure.model [FOLDER]", file=sys.stderr)
-        return 2
-    folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("measure error: no folder named and no SIGNOFF_DIR", file=sys.stderr)
-        return 2
-    try:
-        figures = compare(folder)
-    except MeasureError as error:
-        print(f"measure error: {error}", file=sys.stderr)
-        return 1
-    print_figures(figures)
-    return 0
+    return run_main(compare, ".", argv)
 
 
 if __name__ == "__main__":

@@ -78,8 +78,28 @@ def settling_plot():
     figure.savefig(OUT / "settling.png")
 
 
+def model_plot():
+    figure, axes = plt.subplots(1, 2, figsize=(8, 3.2), dpi=80, sharey=True)
+    for panel, (suffix, label) in zip(axes, MODES.items()):
+        for corner, colour in zip(CORNERS, ("C0", "C1", "C2")):
+            path = RUN / "model" / f"{corner}_{suffix}" / "model_table.txt"
+            rows = np.loadtxt(path, comments="#")
+            if rows.shape != (64, 5):
+                raise SystemExit(f"{path}: expected 64 codes of 5 columns")
+            panel.plot(rows[:, 0], rows[:, 2], color=colour, label=f"{corner}, transistors")
+            panel.plot(rows[:, 0], rows[:, 4], color=colour, linestyle="none", marker=".",
+                       label=f"{corner}, model")
+        panel.set(xlabel="code", title=f"INL, {label}", ylim=(-0.5, 0.5))
+        panel.grid(True, alpha=0.3)
+        panel.legend(fontsize=6, ncol=2)
+    axes[0].set(ylabel="INL (LSB)")
+    figure.tight_layout()
+    figure.savefig(OUT / "model_inl.png")
+
+
 if __name__ == "__main__":
     OUT.mkdir(parents=True, exist_ok=True)
     inl_plot()
     settling_plot()
     offset_plot()
+    model_plot()

@@ -23,7 +23,7 @@ strumdac is a 6-bit voltage-output DAC macro for SKY130 that sets the comparator
 
 ## Results
 
-Every figure below comes from the sign-off run made on 2026-12-24 in a clean clone with an empty HOME, as CI runs it (`.ci/run`, 22 minutes on 8 cores). Corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.2 V, 0 C, resistors and capacitors high) and fast (ff, 1.32 V, 70 C, low). Where a row is judged in both modes, the worst mode is given.
+Every figure below comes from the sign-off run made on 2026-12-24 in a clean clone with an empty HOME, as CI runs it (`.ci/run`, 1735 s or 29 minutes on 8 cores). Corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.2 V, 0 C, resistors and capacitors high) and fast (ff, 1.32 V, 70 C, low). Where a row is judged in both modes, the worst mode is given.
 
 | row | limit | typical | slow | fast | unit | netlist |
 |---|---|---|---|---|---|---|
@@ -41,12 +41,12 @@ Every figure below comes from the sign-off run made on 2026-12-24 in a clean clo
 | supply_lp | max 25 | 21.7 |  |  | uA | extracted |
 | bias_loop_margin | min 55 | 82.6 | 79.9 | 84.1 | deg | schematic |
 | startup | max 100 | 4.02 | 5.77 | 3.28 | us | extracted |
-| model_inl | max 0.25 | not built |  |  | LSB |  |
-| logic_bench | max 0 | not built |  |  |  |  |
-| logic_reset | max 0 | not built |  |  |  |  |
-| logic_setup_slack | min 0 | not built |  |  | ns |  |
-| logic_hold_slack | min 0 | not built |  |  | ns |  |
-| logic_route | max 0 | not built |  |  |  |  |
+| model_inl | max 0.25 | 0.00195 | 0.00792 | 0.00256 | LSB | model, extracted |
+| logic_bench | max 0 | 0 |  |  |  | RTL, gate-level |
+| logic_reset | max 0 | 0 |  |  |  | RTL, gate-level |
+| logic_setup_slack | min 0 | 4.46 |  |  | ns | routed |
+| logic_hold_slack | min 0 | 0.267 |  |  | ns | routed |
+| logic_route | max 0 | 0 |  |  |  | routed |
 | selector_share | max 0.15 | 0.0439 | 0.0874 | 0.0235 | LSB | schematic |
 | trip_error | max 20 | 0.0731 | 0.0746 | 0.0457 | mV | schematic |
 | rail_ripple | max 1 | 0 | 0 | 0 | mV | schematic |
@@ -59,14 +59,15 @@ Every figure below comes from the sign-off run made on 2026-12-24 in a clean clo
 | forward_bias_hot | max 0.35 |  |  | 0.283 | V | schematic |
 | forward_bias_cold | max 0.5 |  | 0.415 |  | V | schematic |
 | mode_shift | max 0.5 | 0.297 | 0.0952 | 0.391 | LSB | extracted |
+| model_linearity | max 1 | 0.164 | 0.175 | 0.189 | LSB | model, extracted |
 
-The table is typed out by `scripts/results_table.py` from that run's values.csv; the netlist column says whether a row's bench ran the drawn amplifier from its extracted layout (the string, selector, gain network and logic stay schematic) or the schematic alone. In the same run the planted faults cross_pair_strong (the OTA's cross-coupled pair doubled, in the netlist and the layout script) made the offset row fail and pmos_in_deep_nwell (a replica PMOS moved into the deep n-well) made LVS fail, as they must.
+The table is typed out by `scripts/results_table.py` from that run's values.csv. The netlist column says what each row's bench simulated: the drawn amplifier from its extracted layout (the string, selector, gain network and logic stay schematic), the schematic alone, the Verilog-A model against the transistors with the amplifier extracted, the logic's RTL and gate-level netlist in Icarus, or the routed logic in the stock flow. Every row of signoff/strumdac.toml is met, and that configuration ends SIGNOFF PASS. In the same run every planted fault was caught: cross_pair_strong (the OTA's cross-coupled pair doubled, in the netlist and the layout script) made the offset row fail, string_unit_long (one string unit typed ten times its length) made model_linearity fail, load_gate_bypassed (the load gate's enable tied high) made logic_bench fail, and pmos_in_deep_nwell (a replica PMOS moved into the deep n-well) made LVS of the drawn amplifier fail.
 
 The drawn amplifier (signoff/strumdac_amp.toml) passes DRC with no error, matches its schematic in LVS, is extracted with capacitance only and measures 47,704 um2 (251.8 um x 189.5 um, 0.048 mm2, against the plan's 0.04 mm2).
 
 The short benches also run at thirteen crossings of the supply, temperature and process ranges (signoff/strumdac_crossings.toml, schematic). Their results are in the datasheet. The amplifier's rows (INL, DNL, phase margin, mode change) are met at every crossing. At the skew corners sf and fs, and at ff with 1.2 V and 70 C, a well loop leaves its range, and at fs the NMOS well exceeds its forward-bias window; those rows are listed in `signoff/pending` with their figures and the three attempts recorded in doc/design_notes.rst.
 
-The rows that are not met, and the parts not built yet, are listed in `signoff/pending`, which CI prints. The datasheet (doc/datasheet.rst) gives the pins, operating conditions, crossings, mismatch results and curves, doc/architecture.rst the design, doc/design_review.rst the reviews, and doc/design_notes.rst the failures met on the way.
+The rows that are not met are listed in `signoff/pending`, which CI prints; all of them are crossing rows. The datasheet (doc/datasheet.rst) gives the pins, operating conditions, digital timing, power-up and mode change, characteristics, the model's agreement, crossings, mismatch results and curves, doc/architecture.rst the design, doc/design_review.rst the reviews, and doc/design_notes.rst the failures met on the way.
 
 ## Use
 
@@ -87,7 +88,7 @@ Both build the Python environment (build/venv, with numpy, scipy, matplotlib and
 
 The behavioural model (model/strumdac.va) is compiled by `make model` into build/model/strumdac.osdi. Its bench, `signoff sim signoff/strumdac.toml model --corner typical`, fits the model's parameters from block runs at that corner and compares its INL with the transistors'. `make model-settling` compares the model's full-scale settling with the transistor settling bench at the three corners (build/model/settling.txt), and `make model-yield` runs the model over 1000 string-mismatch draws a mode at the slow corner (build/model/yield.txt).
 
-CI (`.ci/run`) runs `make all`, `make test` and `make signoff`, which calls `signoff run` on every configuration in signoff/. The whole CI run took 1321 s (22 minutes) on 8 cores in a clean clone.
+CI (`.ci/run`) runs `make all`, `make test` and `make signoff`, which calls `signoff run` on every configuration in signoff/. The whole CI run took 1735 s (29 minutes) on 8 cores in a clean clone with an empty HOME.
 
 ## Tools
 
