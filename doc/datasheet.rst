@@ -117,11 +117,12 @@ still, so the release of reset needs no timing.
 
 The times below are in ns at the macro's pins, against the rising edge of clk. They include
 the clock gate's own delay and the clock tree inside the macro, and come from the routed
-logic with extracted wires and a 5 % derate (the flow bench of the sign-off run named in README.md, build/flow/timing.txt). The kit has no
-Liberty at 1.2 to 1.32 V, so the slow corner is its ss_n40C_1v28 library and the fast corner
-its ff_n40C_1v56 library, the nearest to the supply range. A negative hold time means that
-the input may change that long before the edge. The transistor-level function bench runs the
-same synthesised netlist at 1.2 V and 1.32 V.
+logic with extracted wires and a 5 % derate (the flow bench of the sign-off run named in
+README.md, build/flow/timing.txt). The kit has no Liberty at 1.2 to 1.32 V, so the slow
+corner is its ss_n40C_1v28 library and the fast corner its ff_n40C_1v56 library, the nearest
+to the supply range. A negative hold time means that the input may change that long before
+the edge. The transistor-level function bench runs the same synthesised netlist at 1.2 V and
+1.32 V.
 
 .. list-table::
    :header-rows: 1
