@@ -17,7 +17,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all venv netlists ctrl logic flow layout picture function test signoff mismatch cases decks clean model model-settling model-yield
 
-all: venv netlists ctrl layout
+all: venv netlists ctrl layout model
 
 venv: $(VENV)/ready
 
@@ -93,9 +93,11 @@ mismatch: all
 # behavioural model; the two modes' runs may build it at once, so the file is moved in whole
 model: build/model/strumdac.osdi
 
+# openvaf names its object files after the output, so each build gets its own stem to let
+# parallel bench runs compile at once
 build/model/strumdac.osdi: model/strumdac.va
 	@mkdir -p build/model
-	openvaf $< -o $@.$$$$ && mv $@.$$$$ $@
+	openvaf $< -o $(@:.osdi=).$$$$.osdi && mv $(@:.osdi=).$$$$.osdi $@
 
 # model against transistor settling at the three corners, both modes
 model-settling: all model

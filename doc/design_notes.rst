@@ -276,3 +276,14 @@ heads do not scale with length, so such a unit is about 3.3 times its value, and
 model_linearity to be a sure catch (an estimate from the kit's head and body resistance, not
 a run). The fault is a slipped decimal point instead (40.1 um in place of 4.01 um), and the
 model_linearity row reads about 3 LSB with it.
+
+Parallel builds of the model
+----------------------------
+
+The second clean-clone CI run failed model_inl and model_linearity at the typical corner in
+fast mode with "linking failed". Every run of the model bench starts with ``make model``, and
+with six runs at once several OpenVAF builds ran together. OpenVAF names its object files
+after the output path with the extension dropped, so builds into strumdac.osdi.PID shared
+strumdac.osdi.o1 and the like, and one deleted another's objects. ``make all`` now builds the
+model before sign-off, and each build writes to an output of its own stem
+(strumdac.PID.osdi). Six builds started at once then all succeeded.
