@@ -1,4 +1,4 @@
-strumdac mode: output shift when the mode changes with the code held
+strumdac mode: output shift and glitch when the mode changes with the code held
 .include spice/strumdac_string.spice
 .include spice/strumdac_selector.spice
 .include spice/strumdac_gain.spice
@@ -44,10 +44,10 @@ rsb3 dsb3 s_b3 1k
 rsb4 dsb4 s_b4 1k
 rsb5 dsb5 s_b5 1k
 
-* low-power mode, then fast from 15 us
-vmode dmode 0 pwl(0 0 15u 0 15.001u {vdd})
+* low-power mode, fast from 15 us, low-power again from 25 us
+vmode dmode 0 pwl(0 0 15u 0 15.001u {vdd} 25u {vdd} 25.001u 0)
 rmode dmode mode 1k
-vmode_b dmode_b 0 pwl(0 {vdd} 15u {vdd} 15.001u 0)
+vmode_b dmode_b 0 pwl(0 {vdd} 15u {vdd} 15.001u 0 25u 0 25.001u {vdd})
 rmode_b dmode_b mode_b 1k
 
 xcore vrefh vrefl vcm out s0 s1 s2 s3 s4 s5 s_b0 s_b1 s_b2 s_b3 s_b4 s_b5 mode mode_b vdd 0 strumdac_core
@@ -55,9 +55,12 @@ cload out 0 10p
 
 .control
 set num_threads=1
-tran 20n 30u 0 50n
+tran 5n 35u 12u 5n
 meas tran out_lp avg v(out) from=13u to=15u
-meas tran out_fast avg v(out) from=28u to=30u
+meas tran out_fast avg v(out) from=23u to=25u
+echo "edge 15e-6 1" > glitch.txt
+echo "edge 25e-6 0" >> glitch.txt
+wrdata glitch.dat v(out)
 let shift_mv = (out_fast - out_lp) * 1e3
 let mode_shift_lsb = abs(shift_mv) / 12.5
 echo "out_lp_v = $&out_lp"

@@ -8,7 +8,6 @@ import numpy as np
 from .records import MeasureError, read_records, run_main, table
 from .waves import read_wrdata
 
-NO_CROSSOVER = 180.0
 END_MARGIN = 0.03
 
 
@@ -25,14 +24,18 @@ def return_ratio(v_amp, v_load, i_amp):
 
 
 def phase_margin(freq, gain):
-    """Phase margin in degrees, and the crossover frequency (0 where |T| never reaches 1)."""
+    """Phase margin in degrees, and the crossover frequency (0 where |T| never reaches 1).
+
+    A loop whose gain is below 1 from the lowest frequency has no margin to give: a dead or
+    starved amplifier scores 0 degrees rather than passing.
+    """
     freq = np.asarray(freq, dtype=float)
     gain = np.asarray(gain, dtype=complex)
     if gain.real[0] <= 0:
         return 0.0, float(freq[0])
     magnitude = np.abs(gain)
     if magnitude[0] < 1.0:
-        return NO_CROSSOVER, 0.0
+        return 0.0, 0.0
     phase = np.degrees(np.unwrap(np.angle(gain)))
     below = magnitude < 1.0
     crossings = np.nonzero(~below[:-1] & below[1:])[0]

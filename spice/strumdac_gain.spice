@@ -12,7 +12,12 @@ xrin4 rin3 sum vss sky130_fd_pr__res_high_po w=0.35 l=99.5
 * trim unit; it sits at the sum end, where the gate's resistance does not move with the code
 * 6.4 kohm, 1.5 % of rf, evens the end-point outputs of the two modes
 xrt sum rt vss sky130_fd_pr__res_high_po w=0.35 l=6
-xst sum rt mode mode_b vss vdd strumdac_tg
+xsn sum mode rt vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsp sum mode_b rt vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* dummies take back the switch's channel charge, which would otherwise throw out by Q / Cf
+* at every mode change; both sit at sum's level, so they match the switch at every corner
+xdn sum mode_b sum vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xdp sum mode sum vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xrf1 rt rf1 vss sky130_fd_pr__res_high_po w=0.35 l=99.5
 xrf2 rf1 rf2 vss sky130_fd_pr__res_high_po w=0.35 l=99.5
 xrf3 rf2 rf3 vss sky130_fd_pr__res_high_po w=0.35 l=99.5

@@ -57,6 +57,15 @@ def test_single_pole_margin_is_ninety_degrees():
     assert crossover == pytest.approx(1e6, rel=0.01)
 
 
+def test_loop_that_never_reaches_unity_scores_zero():
+    freq = np.logspace(0, 8, 161)
+    margin, crossover = phase_margin(freq, 0.5 / (1 + 1j * freq / 100.0))
+    assert (margin, crossover) == (0.0, 0.0)
+    figures = loops(str(CASES / "loop_dead" / "loop.txt"))
+    assert figures["pm_deg"] == 0.0
+    assert loops(str(CASES / "loop_two_pole" / "loop.txt"))["pm_deg"] > 20
+
+
 def test_railed_loop_counts_zero_and_wrong_sign_fails():
     assert loops(str(CASES / "loop_railed" / "loop.txt"))["pm_deg"] == 0.0
     assert loops(str(CASES / "loop_wrong_sign" / "loop.txt"))["pm_deg"] == 0.0

@@ -86,6 +86,24 @@ def loop_case(folder_name, gm, r_out, c_load, c_out, beta, r_beta):
     return freq, exact
 
 
+def glitch_cases():
+    """Edges at 2 us (direction 1) and 7 us (direction 0), each a decaying bump of peak A and time
+    constant 0.3 us on top of a settled shift of 1 mV, which the later edge takes back."""
+    for name, rise, fall in (("glitch_rise_worse", 0.020, -0.008), ("glitch_fall_worse", 0.008, -0.020)):
+        time = np.linspace(0, 12e-6, 4801)
+        volts = np.full_like(time, 0.6)
+        for t_edge, peak, shift, end in ((2e-6, rise, 0.001, 7e-6), (7e-6, fall, -0.001, 13e-6)):
+            after = (time >= t_edge) & (time < end)
+            volts[after] += peak * np.exp(-(time[after] - t_edge) / 0.3e-6) + (shift if t_edge == 2e-6 else 0)
+        np.savetxt(HERE / f"{name}.dat", np.column_stack([time, volts]), fmt="%.9e")
+        write(f"{name}.txt", ["edge 2e-6 1", "edge 7e-6 0"])
+    write("glitch_one_edge.txt", ["edge 2e-6 1"])
+    np.savetxt(HERE / "glitch_one_edge.dat", np.loadtxt(HERE / "glitch_rise_worse.dat"), fmt="%.9e")
+    write("glitch_unknown_direction.txt", ["edge 2e-6 1", "edge 7e-6 2"])
+    np.savetxt(HERE / "glitch_unknown_direction.dat", np.loadtxt(HERE / "glitch_rise_worse.dat"), fmt="%.9e")
+    write("glitch_no_wave.txt", ["edge 2e-6 1", "edge 7e-6 0"])
+
+
 def loop_cases():
     freq, exact = loop_case("loop_two_pole", gm=1e-4, r_out=1e7, c_load=10e-12, c_out=0.1e-12, beta=0.5, r_beta=4e5)
     np.savetxt(HERE / "loop_two_pole" / "exact.dat", np.column_stack([freq, exact.real, exact.imag]), fmt="%.12e")
@@ -94,6 +112,8 @@ def loop_cases():
     write("loop_railed/loop.txt", ["range_ota 0.02 0 1.2"])
     loop_case("loop_wrong_sign", gm=-1e-4, r_out=1e7, c_load=10e-12, c_out=0.1e-12, beta=0.5, r_beta=4e5)
     write("loop_wrong_sign/loop.txt", ["range_ota 0.6 0 1.2"])
+    loop_case("loop_dead", gm=1e-8, r_out=1e7, c_load=10e-12, c_out=0.1e-12, beta=0.5, r_beta=4e5)
+    write("loop_dead/loop.txt", ["range_ota 0.6 0 1.2"])
     vin = np.linspace(-0.2, 0.2, 401)
     sweep = np.column_stack([vin, 0.5 + 0.3 * np.tanh(vin / 0.02)])
     for folder, level in (("loop_level_inside", 0.6), ("loop_level_outside", 0.79)):
@@ -214,6 +234,7 @@ if __name__ == "__main__":
     function_cases()
     settling_cases()
     loop_cases()
+    glitch_cases()
     startup_cases()
     selector_cases()
     logic_cases()
