@@ -76,9 +76,21 @@ function: all
 test: venv
 	$(PYTHON) -m pytest -q tests
 
-# every configuration, as CI runs them
+# every configuration, as CI runs them, side by side; each one's log and CPU time go to build/logs
 signoff: all
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@rm -rf build/logs && mkdir -p build/logs
+	@for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		( /usr/bin/time -v -o build/logs/$$name.time signoff run $$config > build/logs/$$name.log 2>&1; \
+		  echo $$? > build/logs/$$name.rc ) & \
+	done; wait
+	@status=0; for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		echo "== signoff run $$config"; cat build/logs/$$name.log; \
+		test "$$(cat build/logs/$$name.rc)" = 0 || status=1; \
+	done; \
+	echo "== CPU time"; $(PYTHON) scripts/cpu_table.py build/signoff build/logs || status=1; \
+	exit $$status
 
 # offset and linearity over 40 fixed-seed mismatch samples at the three corners, too long for CI
 mismatch: all

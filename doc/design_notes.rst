@@ -237,10 +237,13 @@ Offset sigma after AN's degeneration
 
 The sign-off run before AN's input pair was degenerated read an offset sigma of 2.15 mV in
 low-power mode at typical (40 samples); the run after it reads 3.06 mV on the same seeds,
-with the worst sample moving from 4.2 to 6.9 mV. A likely cause is AN's DC gain, which fell
-by about three, so that the replica loop's own mismatch leaves a larger shared trip error;
-that was not checked. The design target of 4 mV still holds
-at the three corners, and the 3 mV stretch row is met in fast mode only.
+with the worst sample moving from 4.2 to 6.9 mV. The cause has not been isolated by a run.
+Two explanations fit the figures and neither has been checked: AN's DC gain fell by about
+three, which leaves a larger shared trip error from the replica loop's own mismatch, and
+low-power mode switches off half the input units while the diode, cross-coupled and cancel
+units stay on, so the load mismatch referred to the input is about twice that of fast mode
+(1.88 mV sigma), a ratio near the 1.6 measured. The design target of 4 mV still holds at the
+three corners, and the 3 mV stretch row is met in fast mode only.
 
 Selector path as a resistance polynomial
 ----------------------------------------
