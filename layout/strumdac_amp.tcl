@@ -19,6 +19,7 @@ set row_m_n {
     nfet_01v8     2   4    ap_tail vbt vss
     nfet_01v8_lvt 4   1    ap_dmir sense ap_tail
     nfet_01v8_lvt 4   1    vbp tap_well ap_tail
+    nfet_01v8     5   9    mode_b drive mode_b
 }
 set row_m_vdd {
     pfet_01v8     4   0.15 vddf1 mode_b vddi
@@ -58,6 +59,7 @@ set resistors {
     1500 {vb 1 vss}
     1500 {vdd 1 vbt}
     800  {o1 1 o2}
+    400  {vcm 1 inp}
     320  {an_tail 1 an_s1}
     320  {an_tail 1 an_s2}
     30   {comp 1 o1}
@@ -67,18 +69,18 @@ set bar_max 100
 # capacitors: top plate, bottom plate, w, l, copies
 set capacitors {
     {vddi  vss 30 166 1}
-    {comp  out 30 50 1}
+    {comp  out 30 50 1 inp vss 30 16.7 1}
     {vbn   vss 30 125 3}
     {vbp   vss 30 66  1 drive vdd 30 33 1}
 }
 
 # inverter units: input, output, upper and lower rail
 set units {
-    i1a {vcm o1 vddi vss}   i1b {vcm o1 vddi vss}
-    i1c {vcm o1 vddf1 vssf1} i1d {vcm o1 vddf1 vssf1}
+    i1a {inp o1 vddi vss}   i1b {inp o1 vddi vss}
+    i1c {inp o1 vddf1 vssf1} i1d {inp o1 vddf1 vssf1}
     i2a {sum o2 vddi vss}   i2b {sum o2 vddi vss}
     i2c {sum o2 vddf2 vssf2} i2d {sum o2 vddf2 vssf2}
-    i3 {vcm c vddi vss} i4 {sum c vddi vss} i5 {c c vddi vss}
+    i3 {inp c vddi vss} i4 {sum c vddi vss} i5 {c c vddi vss}
     i6a {c o1 vddi vss} i6b {c o1 vddf1 vssf1}
     i7a {c o2 vddi vss} i7b {c o2 vddf2 vssf2}
     d1 {o1 o1 vddi vss} d2 {o2 o2 vddi vss}
