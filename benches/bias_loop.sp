@@ -56,6 +56,8 @@ op
 echo "level_an $&v(vbn) 1" > loop.txt
 echo "level_ar $&v(drive) 3" >> loop.txt
 echo "level_ap $&v(vbp) 2" >> loop.txt
+* ap's loop gain stays under one by design (0.47 to 0.64 over the corners); under 0.2 it is dead
+echo "below_unity_ap 0.2" >> loop.txt
 echo "forward_n_v = $&v(vbn)"
 let forward_p = v(vddi) - v(vbp)
 echo "forward_p_v = $&forward_p"

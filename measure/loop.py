@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .records import MeasureError, read_records, run_main, table
+from .records import MeasureError, one, read_records, run_main, table
 from .waves import read_wrdata
 
 END_MARGIN = 0.03
@@ -94,9 +94,19 @@ def read_loop(folder, name):
 
 
 def loops(path):
-    """Figures of a loop bench: worst pm_deg, and each loop's margin and crossover."""
+    """Figures of a loop bench: worst pm_deg, and each loop's margin and crossover.
+
+    A loop built to stay below unity gain (AP, whose set-resistor legs give it a gain under one)
+    is named in a 'below_unity NAME FLOOR' record. It has no crossover to judge, and it counts
+    as stable (180 degrees) only while its DC loop gain is at least FLOOR, so that a dead
+    amplifier still scores 0 degrees.
+    """
     records = read_records(path)
     names = sorted(key.split("_", 1)[1] for key in records if key.startswith(("range_", "level_")))
+    floors = {}
+    for key, rows in records.items():
+        if key.startswith("below_unity_"):
+            floors[key.split("_", 2)[2]] = one(records, key, path)
     if not names:
         raise MeasureError(f"{path}: no loop named")
     figures = {}
@@ -105,6 +115,8 @@ def loops(path):
         volts, low, high = loop_range(records, Path(path).parent, name, path)
         freq, gain = read_loop(Path(path).parent, name)
         margin, f_cross = phase_margin(freq, gain)
+        if name in floors and f_cross == 0.0 and abs(gain[0]) >= floors[name]:
+            margin = 180.0
         headroom = range_margin(volts, low, high)
         if headroom < END_MARGIN:
             margin = 0.0

@@ -66,6 +66,13 @@ def test_loop_that_never_reaches_unity_scores_zero():
     assert loops(str(CASES / "loop_two_pole" / "loop.txt"))["pm_deg"] > 20
 
 
+def test_declared_low_gain_loop_passes_only_above_its_floor():
+    alive = loops(str(CASES / "loop_below_unity" / "loop.txt"))
+    assert 0.4 < alive["dc_gain_ota"] < 0.8
+    assert alive["pm_deg"] == 180.0
+    assert loops(str(CASES / "loop_below_floor" / "loop.txt"))["pm_deg"] == 0.0
+
+
 def test_railed_loop_counts_zero_and_wrong_sign_fails():
     assert loops(str(CASES / "loop_railed" / "loop.txt"))["pm_deg"] == 0.0
     assert loops(str(CASES / "loop_wrong_sign" / "loop.txt"))["pm_deg"] == 0.0

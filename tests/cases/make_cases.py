@@ -114,6 +114,9 @@ def loop_cases():
     write("loop_wrong_sign/loop.txt", ["range_ota 0.6 0 1.2"])
     loop_case("loop_dead", gm=1e-8, r_out=1e7, c_load=10e-12, c_out=0.1e-12, beta=0.5, r_beta=4e5)
     write("loop_dead/loop.txt", ["range_ota 0.6 0 1.2"])
+    for folder, floor in (("loop_below_unity", 0.2), ("loop_below_floor", 0.8)):
+        loop_case(folder, gm=1.2e-7, r_out=1e7, c_load=10e-12, c_out=0.1e-12, beta=0.5, r_beta=4e5)
+        write(f"{folder}/loop.txt", ["range_ota 0.6 0 1.2", f"below_unity_ota {floor}"])
     vin = np.linspace(-0.2, 0.2, 401)
     sweep = np.column_stack([vin, 0.5 + 0.3 * np.tanh(vin / 0.02)])
     for folder, level in (("loop_level_inside", 0.6), ("loop_level_outside", 0.79)):
