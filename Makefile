@@ -53,7 +53,7 @@ logic: build/ctrl/strumdac_ctrl.v
 flow: build/ctrl/strumdac_ctrl.v
 	flow/run.sh
 
-layout: build/layout/strumdac_amp.gds $(LVS)
+layout: build/layout/strumdac_amp.gds $(LVS) build/layout/strumdac_string.gds
 
 build/layout/strumdac_amp.gds: layout/strumdac_amp.tcl
 	@mkdir -p build/layout
@@ -61,13 +61,20 @@ build/layout/strumdac_amp.gds: layout/strumdac_amp.tcl
 	@grep "strumdac_amp:" build/layout/magic.log
 	@test -s $@
 
+build/layout/strumdac_string.gds: layout/strumdac_string.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/strumdac_string.tcl > build/layout/strumdac_string.log 2>&1
+	@grep "strumdac_string:" build/layout/strumdac_string.log
+	@test -s $@
+
 # the drawn cell's schematic: leaves, then the levels above
 $(LVS): $(NETLISTS) spice/strumdac_ota.spice spice/strumdac_bias.spice spice/strumdac_amp.spice
 	@mkdir -p build/lvs
 	cat $(NETLISTS) spice/strumdac_ota.spice spice/strumdac_bias.spice spice/strumdac_amp.spice > $@
 
-picture: build/layout/strumdac_amp.gds | venv
+picture: build/layout/strumdac_amp.gds build/layout/strumdac_string.gds | venv
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/strumdac_amp.gds doc/img/strumdac_amp_layout.png
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/strumdac_string.gds doc/img/strumdac_string_layout.png
 
 # main job: the whole macro at the typical corner
 function: all
