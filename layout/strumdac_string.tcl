@@ -9,7 +9,7 @@ set strip_width 2.85
 set strip_pitch 3.33
 set strip_length 8.17
 set head 2.16
-set column_gap 0.6
+set column_gap 0.3
 
 # met2 columns at the heads and at the exits, met1 channel tracks
 set track_pitch 0.42
@@ -42,6 +42,7 @@ proc hwire {layer y x1 x2} {
 
 set out build/layout
 file mkdir $out
+file delete $out/strumdac_string.gds
 load strumdac_string
 
 set taps [expr {$units_per_column * $columns}]
@@ -52,7 +53,7 @@ set channel_tracks $units_per_column
 
 # rows from the bottom: exits, channel, strips, substrate tap
 set exit_bottom 0
-set channel_bottom 1.0
+set channel_bottom 0.6
 set strip_bottom [expr {$channel_bottom + $channel_tracks * $channel_pitch + 0.8}]
 set strip_top [expr {$strip_bottom + ($strips - 1) * $strip_pitch + $strip_width}]
 set left 0.5
@@ -78,11 +79,20 @@ for {set c 0} {$c < $columns} {incr c} {
     select cell column$c
     clockwise 90
     move to [ongrid $x]um [ongrid $strip_bottom]um
+    lassign [box values] x1 y1 x2 y2
     select clear
+
+    # the wiring below is drawn from the strip geometry above, so a kit whose
+    # generator spaces the strips otherwise must stop the build
+    set height [expr {($strips - 1) * $strip_pitch + $strip_width}]
+    if {abs(($x2 - $x1) * 0.005 - $strip_length) > 0.003 || abs(($y2 - $y1) * 0.005 - $height) > 0.003} {
+        puts "column cell is [expr {($x2 - $x1) * 0.005}] x [expr {($y2 - $y1) * 0.005}] um, not $strip_length x $height um"
+        quit -noprompt
+    }
 }
 
-# nodes: boundary q lies under unit q of the column, on the left for even q;
-# odd columns run down, so the string folds back on itself every column
+# tap nodes, one at each boundary between units, on the left for even boundaries
+# odd columns run down, so that a gradient along the columns cancels between neighbours
 set nodes {}
 for {set c 0} {$c < $columns} {incr c} {
     set x [expr {$left + $c * $column_pitch}]
@@ -101,7 +111,7 @@ for {set c 0} {$c < $columns} {incr c} {
     }
 }
 
-# dummies: shorted along their length, and joined to the column's end node;
+# dummies shorted along their length and tied to the column's end node
 # where the string turns, the same band carries it into the next column
 for {set c 0} {$c < $columns} {incr c} {
     set x [expr {$left + $c * $column_pitch}]
@@ -114,8 +124,8 @@ for {set c 0} {$c < $columns} {incr c} {
     }
 }
 
-# each column brings its own taps down: inputs on met2 over the heads,
-# a met1 channel below the strips, and exits in code order under the bodies
+# each column brings its own taps down on met2 over the heads, and a met1
+# channel below the strips puts them in code order under the bodies
 set pins {}
 for {set c 0} {$c < $columns} {incr c} {
     set x [expr {$left + $c * $column_pitch}]
@@ -164,7 +174,7 @@ foreach pin $pins {
 
 # substrate tap along the top
 set right [expr {$left + $columns * $column_pitch - $column_gap}]
-set ytap [expr {$strip_top + 1.0}]
+set ytap [expr {$strip_top + 0.6}]
 rect psubdiff $left $ytap $right [expr {$ytap + 0.5}]
 rect psubdiffcont [expr {$left + 0.2}] [expr {$ytap + 0.165}] [expr {$right - 0.2}] [expr {$ytap + 0.335}]
 rect locali [expr {$left + 0.1}] [expr {$ytap + 0.085}] [expr {$right - 0.1}] [expr {$ytap + 0.415}]
