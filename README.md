@@ -65,6 +65,8 @@ The table is typed out by `scripts/results_table.py` from that run's values.csv.
 
 The drawn amplifier (signoff/strumdac_amp.toml) passes DRC with no error, matches its schematic in LVS, is extracted with capacitance only and measures 47,704 um2 (251.8 um x 189.5 um, 0.048 mm2, against the plan's 0.04 mm2).
 
+The drawn string (signoff/strumdac_string.toml) passes DRC with no error, matches its schematic in LVS once its shorted dummies are dropped, and measures 6,299 um2 (67.9 um x 92.8 um, against the plan's 6,000 um2). Its largest tap INL over 40 mismatch samples at the slow corner is 0.070 LSB, within the 0.1 LSB allowed for string unit mismatch.
+
 The short benches also run at thirteen crossings of the supply, temperature and process ranges (signoff/strumdac_crossings.toml, schematic). Their results are in the datasheet. The amplifier's rows (INL, DNL, phase margin, mode change) are met at every crossing. At the skew corners sf and fs, and at ff with 1.2 V and 70 C, a well loop leaves its range, and at fs the NMOS well exceeds its forward-bias window; those rows are listed in `signoff/pending` with their figures and the three attempts recorded in doc/design_notes.rst.
 
 The rows that are not met are listed in `signoff/pending`, which CI prints; all of them are crossing rows. The datasheet (doc/datasheet.rst) gives the pins, operating conditions, digital timing, power-up and mode change, characteristics, the model's agreement, crossings, mismatch results and curves, doc/architecture.rst the design, doc/design_review.rst the reviews, and doc/design_notes.rst the failures met on the way.
@@ -84,7 +86,7 @@ The tests of the measurement scripts:
 
     make test
 
-Both build the Python environment (build/venv, with numpy, scipy, matplotlib and pytest) where it is missing. `make layout` draws the amplifier into build/layout and writes its LVS netlist, `make picture` renders doc/img/strumdac_amp_layout.png, and `make mismatch` runs the offset and linearity benches over 40 mismatch samples at the three corners, which is too long for CI.
+Both build the Python environment (build/venv, with numpy, scipy, matplotlib and pytest) where it is missing. `make layout` draws the amplifier and the string into build/layout and writes the amplifier's LVS netlist, `make picture` renders doc/img/strumdac_amp_layout.png and doc/img/strumdac_string_layout.png, and `make mismatch` runs the offset and linearity benches over 40 mismatch samples at the three corners, which is too long for CI.
 
 The behavioural model (model/strumdac.va) is compiled by `make model` into build/model/strumdac.osdi. Its bench, `signoff sim signoff/strumdac.toml model --corner typical`, fits the model's parameters from block runs at that corner and compares its INL with the transistors'. `make model-settling` compares the model's full-scale settling with the transistor settling bench at the three corners (build/model/settling.txt), and `make model-yield` runs the model over 1000 string-mismatch draws a mode at the slow corner (build/model/yield.txt).
 
@@ -100,7 +102,7 @@ The project needs the machine's tools where they are installed: ngspice 45, xsch
 |---|---|
 | xschem/ | leaf cells: unit inverter, transmission gate, the three loop amplifiers |
 | spice/ | hand-written subcircuits of the levels above, and the string and selector typed out by scripts/gen_string_selector.py |
-| layout/ | the Magic script that draws strumdac_amp |
+| layout/ | the Magic scripts that draw strumdac_amp and strumdac_string |
 | rtl/, synth/ | the control logic in SystemVerilog and its Yosys script |
 | tb/ | the logic's self-checking testbench and reset test for Icarus |
 | flow/ | the stock OpenROAD flow's configuration, constraints and run script for the logic |
