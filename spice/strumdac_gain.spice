@@ -1,25 +1,34 @@
 .subckt strumdac_gain tap sum out mode mode_b vdd vss
 
-* rin, four 100 kohm units; 400 kohm keeps the selector share under a quarter lsb
-* and the resistor pole (about 50 ff end to end) far above the 1.5 mhz crossover
-xrin1 tap rin1 vss sky130_fd_pr__res_high_po w=0.35 l=99.5
-xrin2 rin1 rin2 vss sky130_fd_pr__res_high_po w=0.35 l=99.5
-xrin3 rin2 rin3 vss sky130_fd_pr__res_high_po w=0.35 l=99.5
-xrin4 rin3 sum vss sky130_fd_pr__res_high_po w=0.35 l=99.5
+* rin, four 100 kohm units of two 50 kohm segments each; 400 kohm keeps the selector
+* share under a quarter lsb and the resistor pole far above the 1.5 mhz crossover
+xrin1a tap rin1 vss sky130_fd_pr__res_high_po_0p35 l=44.4
+xrin1b rin1 rin2 vss sky130_fd_pr__res_high_po_0p35 l=44.4
+xrin2a rin2 rin3 vss sky130_fd_pr__res_high_po_0p35 l=44.4
+xrin2b rin3 rin4 vss sky130_fd_pr__res_high_po_0p35 l=44.4
+xrin3a rin4 rin5 vss sky130_fd_pr__res_high_po_0p35 l=44.4
+xrin3b rin5 rin6 vss sky130_fd_pr__res_high_po_0p35 l=44.4
+xrin4a rin6 rin7 vss sky130_fd_pr__res_high_po_0p35 l=44.4
+xrin4b rin7 sum vss sky130_fd_pr__res_high_po_0p35 l=44.4
 
-* rf, equal to rin for a gain of -1
-* the loop gain at the ends of the range is higher in fast mode, so fast mode shorts a
-* trim unit; it sits at the sum end, where the gate's resistance does not move with the code
-* 6.4 kohm, 1.5 % of rf, evens the end-point outputs of the two modes
-xrt sum rt vss sky130_fd_pr__res_high_po w=0.35 l=6
+* rf trim units, both at the sum end where every terminal stays near vcm
+* mode unit: the loop gain at the ends of the range is lower in low-power mode, so fast
+* mode shorts this unit; each um of l moves the low-power end-point gain by 0.28 %
+xrmode sum rt vss sky130_fd_pr__res_high_po_0p35 l=3.4
 xst sum rt mode mode_b vss vdd strumdac_tg
-xrf1 rt rf1 vss sky130_fd_pr__res_high_po w=0.35 l=99.5
-xrf2 rf1 rf2 vss sky130_fd_pr__res_high_po w=0.35 l=99.5
-xrf3 rf2 rf3 vss sky130_fd_pr__res_high_po w=0.35 l=99.5
-xrf4 rf3 rf4 vss sky130_fd_pr__res_high_po w=0.35 l=99.5
-* 16 kohm more: the string and selector source resistance, the reference-pin drops and the
-* amplifier's gain near the rails take 2.5 to 4.5 % off the end-point lsb, and this gives most of it back
-xrf5 rf4 out vss sky130_fd_pr__res_high_po w=0.35 l=15.1
+* gain unit: gives back the end-point lsb that the string, selector and reference pins and
+* the amplifier's gain take; each um of l moves the end-point gain by 0.28 % in both modes
+xrtrim rt rf0 vss sky130_fd_pr__res_high_po_0p35 l=7.1
+
+* rf, equal to rin
+xrf1a rf0 rf1 vss sky130_fd_pr__res_high_po_0p35 l=44.4
+xrf1b rf1 rf2 vss sky130_fd_pr__res_high_po_0p35 l=44.4
+xrf2a rf2 rf3 vss sky130_fd_pr__res_high_po_0p35 l=44.4
+xrf2b rf3 rf4 vss sky130_fd_pr__res_high_po_0p35 l=44.4
+xrf3a rf4 rf5 vss sky130_fd_pr__res_high_po_0p35 l=44.4
+xrf3b rf5 rf6 vss sky130_fd_pr__res_high_po_0p35 l=44.4
+xrf4a rf6 rf7 vss sky130_fd_pr__res_high_po_0p35 l=44.4
+xrf4b rf7 out vss sky130_fd_pr__res_high_po_0p35 l=44.4
 
 * cf matches c(sum) (ota input 0.28 pf, rin end and wire 0.03 pf) to keep the feedback factor flat
 xcf out sum sky130_fd_pr__cap_mim_m3_1 w=12.3 l=12.3
