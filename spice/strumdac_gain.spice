@@ -32,9 +32,4 @@ xrf4b rf7 out vss sky130_fd_pr__res_high_po_0p35 l=44.4
 
 * cf matches c(sum) (ota input 0.28 pf, rin end and wire 0.03 pf) to keep the feedback factor flat
 xcf out sum sky130_fd_pr__cap_mim_m3_1 w=12.3 l=12.3
-
-* wire load estimate
-cw_tap tap vss 8f
-cw_sum sum vss 4f
-cw_out out vss 15f
 .ends strumdac_gain
