@@ -13,6 +13,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CTRL := build/ctrl/strumdac_ctrl.spice
 
 LVS := build/lvs/strumdac_amp.spice
+LVS_GAIN := build/lvs/strumdac_gain.spice
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all venv netlists ctrl logic flow layout picture function test signoff mismatch cases decks clean model model-settling model-yield
@@ -53,7 +54,7 @@ logic: build/ctrl/strumdac_ctrl.v
 flow: build/ctrl/strumdac_ctrl.v
 	flow/run.sh
 
-layout: build/layout/strumdac_amp.gds $(LVS)
+layout: build/layout/strumdac_amp.gds $(LVS) build/layout/strumdac_gain.gds $(LVS_GAIN)
 
 build/layout/strumdac_amp.gds: layout/strumdac_amp.tcl
 	@mkdir -p build/layout
@@ -61,13 +62,25 @@ build/layout/strumdac_amp.gds: layout/strumdac_amp.tcl
 	@grep "strumdac_amp:" build/layout/magic.log
 	@test -s $@
 
+# the gain network reads its unit lengths from its schematic
+build/layout/strumdac_gain.gds: layout/strumdac_gain.tcl spice/strumdac_gain.spice
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/strumdac_gain.tcl > build/layout/magic_gain.log 2>&1
+	@grep "strumdac_gain:" build/layout/magic_gain.log
+	@test -s $@
+
+$(LVS_GAIN): build/xschem/strumdac_tg.spice spice/strumdac_gain.spice
+	@mkdir -p build/lvs
+	cat $^ > $@
+
 # the drawn cell's schematic: leaves, then the levels above
 $(LVS): $(NETLISTS) spice/strumdac_ota.spice spice/strumdac_bias.spice spice/strumdac_amp.spice
 	@mkdir -p build/lvs
 	cat $(NETLISTS) spice/strumdac_ota.spice spice/strumdac_bias.spice spice/strumdac_amp.spice > $@
 
-picture: build/layout/strumdac_amp.gds | venv
+picture: build/layout/strumdac_amp.gds build/layout/strumdac_gain.gds | venv
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/strumdac_amp.gds doc/img/strumdac_amp_layout.png
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/strumdac_gain.gds doc/img/strumdac_gain_layout.png
 
 # main job: the whole macro at the typical corner
 function: all
@@ -80,7 +93,7 @@ test: venv
 signoff: all
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-# offset and linearity over 40 fixed-seed mismatch samples at the three corners, too long for CI
+# offset, linearity and the transfer errors over 40 fixed-seed mismatch samples at the three corners, too long for CI
 mismatch: all
 	@mkdir -p build/mismatch
 	@for corner in typical slow fast; do \
@@ -88,6 +101,8 @@ mismatch: all
 			signoff sim $(CONFIG) $$bench --corner $$corner --samples 40 > build/mismatch/$$bench.$$corner.log 2>&1 || exit 1; \
 			grep '^row' build/mismatch/$$bench.$$corner.log; \
 		done; \
+		signoff sim $(CONFIG) transfer --corner $$corner --samples 40 --at fast=0,1 > build/mismatch/transfer.$$corner.log 2>&1 || exit 1; \
+		grep ' mismatch:' build/mismatch/transfer.$$corner.log | sed 's/: .*zero_signed_lsb=/: zero_signed_lsb=/'; \
 	done
 
 # behavioural model; the two modes' runs may build it at once, so the file is moved in whole

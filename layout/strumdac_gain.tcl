@@ -320,7 +320,7 @@ foreach {gen w l drain gate source} $tg {
 }
 set right [expr {$x + $spare}]
 
-# cf over the middle of the bars: the met3 plate is sum, the met4 plate out
+# cf over the middle of the bars: the met4 plate is sum, so the met3 plate's own capacitance lands on out
 set cap [list w 12.3 l 12.3]
 set cinfo [generate cap_mim_m3_1 $cap]
 lassign [dict get $cinfo bbox] cx1 cy1 cx2 cy2
@@ -329,23 +329,25 @@ set coy [expr {$field + 8.0 - $cy1}]
 place cap_mim_m3_1 $cap $cox $coy
 lassign [bounds [dict get $cinfo shapes metal3]] px1 py1 px2 py2
 set plate_left [expr {$cox + $px1}]
-set plate_right [expr {$cox + $px2}]
 set plate_bottom [expr {$coy + $py1}]
-set x_sum [expr {$plate_right - 1.0}]
-riser c sum $x_sum [expr {$plate_bottom + 0.5}]
-set x_out [expr {$plate_left + 1.0}]
+riser c out [expr {$plate_left + 1.0}] [expr {$plate_bottom + 0.5}]
+set x_sum [expr {$cox + 4.5}]
 set y_via [expr {$plate_bottom - 1.8}]
-rect metal4 [expr {$x_out - 0.3}] [expr {$y_via - 0.3}] [expr {$x_out + 0.3}] [expr {$coy - 5.0}]
-via via3 $x_out $y_via 0.4
-riser c out $x_out $y_via
+rect metal4 [expr {$x_sum - 0.3}] [expr {$y_via - 0.3}] [expr {$x_sum + 0.3}] [expr {$coy - 5.0}]
+via via3 $x_sum $y_via 0.4
+riser c sum $x_sum $y_via
 
-# tracks run the whole width, ports labelled at the left end
+# tracks end at their last stub; the supplies run on through the spare room at the sum end
 dict for {chan nets} $tracks {
     dict for {net track} $nets {
         lassign $track y lo hi
-        rect metal2 0 [expr {$y - 0.16}] $right [expr {$y + 0.16}]
+        if {$net in {vdd vss}} {
+            set lo 0
+            set hi $right
+        }
+        rect metal2 [expr {$lo - 0.16}] [expr {$y - 0.16}] [expr {$hi + 0.16}] [expr {$y + 0.16}]
         if {$net in $ports} {
-            box 0um [ongrid [expr {$y - 0.16}]]um 0.8um [ongrid [expr {$y + 0.16}]]um
+            box [ongrid [expr {$lo - 0.1}]]um [ongrid [expr {$y - 0.1}]]um [ongrid [expr {$lo + 0.1}]]um [ongrid [expr {$y + 0.1}]]um
             label $net w metal2
             port make
         }

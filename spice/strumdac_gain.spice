@@ -30,6 +30,7 @@ xrf3b rf5 rf6 vss sky130_fd_pr__res_high_po_0p35 l=44.4
 xrf4a rf6 rf7 vss sky130_fd_pr__res_high_po_0p35 l=44.4
 xrf4b rf7 out vss sky130_fd_pr__res_high_po_0p35 l=44.4
 
-* cf matches c(sum) (ota input 0.28 pf, rin end and wire 0.03 pf) to keep the feedback factor flat
-xcf out sum sky130_fd_pr__cap_mim_m3_1 w=12.3 l=12.3
+* cf matches c(sum) (ota input 0.28 pf, rin end and wire 0.03 pf) to keep the feedback factor flat;
+* its top plate is on sum, so the bottom plate's capacitance to the substrate lands on out
+xcf sum out sky130_fd_pr__cap_mim_m3_1 w=12.3 l=12.3
 .ends strumdac_gain
