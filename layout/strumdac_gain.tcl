@@ -1,8 +1,8 @@
 # unit lengths are read from the schematic, so a retuned trim unit is drawn as simulated
 set netlist spice/strumdac_gain.spice
 set tg {
-    nfet_01v8_lvt 24 0.5  rt mode sum
-    pfet_01v8_lvt 24 0.35 rt mode_b sum
+    nfet_01v8_lvt 24 0.5  rp mode sum
+    pfet_01v8_lvt 24 0.35 rp mode_b sum
 }
 set widest 6.0
 set ports {tap sum out mode mode_b vdd vss}
@@ -232,13 +232,13 @@ close $f
 # rin from tap to sum, rf from out to its trim units; both ends of each chain at the bottom
 set chain_in {rin1a rin1b rin2a rin2b rin3a rin3b rin4a rin4b}
 set chain_f {rf4b rf4a rf3b rf3a rf2b rf2a rf1b rf1a}
-set trims {rmode rtrim}
+set trims {rmode rpar}
 set segment [lindex [dict get $units rin1a] 2]
 foreach name [concat $chain_in $chain_f] {
     if {[lindex [dict get $units $name] 2] != $segment} {error "unit $name is not $segment um long"}
 }
 
-set channel_top [channel c [concat $ports rt rf0] 0]
+set channel_top [channel c [concat $ports rt rp] 0]
 set field [expr {$channel_top + 1.5}]
 
 # rin and rf bars alternate, a dummy at each end, so that a gradient moves both alike
@@ -267,7 +267,7 @@ foreach {first chain} [list 1 $chain_in 2 $chain_f] {
         }
     }
 }
-foreach {index net} [list 1 tap 15 sum 2 out 16 rf0] {
+foreach {index net} [list 1 tap 15 sum 2 out 16 rt] {
     lassign [lindex $bottom $index] x
     stub c $net $x $mid_low
 }

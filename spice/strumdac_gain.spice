@@ -11,17 +11,18 @@ xrin3b rin5 rin6 vss sky130_fd_pr__res_high_po_0p35 l=44.4
 xrin4a rin6 rin7 vss sky130_fd_pr__res_high_po_0p35 l=44.4
 xrin4b rin7 sum vss sky130_fd_pr__res_high_po_0p35 l=44.4
 
-* rf trim units, both at the sum end where every terminal stays near vcm
-* mode unit: the loop gain at the ends of the range is lower in low-power mode, so fast
-* mode shorts this unit; each um of l moves the low-power end-point gain by 0.28 %
-xrmode sum rt vss sky130_fd_pr__res_high_po_0p35 l=3.4
-xst sum rt mode mode_b vss vdd strumdac_tg
-* gain unit: gives back the end-point lsb that the string, selector and reference pins and
-* the amplifier's gain take; each um of l moves the end-point gain by 0.28 % in both modes
-xrtrim rt rf0 vss sky130_fd_pr__res_high_po_0p35 l=7.1
+* rf trim units, at the sum end where every terminal stays near vcm
+* rmode sets the low-power end-point gain: each um of l adds 0.26 % and moves code 0 by
+* -0.09 lsb (0.15 % and -0.05 lsb in fast mode)
+xrmode sum rt vss sky130_fd_pr__res_high_po_0p35 l=11.3
+* fast mode puts rpar across rmode through the gate: each um of l adds 0.017 % to the fast-mode
+* gain. the gate's resistance, in series with rpar, spreads rf / rin by 0.07 % over the corners,
+* against 0.5 % when the gate shorted a mode unit alone
+xst sum rp mode mode_b vss vdd strumdac_tg
+xrpar rp rt vss sky130_fd_pr__res_high_po_0p35 l=34.9
 
 * rf, equal to rin
-xrf1a rf0 rf1 vss sky130_fd_pr__res_high_po_0p35 l=44.4
+xrf1a rt rf1 vss sky130_fd_pr__res_high_po_0p35 l=44.4
 xrf1b rf1 rf2 vss sky130_fd_pr__res_high_po_0p35 l=44.4
 xrf2a rf2 rf3 vss sky130_fd_pr__res_high_po_0p35 l=44.4
 xrf2b rf3 rf4 vss sky130_fd_pr__res_high_po_0p35 l=44.4
