@@ -12,9 +12,9 @@ forward body bias on the NMOS p-wells (vbn) and the PMOS n-wells (vbp).
 Signal path
 -----------
 
-The selector, string, gain network and control logic are as in the first cut. Rin and Rf
-are 400 kOhm of res_high_po (Rf with a 16 kOhm unit in series that restores the end-point
-LSB), and a MIM lead capacitor Cf across Rf matches C(sum). Rf (C(sum) + end capacitance)
+The selector, string and control logic are as in the first cut. Rin and Rf are 400 kOhm of
+res_high_po_0p35 (Rf with a trim unit in series that restores the end-point LSB, described
+under Gain network), and a MIM lead capacitor Cf across Rf matches C(sum). Rf (C(sum) + end capacitance)
 must stay under 0.15 us at the slow corner, which caps C(sum) near 0.33 pF.
 
 The OTA is the Vieru-Nauta input stage (inverters I1, I2 on inp and inn, common-mode sense
@@ -251,10 +251,86 @@ Mode change
 The output must move by no more than 0.5 LSB when the mode changes at codes 0 and 63. The
 first cut moved 0.8 LSB at code 63 at the slow corner because the low-power output stage
 (6 of 16 units) loses gain near the top of the range, where Rf loads it. The low-power
-output stage keeps eight of its sixteen units on, and a 6.4 kOhm unit at the sum end of Rf
-is shorted by a transmission gate in fast mode, which evens the end-point gain of the two
-modes. The gate sits where both of its terminals stay near vcm, so its resistance does not
-move with the code.
+output stage keeps eight of its sixteen units on, and the trim unit of Rf is bypassed in
+fast mode, which evens the end-point gain of the two modes. The gate sits where both of its
+terminals stay near vcm, so its resistance does not move with the code.
+
+Gain network
+------------
+
+Rin and Rf are each eight res_high_po_0p35 segments of 44.4 um (50 kOhm). Two trim units sit
+at the sum end of Rf: rmode, in series in both modes, and rpar, which the mode gate (a
+strumdac_tg) puts across rmode in fast mode. The gate's resistance, from a few hundred ohms at
+the fast corner to about 4 kOhm at the slow corner, then spreads Rf / Rin by 0.07 % over the
+corners, against 0.5 % when the gate shorted a mode unit alone. The layout script reads every
+unit length from the schematic, so a retuned unit is drawn as simulated, and the transfer
+bench judges the result.
+
+.. list-table::
+   :header-rows: 1
+
+   * - unit
+     - length
+     - 1 um more: gain, low-power
+     - code 0, low-power
+     - gain, fast
+     - code 0, fast
+   * - rmode
+     - 11.3 um
+     - +0.26 %
+     - -0.09 LSB
+     - +0.15 %
+     - -0.05 LSB
+   * - rpar
+     - 34.9 um
+     - 0
+     - 0
+     - +0.017 %
+     - -0.005 LSB
+
+The end-point gain and the output at code 0, without mismatch, with the network extracted:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - gain error, low-power
+     - code 0, low-power
+     - gain error, fast
+     - code 0, fast
+   * - typical
+     - +0.30 %
+     - -0.16 LSB
+     - +0.18 %
+     - -0.07 LSB
+   * - slow
+     - -0.30 %
+     - +0.07 LSB
+     - +0.21 %
+     - -0.05 LSB
+   * - fast
+     - -0.07 %
+     - -0.14 LSB
+     - -0.24 %
+     - +0.01 LSB
+
+The spread that remains comes from the reference pins' share of the string (its resistors
+move with the corner, the pins' 100 Ohm do not) and from the amplifier's gain at the ends
+of the range, which the trim units cannot follow.
+
+The segments of Rin and Rf alternate in one array of 18 bars with a dummy bar, tied to vss,
+at each end, so that a gradient across the array moves both alike. Rin's segments are joined
+in met1 and Rf's in met2. The trim units and the mode gate (each device split into four
+copies) are placed at the sum end, with room above the gate for the power-down switches at
+the sum ends of Rin and Rf and for the offset trim. Cf lies over the middle of the bars with
+its top plate on sum, so that the bottom plate's capacitance to the substrate lands on out.
+The block is 57.5 x 57.6 um (3,314 um2).
+
+The network's own capacitance at sum, with tap, out and the supplies at AC ground and Cf's
+plate-to-plate capacitance taken out, is 0.11 to 0.12 pF in low-power mode and 0.20 to
+0.26 pF in fast mode, where the gate's channel adds about 0.1 pF. Magic also counts the met4
+plate over the met3 plate as wiring, about 14 fF between sum and out, which adds to Cf
+rather than loading sum.
 
 Control logic
 -------------

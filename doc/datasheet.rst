@@ -74,9 +74,10 @@ Operation
 The code selects tap t(64 - code) of the string, so that the output, 1.2 V minus the tap,
 rises with the code. The inversion is made in the wiring of the selector tree alone. The
 amplifier is an inverting stage around vcm: Rin of 400 kOhm, Rf of 400 kOhm plus a
-16 kOhm unit that restores the gain lost to the string and selector resistance, and a lead
-capacitor Cf matched to the summing node. In fast mode a transmission gate shorts a
-6.4 kOhm trim unit at the summing end of Rf, so that the end points of both modes agree.
+13 kOhm unit that restores the gain lost to the string and selector resistance, the
+reference pins and the amplifier's gain, and a lead capacitor Cf matched to the summing
+node. In fast mode a transmission gate puts a 39 kOhm unit across that trim unit, so that
+the end points of both modes agree.
 
 The OTA's inverter cells (nfet_01v8 1.5/3 um in an isolated p-well, pfet_01v8_lvt
 2.5/2.5 um) run from an internal rail vddi of about 1.145 V, held by loop AR through a
@@ -893,6 +894,14 @@ capacitor) lie over the devices and resistors. The block is 251.8 um x 189.5 um
 (configuration signoff/strumdac_amp.toml).
 
 .. image:: img/strumdac_amp_layout.png
+
+The gain network is drawn by layout/strumdac_gain.tcl. The eight segments of Rin and the
+eight of Rf alternate in one array of res_high_po_0p35 bars with a dummy bar at each end,
+the trim units and the mode gate sit at the summing end, and Cf lies over the bars. The
+block is 57.5 um x 57.6 um (3,314 um2), passes both DRC decks and matches its schematic in
+LVS (configuration signoff/strumdac_gain.toml).
+
+.. image:: img/strumdac_gain_layout.png
 
 Curves
 ------

@@ -15,8 +15,8 @@ ROOT = Path(__file__).resolve().parent.parent
 OSDI = ROOT / "build" / "model" / "strumdac.osdi"
 DECKS = Path(__file__).resolve().parent / "decks"
 
-# the amplifier comes from the signoff netlist, so its own levels are not included
-AMP_LEVELS = ("strumdac_ota.spice", "strumdac_bias.spice", "strumdac_amp.spice")
+# the drawn blocks come from the signoff netlist, so their own levels are not included
+DRAWN_LEVELS = ("strumdac_ota.spice", "strumdac_bias.spice", "strumdac_amp.spice", "strumdac_gain.spice")
 CORE_LINE = re.compile(r"^xcore .* strumdac_core$", re.MULTILINE)
 MODEL_LINE = "ncore vrefh vrefl vcm out s0 s1 s2 s3 s4 s5 mode vdd 0 strumdac_fit"
 FAILURE = re.compile(r"^\s*Error\b|simulation\(s\) aborted|Timestep too small|no such vector",
@@ -51,12 +51,12 @@ def title_and_body(text):
 
 
 def transistor_deck(text, header, netlist):
-    """A project bench deck with the amplifier from the signoff netlist and absolute includes."""
+    """A project bench deck with the drawn blocks from the signoff netlist and absolute includes."""
     title, body = title_and_body(text)
     lines = []
     for line in body.splitlines():
         match = re.match(r"^\.include spice/(\S+)$", line)
-        if match and match.group(1) in AMP_LEVELS:
+        if match and match.group(1) in DRAWN_LEVELS:
             continue
         if match:
             line = f".include {ROOT / 'spice' / match.group(1)}"

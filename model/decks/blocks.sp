@@ -3,7 +3,6 @@ strumdac model fit: string, selector and gain network at the corner under test
 .include @NETLIST@
 .include @ROOT@/spice/strumdac_string.spice
 .include @ROOT@/spice/strumdac_selector.spice
-.include @ROOT@/spice/strumdac_gain.spice
 .options reltol=1e-6 vntol=1e-8 abstol=1e-13
 
 vsup vdd 0 {vdd}
