@@ -230,11 +230,11 @@ foreach line [split [read $f] "\n"] {
 close $f
 
 # rin from tap to sum, rf from out to its trim units; both ends of each chain at the bottom
-set chain_in {rin1a rin1b rin2a rin2b rin3a rin3b rin4a rin4b}
-set chain_f {rf4b rf4a rf3b rf3a rf2b rf2a rf1b rf1a}
+set rin_units {rin1a rin1b rin2a rin2b rin3a rin3b rin4a rin4b}
+set rf_units {rf4b rf4a rf3b rf3a rf2b rf2a rf1b rf1a}
 set trims {rmode rpar}
 set segment [lindex [dict get $units rin1a] 2]
-foreach name [concat $chain_in $chain_f] {
+foreach name [concat $rin_units $rf_units] {
     if {[lindex [dict get $units $name] 2] != $segment} {error "unit $name is not $segment um long"}
 }
 
@@ -242,7 +242,7 @@ set channel_top [channel c [concat $ports rt rp] 0]
 set field [expr {$channel_top + 1.5}]
 
 # rin and rf bars alternate, a dummy at each end, so that a gradient moves both alike
-set bars [expr {[llength $chain_in] + [llength $chain_f] + 2}]
+set bars [expr {[llength $rin_units] + [llength $rf_units] + 2}]
 set params [list w 0.35 l $segment nx $bars guard 0]
 lassign [place_corner res_high_po_0p35 $params 2 $field] ox oy info
 lassign [pads $info $ox $oy] bottom top
@@ -255,7 +255,7 @@ set high [lindex $top 0 1]
 set mid_low [expr {$low + 1.05}]
 set mid_high [expr {$high - 1.05}]
 
-foreach {first chain} [list 1 $chain_in 2 $chain_f] {
+foreach {first chain} [list 1 $rin_units 2 $rf_units] {
     set count [llength $chain]
     for {set k 0} {$k < $count - 1} {incr k} {
         set xa [lindex $bottom [expr {$first + 2 * $k}] 0]
