@@ -219,12 +219,15 @@ set tracks [dict create]
 set serial 0
 load strumdac_gain
 
-# units from the schematic: name, ends and length
+# units from the schematic: name, ends and length, and the size of cf
 set units [dict create]
 set f [open $netlist]
 foreach line [split [read $f] "\n"] {
     if {[regexp {^x(\w+) (\w+) (\w+) \w+ sky130_fd_pr__res_high_po_0p35 l=([0-9.]+)} $line -> name a b l]} {
         dict set units $name [list $a $b $l]
+    }
+    if {[regexp {^xcf sum out sky130_fd_pr__cap_mim_m3_1 w=([0-9.]+) l=([0-9.]+)} $line -> w l]} {
+        set cap [list w $w l $l]
     }
 }
 close $f
@@ -321,7 +324,6 @@ foreach {gen w l drain gate source} $tg {
 set right [expr {$x + $spare}]
 
 # cf over the middle of the bars: the met4 plate is sum, so the met3 plate's own capacitance lands on out
-set cap [list w 12.3 l 12.3]
 set cinfo [generate cap_mim_m3_1 $cap]
 lassign [dict get $cinfo bbox] cx1 cy1 cx2 cy2
 set cox [expr {($array_left + $array_right) / 2.0 - ($cx1 + $cx2) / 2.0}]
