@@ -880,6 +880,57 @@ No sample failed. The offset sigma meets the design target of 4 mV in both modes
 specification's 3 mV stretch in fast mode only. The sign-off run judges offset at the
 typical corner and INL yield at the slow corner, with its own seeds.
 
+The transfer bench, over the same samples with the gain network extracted, gives the output
+at code 0 against 0.2 V and the end-point gain against 12.5 mV a code. The sigma at code 0 is
+close to twice the offset sigma above, as the noise gain of two gives. Every sample passed
+the bench's small-step check.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - mode
+     - code 0 sigma, LSB
+     - code 0 range, LSB
+     - gain error sigma, %
+     - gain error range, %
+   * - typical
+     - low-power
+     - 0.47
+     - -1.12 to +0.64
+     - 0.24
+     - -0.18 to +0.83
+   * - typical
+     - fast
+     - 0.26
+     - -0.78 to +0.35
+     - 0.22
+     - -0.22 to +0.59
+   * - slow
+     - low-power
+     - 0.49
+     - -0.90 to +1.04
+     - 0.35
+     - -1.08 to +0.45
+   * - slow
+     - fast
+     - 0.28
+     - -0.78 to +0.42
+     - 0.23
+     - -0.25 to +0.68
+   * - fast
+     - low-power
+     - 0.45
+     - -1.06 to +0.65
+     - 0.23
+     - -0.50 to +0.41
+   * - fast
+     - fast
+     - 0.25
+     - -0.67 to +0.41
+     - 0.21
+     - -0.63 to +0.16
+
 Layout
 ------
 
