@@ -287,3 +287,36 @@ after the output path with the extension dropped, so builds into strumdac.osdi.P
 strumdac.osdi.o1 and the like, and one deleted another's objects. ``make all`` now builds the
 model before sign-off, and each build writes to an output of its own stem
 (strumdac.PID.osdi). Six builds started at once then all succeeded.
+
+Centring the end-point gain
+---------------------------
+
+With the 16 kOhm unit and the 6.4 kOhm mode unit, the end-point gain was 1.3 to 2.6 % high
+and code 0 sat 0.5 to 0.93 LSB low at the three corners, so the units overcorrected the
+source resistance. The network was also written with the generic res_high_po model, while
+Magic extracts res_high_po_0p35, whose resistance per um is about 14 % higher, so the drawn
+network would not have simulated as the schematic did. Rin and Rf are now eight
+res_high_po_0p35 segments each, as drawn, and the trim units were retuned on the extracted
+network. The fast-mode gain then still spread from -0.43 % to +0.45 % over the corners, and
+Rf / Rin alone moved by 0.5 % in fast mode, because the gate that shorted the mode unit has
+a resistance of a few hundred ohms at the fast corner and about 4 kOhm at the slow corner.
+The gate now puts a 39 kOhm unit across the 13 kOhm trim unit instead, which cuts that share
+to 0.07 %, and the fast-mode gain spreads from -0.24 % to +0.21 %.
+
+Cf against the drawn C(sum)
+---------------------------
+
+The model bench's fit at the typical corner puts C(sum) at 0.42 pF in low-power mode and
+0.61 pF in fast mode (the amplifier's input 0.31 and 0.39 pF, the drawn network 0.11 and
+0.22 pF, the mode gate's channel making most of the difference), against a Cf of 0.31 pF.
+A Cf grown to 0.39 pF to match the low-power figure raised the fast-mode settling at the
+slow corner from 1.09 us to 1.70 us, beyond the 1.4 us that keeps 30 % margin, so Cf stays
+at 12.3 x 12.3 um.
+
+First runs of the drawn gain network
+------------------------------------
+
+The riser from Cf's top plate first stood 0.6 um from the met3 plate, which the MIM rules
+refuse (capm.2b_a asks 1.2 um and Magic's capm.11 1.34 um); it now stands 1.8 um away. Once
+the channel tracks were cut to their own length, LVS lost the tap port, because the label's
+box reached beyond the short met2 track. The labels are now small boxes inside their tracks.
