@@ -271,7 +271,7 @@ bench judges the result.
 
    * - unit
      - length
-     - 1 um more: gain, low-power
+     - 1 um more, any corner: gain, low-power
      - code 0, low-power
      - gain, fast
      - code 0, fast
@@ -285,7 +285,7 @@ bench judges the result.
      - 34.9 um
      - 0
      - 0
-     - +0.017 %
+     - +0.015 %
      - -0.005 LSB
 
 The end-point gain and the output at code 0, without mismatch, with the network extracted:

@@ -15,7 +15,7 @@ xrin4b rin7 sum vss sky130_fd_pr__res_high_po_0p35 l=44.4
 * rmode sets the low-power end-point gain: each um of l adds 0.26 % and moves code 0 by
 * -0.09 lsb (0.15 % and -0.05 lsb in fast mode)
 xrmode sum rt vss sky130_fd_pr__res_high_po_0p35 l=11.3
-* fast mode puts rpar across rmode through the gate: each um of l adds 0.017 % to the fast-mode
+* fast mode puts rpar across rmode through the gate: each um of l adds 0.015 % to the fast-mode
 * gain. the gate's resistance, in series with rpar, spreads rf / rin by 0.07 % over the corners,
 * against 0.5 % when the gate shorted a mode unit alone
 xst sum rp mode mode_b vss vdd strumdac_tg
