@@ -69,9 +69,9 @@ build/layout/strumdac_gain.gds: layout/strumdac_gain.tcl spice/strumdac_gain.spi
 	@grep "strumdac_gain:" build/layout/magic_gain.log
 	@test -s $@
 
-$(LVS_GAIN): build/xschem/strumdac_tg.spice spice/strumdac_gain.spice
+$(LVS_GAIN): spice/strumdac_gain.spice
 	@mkdir -p build/lvs
-	cat $^ > $@
+	cp $< $@
 
 # the drawn cell's schematic: leaves, then the levels above
 $(LVS): $(NETLISTS) spice/strumdac_ota.spice spice/strumdac_bias.spice spice/strumdac_amp.spice

@@ -1,10 +1,15 @@
 # unit lengths are read from the schematic, so a retuned trim unit is drawn as simulated
 set netlist spice/strumdac_gain.spice
-set tg {
-    nfet_01v8_lvt 24 0.5  rp mode sum
-    pfet_01v8_lvt 24 0.35 rp mode_b sum
+# mode switch and its charge dummies: generator, w, l, drain, gate, source
+set switch_n {
+    nfet_01v8_lvt 8 0.5 rp mode sum
+    nfet_01v8_lvt 8 0.5 sum mode_b sum
 }
-set widest 6.0
+set switch_p {
+    pfet_01v8_lvt 8 0.35 rp mode_b sum
+    pfet_01v8_lvt 8 0.35 sum mode sum
+}
+set widest 4.0
 set ports {tap sum out mode mode_b vdd vss}
 set pitch 0.7
 set spare 12.0
@@ -305,18 +310,21 @@ foreach {xt yt} $joints {
 rect metal1 [lindex $joints 0] $roof [expr {$x_rt + 0.115}] [expr {$roof + 0.25}]
 stub c rt $x_rt [expr {$roof + 0.25}]
 
-# mode gate: nmos on the substrate, pmos in an n-well on vdd
+# mode switch: nmos on the substrate, pmos in an n-well on vdd
 set base [expr {$channel_top + 1.2}]
 set x [expr {$x_rt + 1.5}]
 set tallest 0
-foreach {gen w l drain gate source} $tg {set tallest [expr {max($tallest, [height $gen $w $l])}]}
-foreach {gen w l drain gate source} $tg {
+foreach {gen w l drain gate source} [concat $switch_n $switch_p] {
+    set tallest [expr {max($tallest, [height $gen $w $l])}]
+}
+foreach {kind net devices} [list p vss $switch_n n vdd $switch_p] {
     set left $x
-    set x [copies $gen $w $l [list $drain $gate $source] [expr {$x + 1.2}] [expr {$base + 1.0}] c]
-    if {[string match n* $gen]} {
-        tap p $left $x $base c vss
-    } else {
-        tap n $left $x $base c vdd
+    set x [expr {$x + 1.2}]
+    foreach {gen w l drain gate source} $devices {
+        set x [copies $gen $w $l [list $drain $gate $source] $x [expr {$base + 1.0}] c]
+    }
+    tap $kind $left $x $base c $net
+    if {$kind eq "n"} {
         rect nwell [expr {$left - 0.4}] [expr {$base - 0.4}] [expr {$x + 0.4}] [expr {$base + 1.0 + $tallest + 0.4}]
     }
     set x [expr {$x + 2.0}]

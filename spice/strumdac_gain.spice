@@ -15,11 +15,16 @@ xrin4b rin7 sum vss sky130_fd_pr__res_high_po_0p35 l=44.4
 * rmode sets the low-power end-point gain: each um of l adds 0.26 % and moves code 0 by
 * -0.09 lsb (0.15 % and -0.05 lsb in fast mode)
 xrmode sum rt vss sky130_fd_pr__res_high_po_0p35 l=11.3
-* fast mode puts rpar across rmode through the gate: each um of l adds 0.015 % to the fast-mode
-* gain. the gate's resistance, in series with rpar, spreads rf / rin by 0.07 % over the corners,
-* against 0.5 % when the gate shorted a mode unit alone
-xst sum rp mode mode_b vss vdd strumdac_tg
-xrpar rp rt vss sky130_fd_pr__res_high_po_0p35 l=34.9
+* fast mode puts rpar across rmode through the switch: each um of l adds 0.015 % to the
+* fast-mode gain. the switch's resistance, in series with rpar, moves the gain far less over
+* the corners than it did when the switch shorted a mode unit alone
+xsn sum mode rp vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsp sum mode_b rp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrpar rp rt vss sky130_fd_pr__res_high_po_0p35 l=31.9
+* dummies take back the switch's channel charge, which would otherwise throw out by Q / Cf
+* at every mode change; both sit at sum's level, so they match the switch at every corner
+xdn sum mode_b sum vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xdp sum mode sum vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * rf, equal to rin
 xrf1a rt rf1 vss sky130_fd_pr__res_high_po_0p35 l=44.4
