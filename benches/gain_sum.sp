@@ -14,7 +14,7 @@ isum 0 sum dc 0 ac 1
 
 * cf's own plate-to-plate capacitance, from a copy of the kit device
 vplate plate 0 dc 0 ac 1
-xplate plate 0 sky130_fd_pr__cap_mim_m3_1 w=12.3 l=12.3
+xplate plate 0 sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5
 
 * a second network with its ends held, for rf / rin
 vratio_tap rtap 0 0.7

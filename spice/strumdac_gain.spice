@@ -38,5 +38,5 @@ xrf4b rf7 out vss sky130_fd_pr__res_high_po_0p35 l=44.4
 
 * cf matches c(sum) (ota input 0.28 pf, rin end and wire 0.03 pf) to keep the feedback factor flat;
 * its top plate is on sum, so the bottom plate's capacitance to the substrate lands on out
-xcf sum out sky130_fd_pr__cap_mim_m3_1 w=12.3 l=12.3
+xcf sum out sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5
 .ends strumdac_gain
