@@ -259,12 +259,14 @@ Gain network
 ------------
 
 Rin and Rf are each eight res_high_po_0p35 segments of 44.4 um (50 kOhm). Two trim units sit
-at the sum end of Rf: rmode, in series in both modes, and rpar, which the mode gate (a
-strumdac_tg) puts across rmode in fast mode. The gate's resistance, from a few hundred ohms at
-the fast corner to about 4 kOhm at the slow corner, then spreads Rf / Rin by 0.07 % over the
-corners, against 0.5 % when the gate shorted a mode unit alone. The layout script reads every
-unit length from the schematic, so a retuned unit is drawn as simulated, and the transfer
-bench judges the result.
+at the sum end of Rf: rmode (11.3 um, about 13 kOhm), in series in both modes, and rpar
+(31.9 um, about 36 kOhm), which the mode switch puts across rmode in fast mode. The switch is
+an nfet_01v8_lvt of 8/0.5 um and a pfet_01v8_lvt of 8/0.35 um, with a dummy of each size at
+sum that takes back its channel charge at a mode change. In series with rpar, the switch's
+resistance spreads Rf / Rin by 0.19 % over the corners in fast mode, where a gate three times
+wider that shorted a mode unit alone spread it by 0.5 %. The layout script reads every unit
+length and Cf's size from the schematic, so a retuned unit is drawn as simulated, and the
+transfer bench judges the result.
 
 .. list-table::
    :header-rows: 1
@@ -282,10 +284,10 @@ bench judges the result.
      - +0.15 %
      - -0.05 LSB
    * - rpar
-     - 34.9 um
+     - 31.9 um
      - 0
      - 0
-     - +0.015 %
+     - +0.011 to +0.017 %
      - -0.005 LSB
 
 The end-point gain and the output at code 0, without mismatch, with the network extracted:
@@ -301,18 +303,18 @@ The end-point gain and the output at code 0, without mismatch, with the network 
    * - typical
      - +0.30 %
      - -0.16 LSB
-     - +0.18 %
+     - +0.17 %
      - -0.07 LSB
    * - slow
      - -0.30 %
      - +0.07 LSB
-     - +0.21 %
-     - -0.05 LSB
+     - +0.29 %
+     - -0.07 LSB
    * - fast
      - -0.07 %
      - -0.14 LSB
-     - -0.24 %
-     - +0.01 LSB
+     - -0.28 %
+     - +0.02 LSB
 
 The spread that remains comes from the reference pins' share of the string (its resistors
 move with the corner, the pins' 100 Ohm do not) and from the amplifier's gain at the ends
@@ -320,17 +322,18 @@ of the range, which the trim units cannot follow.
 
 The segments of Rin and Rf alternate in one array of 18 bars with a dummy bar, tied to vss,
 at each end, so that a gradient across the array moves both alike. Rin's segments are joined
-in met1 and Rf's in met2. The trim units and the mode gate (each device split into four
-copies) are placed at the sum end, with room above the gate for the power-down switches at
-the sum ends of Rin and Rf and for the offset trim. Cf lies over the middle of the bars with
-its top plate on sum, so that the bottom plate's capacitance to the substrate lands on out.
-The block is 57.5 x 57.6 um (3,314 um2).
+in met1 and Rf's in met2. The trim units and the mode switch with its dummies (each device
+split into two copies) are placed at the sum end, with room above them for the power-down
+switches at the sum ends of Rin and Rf and for the offset trim. Cf lies over the middle of
+the bars with its top plate on sum, so that the bottom plate's capacitance to the substrate
+lands on out. The block is 57.5 x 57.6 um (3,314 um2).
 
 The network's own capacitance at sum, with tap, out and the supplies at AC ground and Cf's
-plate-to-plate capacitance taken out, is 0.11 to 0.12 pF in low-power mode and 0.20 to
-0.26 pF in fast mode, where the gate's channel adds about 0.1 pF. Magic also counts the met4
-plate over the met3 plate as wiring, about 14 fF between sum and out, which adds to Cf
-rather than loading sum.
+plate-to-plate capacitance taken out, is 0.13 to 0.15 pF in either mode, since the switch
+and its dummies take turns. Magic also counts the met4 plate over the met3 plate as wiring,
+about 12 fF between sum and out, which adds to Cf rather than loading sum. Cf is
+11.5 x 11.5 um (0.27 pF at typical), so that Cf / (Cf + C(sum)), the feedback factor at high
+frequency, stays where the settling rows were met.
 
 Control logic
 -------------

@@ -76,8 +76,8 @@ rises with the code. The inversion is made in the wiring of the selector tree al
 amplifier is an inverting stage around vcm: Rin of 400 kOhm, Rf of 400 kOhm plus a
 13 kOhm unit that restores the gain lost to the string and selector resistance, the
 reference pins and the amplifier's gain, and a lead capacitor Cf matched to the summing
-node. In fast mode a transmission gate puts a 39 kOhm unit across that trim unit, so that
-the end points of both modes agree.
+node. In fast mode a switch puts a 36 kOhm unit across that trim unit, so that the end
+points of both modes agree, and dummies beside the switch take back its channel charge.
 
 The OTA's inverter cells (nfet_01v8 1.5/3 um in an isolated p-well, pfet_01v8_lvt
 2.5/2.5 um) run from an internal rail vddi of about 1.145 V, held by loop AR through a

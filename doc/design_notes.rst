@@ -303,18 +303,23 @@ res_high_po_0p35 segments each, as drawn, and the trim units were retuned on the
 network. The fast-mode gain then still spread from -0.43 % to +0.45 % over the corners, and
 Rf / Rin alone moved by 0.5 % in fast mode, because the gate that shorted the mode unit has
 a resistance of a few hundred ohms at the fast corner and about 4 kOhm at the slow corner.
-The gate now puts a 39 kOhm unit across the 13 kOhm trim unit instead, which cuts that share
-to 0.07 %, and the fast-mode gain spreads from -0.24 % to +0.21 %.
+The gate now puts a 36 kOhm unit across the 13 kOhm trim unit instead. With the narrower
+switch and its charge dummies that the mode-change repair brought in, Rf / Rin spreads by
+0.19 % in fast mode, and the fast-mode gain from -0.28 % to +0.29 % over the corners.
 
 Cf against the drawn C(sum)
 ---------------------------
 
-The model bench's fit at the typical corner puts C(sum) at 0.42 pF in low-power mode and
-0.61 pF in fast mode (the amplifier's input 0.31 and 0.39 pF, the drawn network 0.11 and
-0.22 pF, the mode gate's channel making most of the difference), against a Cf of 0.31 pF.
-A Cf grown to 0.39 pF to match the low-power figure raised the fast-mode settling at the
-slow corner from 1.09 us to 1.70 us, beyond the 1.4 us that keeps 30 % margin, so Cf stays
-at 12.3 x 12.3 um.
+With the 24 um gate, the model bench's fit at the typical corner put C(sum) at 0.42 pF in
+low-power mode and 0.61 pF in fast mode (the amplifier's input 0.31 and 0.39 pF, the drawn
+network 0.11 and 0.22 pF, the gate's channel making most of the difference), against a Cf of
+0.31 pF. A Cf grown to 0.39 pF to match the low-power figure raised the fast-mode settling
+at the slow corner from 1.09 us to 1.70 us, beyond the 1.4 us that keeps 30 % margin. The
+8 um switch then took 0.11 pF off C(sum) in fast mode, and the same settling rose to 1.50 us
+with Cf at 12.3 x 12.3 um: the settling follows Cf / (Cf + C(sum)), and a slow tail of about
+0.4 LSB sits near the 0.5 LSB threshold, so a few percent of that ratio moves the figure by
+0.4 us. Cf at 11.5 x 11.5 um restores the ratio and gives 1.05 us, with at least 70.9 deg of
+phase margin at the three corners in both modes.
 
 First runs of the drawn gain network
 ------------------------------------

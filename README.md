@@ -63,7 +63,7 @@ Every figure below comes from the sign-off run made on 2026-12-24 in a clean clo
 
 The table is typed out by `scripts/results_table.py` from that run's values.csv. The netlist column says what each row's bench simulated: the drawn amplifier from its extracted layout (the string, selector, gain network and logic stay schematic), the schematic alone, the Verilog-A model against the transistors with the amplifier extracted, the logic's RTL and gate-level netlist in Icarus, or the routed logic in the stock flow. Every row of signoff/strumdac.toml is met, and that configuration ends SIGNOFF PASS. In the same run every planted fault was caught: cross_pair_strong (the OTA's cross-coupled pair doubled, in the netlist and the layout script) made the offset row fail, string_unit_long (one string unit typed ten times its length) made model_linearity fail, load_gate_bypassed (the load gate's enable tied high) made logic_bench fail, and pmos_in_deep_nwell (a replica PMOS moved into the deep n-well) made LVS of the drawn amplifier fail.
 
-The drawn amplifier (signoff/strumdac_amp.toml) passes DRC with no error, matches its schematic in LVS, is extracted with capacitance only and measures 47,704 um2 (251.8 um x 189.5 um, 0.048 mm2, against the plan's 0.04 mm2). The drawn gain network (signoff/strumdac_gain.toml) passes DRC and LVS in the same way and measures 3,314 um2 (57.5 um x 57.6 um, against a budget of 6,000 um2); its capacitance at sum, Cf excluded, is at most 0.26 pF (fast mode, fast corner) against 0.33 pF.
+The drawn amplifier (signoff/strumdac_amp.toml) passes DRC with no error, matches its schematic in LVS, is extracted with capacitance only and measures 47,704 um2 (251.8 um x 189.5 um, 0.048 mm2, against the plan's 0.04 mm2). The drawn gain network (signoff/strumdac_gain.toml) passes DRC and LVS in the same way and measures 3,314 um2 (57.5 um x 57.6 um, against a budget of 6,000 um2); its capacitance at sum, Cf excluded, is at most 0.15 pF against 0.33 pF.
 
 The short benches also run at thirteen crossings of the supply, temperature and process ranges (signoff/strumdac_crossings.toml, schematic). Their results are in the datasheet. The amplifier's rows (INL, DNL, phase margin, mode change) are met at every crossing. At the skew corners sf and fs, and at ff with 1.2 V and 70 C, a well loop leaves its range, and at fs the NMOS well exceeds its forward-bias window; those rows are listed in `signoff/pending` with their figures and the three attempts recorded in doc/design_notes.rst.
 
