@@ -257,7 +257,6 @@ lassign [pads $info $ox $oy] bottom top
 lassign [dict get $info bbox] bx1 by1 bx2 by2
 set array_left [expr {$ox + $bx1}]
 set array_right [expr {$ox + $bx2}]
-set array_top [expr {$oy + $by2}]
 set low [lindex $bottom 0 1]
 set high [lindex $top 0 1]
 set mid_low [expr {$low + 1.05}]
@@ -275,7 +274,7 @@ foreach {first chain} [list 1 $rin_units 2 $rf_units] {
         }
     }
 }
-foreach {index net} [list 1 tap 15 sum 2 out 16 rt] {
+foreach {index net} [list 1 tap 2 out [expr {$bars - 3}] sum [expr {$bars - 2}] rt] {
     lassign [lindex $bottom $index] x
     stub c $net $x $mid_low
 }
