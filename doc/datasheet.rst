@@ -896,40 +896,40 @@ the bench's small-step check.
      - gain error range, %
    * - typical
      - low-power
-     - 0.47
-     - -1.12 to +0.64
-     - 0.24
-     - -0.18 to +0.83
+     - 0.46
+     - -1.07 to +0.74
+     - 0.25
+     - -0.45 to +0.85
    * - typical
      - fast
-     - 0.26
-     - -0.78 to +0.35
-     - 0.22
-     - -0.22 to +0.59
-   * - slow
-     - low-power
-     - 0.49
-     - -0.90 to +1.04
-     - 0.35
-     - -1.08 to +0.45
-   * - slow
-     - fast
-     - 0.28
-     - -0.78 to +0.42
-     - 0.23
-     - -0.25 to +0.68
-   * - fast
-     - low-power
-     - 0.45
-     - -1.06 to +0.65
-     - 0.23
-     - -0.50 to +0.41
-   * - fast
-     - fast
      - 0.25
-     - -0.67 to +0.41
-     - 0.21
-     - -0.63 to +0.16
+     - -0.73 to +0.40
+     - 0.23
+     - -0.55 to +0.71
+   * - slow
+     - low-power
+     - 0.48
+     - -0.85 to +1.07
+     - 0.35
+     - -1.18 to +0.34
+   * - slow
+     - fast
+     - 0.27
+     - -0.76 to +0.43
+     - 0.24
+     - -0.48 to +0.84
+   * - fast
+     - low-power
+     - 0.44
+     - -1.01 to +0.75
+     - 0.24
+     - -0.75 to +0.47
+   * - fast
+     - fast
+     - 0.24
+     - -0.61 to +0.47
+     - 0.23
+     - -0.97 to +0.27
 
 Layout
 ------
