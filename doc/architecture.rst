@@ -12,9 +12,9 @@ forward body bias on the NMOS p-wells (vbn) and the PMOS n-wells (vbp).
 Signal path
 -----------
 
-The selector, string, gain network and control logic are as in the first cut. Rin and Rf
-are 400 kOhm of res_high_po (Rf with a 16 kOhm unit in series that restores the end-point
-LSB), and a MIM lead capacitor Cf across Rf matches C(sum). Rf (C(sum) + end capacitance)
+The selector, string and control logic are as in the first cut. Rin and Rf are 400 kOhm of
+res_high_po_0p35 (Rf with a trim unit in series that restores the end-point LSB, described
+under Gain network), and a MIM lead capacitor Cf across Rf matches C(sum). Rf (C(sum) + end capacitance)
 must stay under 0.15 us at the slow corner, which caps C(sum) near 0.33 pF.
 
 The OTA is the Vieru-Nauta input stage (inverters I1, I2 on inp and inn, common-mode sense
@@ -251,10 +251,89 @@ Mode change
 The output must move by no more than 0.5 LSB when the mode changes at codes 0 and 63. The
 first cut moved 0.8 LSB at code 63 at the slow corner because the low-power output stage
 (6 of 16 units) loses gain near the top of the range, where Rf loads it. The low-power
-output stage keeps eight of its sixteen units on, and a 6.4 kOhm unit at the sum end of Rf
-is shorted by a transmission gate in fast mode, which evens the end-point gain of the two
-modes. The gate sits where both of its terminals stay near vcm, so its resistance does not
-move with the code.
+output stage keeps eight of its sixteen units on, and the trim unit of Rf is bypassed in
+fast mode, which evens the end-point gain of the two modes. The gate sits where both of its
+terminals stay near vcm, so its resistance does not move with the code.
+
+Gain network
+------------
+
+Rin and Rf are each eight res_high_po_0p35 segments of 44.4 um (50 kOhm). Two trim units sit
+at the sum end of Rf: rmode (11.3 um, about 13 kOhm), in series in both modes, and rpar
+(31.9 um, about 36 kOhm), which the mode switch puts across rmode in fast mode. The switch is
+an nfet_01v8_lvt of 8/0.5 um and a pfet_01v8_lvt of 8/0.35 um, with a dummy of each size at
+sum that takes back its channel charge at a mode change. In series with rpar, the switch's
+resistance spreads Rf / Rin by 0.19 % over the corners in fast mode, where a gate three times
+wider that shorted a mode unit alone spread it by 0.5 %. The layout script reads every unit
+length and Cf's size from the schematic, so a retuned unit is drawn as simulated, and the
+transfer bench judges the result.
+
+.. list-table::
+   :header-rows: 1
+
+   * - unit
+     - length
+     - 1 um more, any corner: gain, low-power
+     - code 0, low-power
+     - gain, fast
+     - code 0, fast
+   * - rmode
+     - 11.3 um
+     - +0.26 %
+     - -0.09 LSB
+     - +0.15 %
+     - -0.05 LSB
+   * - rpar
+     - 31.9 um
+     - 0
+     - 0
+     - +0.011 to +0.017 %
+     - -0.005 LSB
+
+The end-point gain and the output at code 0, without mismatch, with the network extracted:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - gain error, low-power
+     - code 0, low-power
+     - gain error, fast
+     - code 0, fast
+   * - typical
+     - +0.30 %
+     - -0.16 LSB
+     - +0.17 %
+     - -0.07 LSB
+   * - slow
+     - -0.30 %
+     - +0.07 LSB
+     - +0.29 %
+     - -0.07 LSB
+   * - fast
+     - -0.07 %
+     - -0.14 LSB
+     - -0.28 %
+     - +0.02 LSB
+
+The spread that remains comes from the reference pins' share of the string (its resistors
+move with the corner, the pins' 100 Ohm do not) and from the amplifier's gain at the ends
+of the range, which the trim units cannot follow.
+
+The segments of Rin and Rf alternate in one array of 18 bars with a dummy bar, tied to vss,
+at each end, so that a gradient across the array moves both alike. Rin's segments are joined
+in met1 and Rf's in met2. The trim units and the mode switch with its dummies (each device
+split into two copies) are placed at the sum end, with room above them for the power-down
+switches at the sum ends of Rin and Rf and for the offset trim. Cf lies over the middle of
+the bars with its top plate on sum, so that the bottom plate's capacitance to the substrate
+lands on out. The block is 57.5 x 57.6 um (3,314 um2).
+
+The network's own capacitance at sum, with tap, out and the supplies at AC ground and Cf's
+plate-to-plate capacitance taken out, is 0.13 to 0.15 pF in either mode, since the switch
+and its dummies take turns. Magic also counts the met4 plate over the met3 plate as wiring,
+about 12 fF between sum and out, which adds to Cf rather than loading sum. Cf is
+11.5 x 11.5 um (0.27 pF at typical), so that Cf / (Cf + C(sum)), the feedback factor at high
+frequency, stays where the settling rows were met.
 
 Control logic
 -------------

@@ -74,9 +74,10 @@ Operation
 The code selects tap t(64 - code) of the string, so that the output, 1.2 V minus the tap,
 rises with the code. The inversion is made in the wiring of the selector tree alone. The
 amplifier is an inverting stage around vcm: Rin of 400 kOhm, Rf of 400 kOhm plus a
-16 kOhm unit that restores the gain lost to the string and selector resistance, and a lead
-capacitor Cf matched to the summing node. In fast mode a transmission gate shorts a
-6.4 kOhm trim unit at the summing end of Rf, so that the end points of both modes agree.
+13 kOhm unit that restores the gain lost to the string and selector resistance, the
+reference pins and the amplifier's gain, and a lead capacitor Cf matched to the summing
+node. In fast mode a switch puts a 36 kOhm unit across that trim unit, so that the end
+points of both modes agree, and dummies beside the switch take back its channel charge.
 
 The OTA's inverter cells (nfet_01v8 1.5/3 um in an isolated p-well, pfet_01v8_lvt
 2.5/2.5 um) run from an internal rail vddi of about 1.145 V, held by loop AR through a
@@ -879,6 +880,57 @@ No sample failed. The offset sigma meets the design target of 4 mV in both modes
 specification's 3 mV stretch in fast mode only. The sign-off run judges offset at the
 typical corner and INL yield at the slow corner, with its own seeds.
 
+The transfer bench, over the same samples with the gain network extracted, gives the output
+at code 0 against 0.2 V and the end-point gain against 12.5 mV a code. The sigma at code 0 is
+close to twice the offset sigma above, as the noise gain of two gives. Every sample passed
+the bench's small-step check.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - mode
+     - code 0 sigma, LSB
+     - code 0 range, LSB
+     - gain error sigma, %
+     - gain error range, %
+   * - typical
+     - low-power
+     - 0.46
+     - -1.07 to +0.74
+     - 0.25
+     - -0.45 to +0.85
+   * - typical
+     - fast
+     - 0.25
+     - -0.73 to +0.40
+     - 0.23
+     - -0.55 to +0.71
+   * - slow
+     - low-power
+     - 0.48
+     - -0.85 to +1.07
+     - 0.35
+     - -1.18 to +0.34
+   * - slow
+     - fast
+     - 0.27
+     - -0.76 to +0.43
+     - 0.24
+     - -0.48 to +0.84
+   * - fast
+     - low-power
+     - 0.44
+     - -1.01 to +0.75
+     - 0.24
+     - -0.75 to +0.47
+   * - fast
+     - fast
+     - 0.24
+     - -0.61 to +0.47
+     - 0.23
+     - -0.97 to +0.27
+
 Layout
 ------
 
@@ -893,6 +945,14 @@ capacitor) lie over the devices and resistors. The block is 251.8 um x 189.5 um
 (configuration signoff/strumdac_amp.toml).
 
 .. image:: img/strumdac_amp_layout.png
+
+The gain network is drawn by layout/strumdac_gain.tcl. The eight segments of Rin and the
+eight of Rf alternate in one array of res_high_po_0p35 bars with a dummy bar at each end,
+the trim units and the mode gate sit at the summing end, and Cf lies over the bars. The
+block is 57.5 um x 57.6 um (3,314 um2), passes both DRC decks and matches its schematic in
+LVS (configuration signoff/strumdac_gain.toml).
+
+.. image:: img/strumdac_gain_layout.png
 
 Curves
 ------
