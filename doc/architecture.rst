@@ -251,9 +251,39 @@ Mode change
 The output must move by no more than 0.5 LSB when the mode changes at codes 0 and 63. The
 first cut moved 0.8 LSB at code 63 at the slow corner because the low-power output stage
 (6 of 16 units) loses gain near the top of the range, where Rf loads it. The low-power
-output stage keeps eight of its sixteen units on, and the trim unit of Rf is bypassed in
-fast mode, which evens the end-point gain of the two modes. The gate sits where both of its
-terminals stay near vcm, so its resistance does not move with the code.
+output stage keeps eight of its sixteen units on, and a trim unit of Rf is switched in fast
+mode, which evens the end-point gain of the two modes (see Gain network).
+
+While the mode changes, out must also stay within 1 LSB of where it was (row mode_glitch,
+peak distance from the level before the edge, both directions). Four disturbances arrive
+within a few nanoseconds of the edge:
+
+* The fast-only units' rails step from their floating levels (about 0.64 V and 0.46 V) to
+  vddi and vss, and the channels that form draw charge from the units' gates. On the inp
+  side the vcm pin absorbs it, on sum it is a differential kick that only the loop removes,
+  through Cf.
+* The joining units add about 11 uA at typical and 20 uA at the fast corner to vddi. At
+  1.32 V the rail loop answers within about a microsecond, and vddi first falls by 80 mV.
+* The mode switch of the gain network injects its channel charge into sum.
+* The bias loops settle to the replica's new unit count over a few microseconds.
+
+Three measures hold the excursion:
+
+* inp is taken from the vcm pin through 400 kOhm of res_high_po_0p35 and has 1 pF of MIM to
+  vss, close to the impedance that sum sees. Charge that the joining units or a vddi step
+  inject into both inputs alike is then common mode, which the Vieru-Nauta feedforward
+  cancels. inp carries no DC current, so its resistor adds no offset. The resistor adds
+  about 80 uV rms of noise at inp, 160 uV at out, below the amplifier's own.
+* An nfet_01v8 of 5 x 9 um, gate on the pass device's gate (drive) and source and drain on
+  mode_b, pulls drive down by about 50 mV when mode_b falls, so the pass device takes the new
+  load at once, and lifts it on the way back. Its inversion charge shrinks where drive sits
+  low (the pass device near triode at 1.2 V), where the rail loop needs less help.
+* The mode switch of the gain network has a dummy of each device, with both terminals on sum
+  and the opposite gate, so that the channel charge moves between switch and dummy.
+
+The fast-only units themselves are kept, because the current ratio between the modes needs
+them. Keeping every input unit on in low-power mode and switching load and output units
+instead would remove the largest kick at its source, and is planned with the offset trim.
 
 Gain network
 ------------

@@ -78,6 +78,35 @@ def settling_plot():
     figure.savefig(OUT / "settling.png")
 
 
+def step_panel(axes, bench, folder_of, title):
+    for corner in CORNERS:
+        folder = RUN / bench / folder_of(corner)
+        wave = np.loadtxt(folder / "glitch.dat")
+        edges = sorted(table(read_records(folder / "glitch.txt"), "edge", 2))
+        for panel, (t_edge, _) in zip(axes, edges):
+            before = wave[(wave[:, 0] >= t_edge - 1e-6) & (wave[:, 0] < t_edge), 1].mean()
+            panel.plot((wave[:, 0] - t_edge) * 1e6, (wave[:, 1] - before) * 1e3, label=corner)
+    for panel, edge in zip(axes, title):
+        panel.set(title=edge, xlim=(-0.5, 4), ylim=(-15, 15))
+        panel.axhspan(-12.5, 12.5, color="0.9", zorder=0)
+        panel.grid(True, alpha=0.3)
+        panel.legend(fontsize=7)
+
+
+def transients_plot():
+    figure, axes = plt.subplots(2, 2, figsize=(8, 5), dpi=80, sharex=True, sharey=True)
+    step_panel(axes[0], "mode", lambda corner: f"{corner}_code_0.0",
+               ("low-power to fast, code 0", "fast to low-power, code 0"))
+    step_panel(axes[1], "supply_step", lambda corner: f"{corner}_code_0.0_fast_1.0",
+               ("vdd 1.2 to 1.32 V in 1 us, fast mode, code 0", "vdd 1.32 to 1.2 V in 1 us, fast mode, code 0"))
+    for panel in axes[:, 0]:
+        panel.set(ylabel="out - level before (mV)")
+    for panel in axes[1]:
+        panel.set(xlabel="time from the edge (us)")
+    figure.tight_layout()
+    figure.savefig(OUT / "transients.png")
+
+
 def model_plot():
     figure, axes = plt.subplots(1, 2, figsize=(8, 3.2), dpi=80, sharey=True)
     for panel, (suffix, label) in zip(axes, MODES.items()):
@@ -101,5 +130,6 @@ if __name__ == "__main__":
     OUT.mkdir(parents=True, exist_ok=True)
     inl_plot()
     settling_plot()
+    transients_plot()
     offset_plot()
     model_plot()
