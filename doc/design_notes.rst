@@ -328,3 +328,53 @@ The riser from Cf's top plate first stood 0.6 um from the met3 plate, which the 
 refuse (capm.2b_a asks 1.2 um and Magic's capm.11 1.34 um); it now stands 1.8 um away. Once
 the channel tracks were cut to their own length, LVS lost the tap port, because the label's
 box reached beyond the short met2 track. The labels are now small boxes inside their tracks.
+
+Glitch on a mode change
+-----------------------
+
+The first release's output moved by up to 41.9 mV at the fast corner (code 0), 21.3 mV at
+the slow corner and 17.6 mV at typical while the mode changed (mode bench, both edges,
+extracted amplifier, schematic string, selector and gain network). Runs of the extracted
+netlist with one disturbance at a time held static found four sources: the gain network's
+24 um mode gate, whose channel charge lands on sum and comes out as Q / Cf, the joining
+fast-only units' rail steps, which kick sum but not inp, since the vcm pin is stiff, the
+step of load on vddi, which the rail loop answers only after a microsecond at 1.32 V (vddi
+fell by 80 mV), and the bias loops settling to the new replica. Three changes were tried in
+turn, each judged over codes 0, 32 and 63 at the three corners:
+
+1. An 8 um mode gate with a dummy of each device on sum: 16.4 mV typical, 13.6 mV slow,
+   29.1 mV fast. Without the gate's kick the units' own came to the fore.
+2. PMOS charge-balance devices on sum and inp, on the fast rails, tried on the extracted
+   netlist: 11.8 mV at typical code 32, but 15 mV at the fast corner, where the N to P
+   charge ratio differs, so they were not built. A resistor and capacitor in front of inp
+   instead make the units' kick common mode at every corner; over 200 kOhm to 1.6 MOhm and
+   0.15 to 2 pF the best was near 400 kOhm and 1 pF, worst 12.4 mV at the fast corner.
+3. With that network, a feedforward onto the pass gate: a MIM of 110 to 150 fF from mode_b
+   to drive would have brought the fast corner to 9.6 to 10.2 mV (ideal capacitor in the
+   extracted netlist), but it adds a capacitor level, 2 um of height, which by the layout
+   script's own arithmetic puts the block just over its 50,000 um2 row (not drawn). An
+   nfet_01v8 of 5 x 9 um in the row of vss devices serves instead and adds no area. Its length was chosen between 6 and 12 um to even codes 0 and 63 at the
+   fast corner.
+
+The worst excursion is now 10.2 mV over the three corners (fast, code 0) and 11.3 mV over
+the thirteen crossings (fs_hot, code 0, schematic). The supply-step excursion fell from
+11.6 to 6.9 mV with the same change, since inp's network also filters the vcm pin.
+
+A loop that stays below unity gain
+----------------------------------
+
+Once the loop measurement scored a loop without a crossover as 0 degrees, the bias_loop
+bench read 0 at every corner, because AP's loop gain is 0.47 to 0.64 by design (the
+set-resistor legs give AP a gain under one). The bench now names AP as a loop built below
+unity with a floor of 0.2 on its DC loop gain. Above the floor it counts as stable (180
+degrees), under it, as a dead amplifier would be, it scores 0.
+
+Drawn string
+------------
+
+A planted dummy short tried by hand left its GDS in build/, and the next sign-off run of the
+string failed LVS, since sign-off builds nothing. ``make layout`` rebuilds it. A move of the
+column gap changed the worst tap INL over the 40 samples from 0.061 to 0.070 LSB, because the
+mismatch draws follow the extracted device order. The layout script's own box leaves out the
+implants that Magic adds to the GDS, so it reads 6,254 um2 where the sign-off figure is
+6,299 um2.
