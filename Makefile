@@ -66,7 +66,7 @@ build/layout/strumdac_selector.gds: layout/strumdac_selector.tcl
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/strumdac_selector.tcl > build/layout/strumdac_selector.log 2>&1
 	@grep "strumdac_selector:" build/layout/strumdac_selector.log
-	@test -s $@
+	@test -s $@ && test -s build/layout/strumdac_selector.spice
 
 # the drawn cells' schematics: leaves, then the levels above
 $(LVS): $(NETLISTS) spice/strumdac_ota.spice spice/strumdac_bias.spice spice/strumdac_amp.spice

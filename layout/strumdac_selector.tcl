@@ -16,6 +16,9 @@ set divider_taps {vss 0 vsn 3 vsp 7 vdd 11}
 
 set column {vss vsn vsp vdd}
 set selects {s0 s1 s2 s3 s4 s5 s_b0 s_b1 s_b2 s_b3 s_b4 s_b5}
+set ports {}
+for {set k 1} {$k <= 64} {incr k} {lappend ports t$k}
+lappend ports tap {*}$selects vdd vss
 
 proc ongrid {v} {return [expr {round($v * 200) / 200.0}]}
 
@@ -30,9 +33,8 @@ proc via {layer x y size} {
 }
 
 proc pin {net layer x1 y1 x2 y2} {
-    box [ongrid $x1]um [ongrid $y1]um [ongrid $x2]um [ongrid $y2]um
-    label $net c $layer
-    port make
+    global pins
+    dict set pins $net [list $layer $x1 $y1 $x2 $y2]
 }
 
 # generated cells are read back from their .mag files for their contacts
@@ -173,6 +175,7 @@ set lines [dict create]
 set risers [dict create]
 set spines [dict create]
 set spine_ys [dict create]
+set pins [dict create]
 set serial 0
 load strumdac_selector
 
@@ -360,8 +363,34 @@ dict for {net xc} $columns {
     }
 }
 
+# labels in the schematic's port order
+foreach net $ports {
+    lassign [dict get $pins $net] layer x1 y1 x2 y2
+    box [ongrid $x1]um [ongrid $y1]um [ongrid $x2]um [ongrid $y2]um
+    label $net c $layer
+    port make
+}
+
 select top cell
 lassign [box values] x1 y1 x2 y2
 puts [format "strumdac_selector: %.1f x %.1f um, %.0f um2" [expr {($x2 - $x1) * 0.005}] [expr {($y2 - $y1) * 0.005}] [expr {($x2 - $x1) * ($y2 - $y1) * 0.000025}]]
 gds write $out/strumdac_selector.gds
+
+# the netlist that the benches simulate: C only, as signoff extracts it, but with the
+# fingers of parallel leaves merged into one instance (M=), since ngspice's run time grows
+# far faster than the device count (1536 fingers ran 20 times slower than 336 devices)
+cd $out
+cellname rename strumdac_selector strumdac_selector_cells
+flatten strumdac_selector
+load strumdac_selector
+extract do local
+ext2spice lvs
+ext2spice hierarchy off
+ext2spice subcircuit top on
+ext2spice cthresh 0
+ext2spice merge aggressive
+extract no resistance
+extract do aliases
+extract all
+ext2spice -o strumdac_selector.spice
 quit -noprompt

@@ -50,8 +50,29 @@ def title_and_body(text):
     return title, body
 
 
+def subcircuits(text):
+    return {name.lower() for name in re.findall(r"^\.subckt\s+(\S+)", text, re.MULTILINE | re.IGNORECASE)}
+
+
+def without_drawn(text, netlist):
+    """The deck without its includes of project netlists whose subcircuits the signoff netlist holds."""
+    # ngspice keeps the first of two definitions and only warns, so a drawn block's
+    # schematic is left out rather than trusted to come second
+    drawn = subcircuits(Path(netlist).read_text())
+    lines = []
+    for line in text.splitlines():
+        match = re.match(r"^\.include (\S+)$", line)
+        if match:
+            path = Path(match.group(1))
+            path = path if path.is_absolute() else ROOT / path
+            if path.parent == ROOT / "spice" and subcircuits(path.read_text()) <= drawn:
+                continue
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
 def transistor_deck(text, header, netlist):
-    """A project bench deck with the amplifier from the signoff netlist and absolute includes."""
+    """A project bench deck with the drawn blocks from the signoff netlist and absolute includes."""
     title, body = title_and_body(text)
     lines = []
     for line in body.splitlines():
@@ -61,7 +82,8 @@ def transistor_deck(text, header, netlist):
         if match:
             line = f".include {ROOT / 'spice' / match.group(1)}"
         lines.append(line)
-    return "\n".join([title, f".include {header}", f".include {netlist}"] + lines) + "\n"
+    deck = "\n".join([title, f".include {header}", f".include {netlist}"] + lines) + "\n"
+    return without_drawn(deck, netlist)
 
 
 def model_deck(text, header, card, records):
@@ -102,7 +124,7 @@ def main():
             raise SimulationError(f"{OSDI}: no compiled model (make model)")
 
         fields = {"HEADER": header, "NETLIST": netlist, "ROOT": ROOT}
-        run(render((DECKS / "blocks.sp").read_text(), **fields), folder, "blocks")
+        run(without_drawn(render((DECKS / "blocks.sp").read_text(), **fields), netlist), folder, "blocks")
         gain = fit.block_values(folder)
         amp_fields = dict(fields, RIN=f"{0.5 * (gain['rin_fast'] + gain['rin_lp']):.6g}",
                           RF_FAST=f"{gain['rf_fast']:.6g}", RF_LP=f"{gain['rf_lp']:.6g}")

@@ -7,6 +7,7 @@ import pytest
 from measure.model import compare, inl_error
 from measure.records import MeasureError
 from model import fit
+from model.bench import ROOT, without_drawn
 
 CASES = Path(__file__).parent / "cases"
 LSB = 0.0125
@@ -251,3 +252,33 @@ def test_missing_transistor_record_fails(tmp_path):
             (tmp_path / record.name).write_text(record.read_text())
     with pytest.raises(MeasureError):
         compare(tmp_path)
+
+
+# drawn blocks in the model bench
+
+def netlist_of(tmp_path, *cells):
+    path = tmp_path / "netlist.spice"
+    path.write_text("".join(f".subckt {cell} a b\n.ends {cell}\n" for cell in cells))
+    return path
+
+
+def test_drawn_selector_leaves_its_schematic_out(tmp_path):
+    netlist = netlist_of(tmp_path, "strumdac_selector", "strumdac_tg")
+    deck = (f"title\n.include {netlist}\n.include {ROOT}/spice/strumdac_selector.spice\n"
+            ".include spice/strumdac_gain.spice\n")
+    kept = without_drawn(deck, netlist)
+    assert "strumdac_selector.spice" not in kept
+    assert "spice/strumdac_gain.spice" in kept
+    assert f".include {netlist}" in kept
+
+
+def test_undrawn_selector_keeps_its_schematic(tmp_path):
+    netlist = netlist_of(tmp_path, "strumdac_tg")
+    deck = f"title\n.include {ROOT}/spice/strumdac_selector.spice\n"
+    assert "strumdac_selector.spice" in without_drawn(deck, netlist)
+
+
+def test_missing_project_netlist_fails(tmp_path):
+    netlist = netlist_of(tmp_path, "strumdac_tg")
+    with pytest.raises(OSError):
+        without_drawn("title\n.include spice/strumdac_nowhere.spice\n", netlist)
