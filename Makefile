@@ -13,7 +13,6 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CTRL := build/ctrl/strumdac_ctrl.spice
 
 LVS := build/lvs/strumdac_amp.spice
-SELECTOR_LVS := build/lvs/strumdac_selector.spice
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all venv netlists ctrl logic flow layout picture function test signoff mismatch cases decks clean model model-settling model-yield
@@ -54,7 +53,7 @@ logic: build/ctrl/strumdac_ctrl.v
 flow: build/ctrl/strumdac_ctrl.v
 	flow/run.sh
 
-layout: build/layout/strumdac_amp.gds $(LVS) build/layout/strumdac_selector.gds $(SELECTOR_LVS)
+layout: build/layout/strumdac_amp.gds $(LVS)
 
 build/layout/strumdac_amp.gds: layout/strumdac_amp.tcl
 	@mkdir -p build/layout
@@ -62,24 +61,34 @@ build/layout/strumdac_amp.gds: layout/strumdac_amp.tcl
 	@grep "strumdac_amp:" build/layout/magic.log
 	@test -s $@
 
+# the drawn cell's schematic: leaves, then the levels above
+$(LVS): $(NETLISTS) spice/strumdac_ota.spice spice/strumdac_bias.spice spice/strumdac_amp.spice
+	@mkdir -p build/lvs
+	cat $(NETLISTS) spice/strumdac_ota.spice spice/strumdac_bias.spice spice/strumdac_amp.spice > $@
+
+picture: build/layout/strumdac_amp.gds | venv
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/strumdac_amp.gds doc/img/strumdac_amp_layout.png
+
+# the selector: its layout with the extracted netlist that the benches simulate, its LVS
+# netlist and its picture
+SELECTOR_LVS := build/lvs/strumdac_selector.spice
+
+layout: build/layout/strumdac_selector.gds $(SELECTOR_LVS)
+
 build/layout/strumdac_selector.gds: layout/strumdac_selector.tcl
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/strumdac_selector.tcl > build/layout/strumdac_selector.log 2>&1
 	@grep "strumdac_selector:" build/layout/strumdac_selector.log
 	@test -s $@ && test -s build/layout/strumdac_selector.spice
 
-# the drawn cells' schematics: leaves, then the levels above
-$(LVS): $(NETLISTS) spice/strumdac_ota.spice spice/strumdac_bias.spice spice/strumdac_amp.spice
-	@mkdir -p build/lvs
-	cat $(NETLISTS) spice/strumdac_ota.spice spice/strumdac_bias.spice spice/strumdac_amp.spice > $@
-
 $(SELECTOR_LVS): build/xschem/strumdac_tg.spice spice/strumdac_selector.spice
 	@mkdir -p build/lvs
 	cat $^ > $@
 
-picture: build/layout/strumdac_amp.gds build/layout/strumdac_selector.gds | venv
-	$(PYTHON_EXE) scripts/layout_png.py build/layout/strumdac_amp.gds doc/img/strumdac_amp_layout.png
-	$(PYTHON_EXE) scripts/layout_png.py build/layout/strumdac_selector.gds doc/img/strumdac_selector_layout.png
+picture: doc/img/strumdac_selector_layout.png
+
+doc/img/strumdac_selector_layout.png: build/layout/strumdac_selector.gds | venv
+	$(PYTHON_EXE) scripts/layout_png.py $< $@
 
 # main job: the whole macro at the typical corner
 function: all
