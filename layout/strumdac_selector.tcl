@@ -378,7 +378,7 @@ gds write $out/strumdac_selector.gds
 
 # the netlist that the benches simulate: C only, as signoff extracts it, but with the
 # fingers of parallel leaves merged into one instance (M=), since ngspice's run time grows
-# far faster than the device count (1536 fingers ran 20 times slower than 336 devices).
+# far faster than the device count (1536 fingers ran 15 times slower than 336 devices).
 # Couplings under 0.2 fF are left out too: they are 60 % of the capacitors, 2 % of the
 # capacitance and a third of a linearity run's time.
 cd $out
