@@ -89,6 +89,27 @@ picture: build/layout/strumdac_amp.gds build/layout/strumdac_string.gds build/la
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/strumdac_string.gds doc/img/strumdac_string_layout.png
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/strumdac_gain.gds doc/img/strumdac_gain_layout.png
 
+# the selector: its layout with the extracted netlist that the benches simulate, its LVS
+# netlist and its picture
+SELECTOR_LVS := build/lvs/strumdac_selector.spice
+
+layout: build/layout/strumdac_selector.gds $(SELECTOR_LVS)
+
+build/layout/strumdac_selector.gds: layout/strumdac_selector.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/strumdac_selector.tcl > build/layout/strumdac_selector.log 2>&1
+	@grep "strumdac_selector:" build/layout/strumdac_selector.log
+	@test -s $@ && test -s build/layout/strumdac_selector.spice
+
+$(SELECTOR_LVS): build/xschem/strumdac_tg.spice spice/strumdac_selector.spice
+	@mkdir -p build/lvs
+	cat $^ > $@
+
+picture: doc/img/strumdac_selector_layout.png
+
+doc/img/strumdac_selector_layout.png: build/layout/strumdac_selector.gds | venv
+	$(PYTHON_EXE) scripts/layout_png.py $< $@
+
 # main job: the whole macro at the typical corner
 function: all
 	signoff sim $(CONFIG) function --corner typical
