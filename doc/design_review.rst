@@ -6,7 +6,12 @@ A second review of the plan added four cases (C1 to C4). The first cut was then 
 as a circuit, by runs of its own benches at corners, crossings, codes and seeds beyond the
 sign-off configuration (F1 to F8). The redesigned bias and rail plan was reviewed before it
 was built, by a reader who had only the specification and that plan, with single-device
-runs of the kit models (D1 to D5). Each row gives the failing case, its severity, the
+runs of the kit models (D1 to D5). The signed-off first release was reviewed as a circuit
+(G1 to G6), and the plan for the releases after it by a reader who had only the
+specification and that plan (P1 to P5). The changes made for the mode-change glitch (the
+network in front of inp, the feedforward onto the pass gate and the mode gate with its
+dummies) were reviewed the same way (M1 to M3); that review ran after the changes were first
+built and simulated, and its findings were answered with runs of the built netlist. Each row gives the failing case, its severity, the
 change made, and the bench or test that shows it now. Results are from the sign-off run
 named in the datasheet (the three corners, with the amplifier extracted where a bench
 contains it, and the crossings on the schematic), unless a row says otherwise.
@@ -238,3 +243,111 @@ contains it, and the crossings on the schematic), unless a row says otherwise.
        (ff_hi_cold); vddi now carries 10 pF, which raises the vddi pole.
      - bias_loop bench at ff_hi_cold and ss_hi_cold
      - AR has 63 deg or more at ss_hi_cold and ff_hi_cold and every other crossing.
+   * - G1
+     - End-point gain 1.3 to 2.6 % high and code 0 0.5 to 0.93 LSB low at the three
+       corners, hidden by the end-point checks.
+     - Major
+     - Rf's trim units retuned on the extracted gain network (rmode in series, rpar across
+       it in fast mode); rows zero_error and gain_error; spread over the mismatch samples
+       from make mismatch.
+     - transfer bench, rows zero_error and gain_error at the three corners in both modes
+     - Gain within 0.30 % and code 0 within 0.16 LSB (signoff sim runs with the network
+       extracted, before sign-off).
+   * - G2
+     - A mode change throws out by 17.7 mV at typical, and 41.9 mV at the fast corner,
+       unmeasured.
+     - Major
+     - Mode bench switches both ways and prints peak and recovery; row mode_glitch in both
+       configurations. Mode gate with dummies, inp behind 400 kOhm and 1 pF, feedforward
+       onto the pass gate (design notes).
+     - mode bench, row mode_glitch at the three corners and the thirteen crossings
+     - 10.2 mV at most over the corners (extracted amplifier), 11.3 mV over the crossings
+       (schematic), against 12.5 mV.
+   * - G3
+     - A 1.2 to 1.32 V supply step in 1 us moves out by up to 12.2 mV, unmeasured.
+     - Major
+     - supply_step bench and row at codes 0 and 63 in both modes; inp's network also filters
+       the vcm pin.
+     - supply_step bench, row supply_step at the three corners
+     - 6.9 mV at most (slow, code 63, low-power).
+   * - G4
+     - The note on the low-power offset blames AN's gain without a run.
+     - Minor
+     - The note now says that the cause has not been isolated and names both candidates.
+       Keeping every input unit on in low-power mode is planned with the offset trim.
+     - design notes
+     - Note corrected; the stretch row offset_sigma stays printed, 3.06 mV low-power.
+   * - G5
+     - The loop measurement scores a loop that never reaches unity as 180 deg, so a dead
+       amplifier passes phase_margin.
+     - Major
+     - Such a loop scores 0 deg. AP's loop, below unity by design, is declared with a floor
+       of 0.2 on its DC loop gain and passes only above it.
+     - tests of measure/loop.py (dead loop, declared loop above and below its floor)
+     - Tests pass; AP reads a DC loop gain of 0.47 to 0.64 at the three corners.
+   * - G6
+     - CI had no room for the next blocks: 25 to 29 minutes and about 140 CPU-minutes.
+     - Major
+     - Configurations run side by side, each under GNU time; a CPU table per bench from the
+       run folders; the selector simulated with merged fingers.
+     - README's CPU table and the clean-clone run under /usr/bin/time -v
+     - See the README for the wall and CPU time of that run.
+   * - P1
+     - A 5-bit trim pins its step at exactly 1 mV.
+     - Major
+     - Plan: 6-bit trim, 0.7 mV nominal step, better of the two codes at the sign change.
+     - trim rows of the next release
+     - Not built yet (listed in the plan).
+   * - P2
+     - One trim code cannot hold both modes.
+     - Major
+     - Plan: one code per mode, loaded with the mode.
+     - trim rows of the next release
+     - Not built yet.
+   * - P3
+     - In power-down vrefh drives about 1.1 uA into out's pull-down.
+     - Major
+     - Plan: break the gain path at the sum end of Rin with a like switch in Rf; cut the
+       string on the pin side of t64. Room is left at the sum end of the drawn gain network.
+     - power-down rows of the next release
+     - Not built yet; the room is in the drawn gain network.
+   * - P4
+     - The selector's well divider stays on, and opening it at one end forward-biases a
+       well.
+     - Major
+     - Plan: open it between vsn and vsp. Room is left beside the drawn divider.
+     - power-down rows of the next release
+     - Not built yet; the room is in the drawn selector.
+   * - P5
+     - The CI budget cannot take the plan as written.
+     - Major
+     - As G6; longer sweeps stay make targets (mismatch, model-settling, model-yield).
+     - README's CPU table
+     - As G6.
+   * - M1
+     - inp's network (400 kOhm, 1 pF) does not match sum's (200 kOhm, about 0.43 pF), so by a
+       linear model with ideal common-mode rejection it cancels only about 55 % of a common
+       kick and leaves a tail of the opposite sign.
+     - Major
+     - None. Runs of the extracted amplifier swept the network from 200 kOhm to 1.6 MOhm and
+       0.15 to 2 pF; 200 kOhm and 0.33 pF left 10.2 mV at typical code 32 and 10.9 mV at the
+       fast corner, against 4.4 and 8.6 mV with 400 kOhm and 1 pF, because the joining units
+       do not reach both inputs alike in time.
+     - mode bench at the corners and crossings
+     - As G2.
+   * - M2
+     - The feedforward transistor's kick grows with temperature faster than the pass
+       device's need (1.9 to 3.8 fC a mV over the corners), and overshoots at 70 C.
+     - Minor
+     - None built: a MIM would hold the kick constant but does not fit the block's area row.
+       The length was set by the mode bench at both ends of the fast corner's codes.
+     - mode bench, row mode_glitch at the hot crossings
+     - tt_hi_hot 10.0 mV, fs_hot 11.3 mV, ff_lo_hot 9.2 mV, within 12.5 mV.
+   * - M3
+     - In fast mode the inverted feedforward transistor puts 0.3 pF from drive to vss, so a
+       supply step reaches the pass device's gate-source voltage more directly.
+     - Minor
+     - None.
+     - supply_step bench
+     - As G3.
+

@@ -35,7 +35,7 @@ def views(config):
             result[bench["name"]] = COMMAND_VIEWS.get(bench["name"], "")
             continue
         deck = Path(bench["deck"]).read_text()
-        uses_amp = re.search(r"^x\S*\s.*\bstrumdac_(amp|core|strumdac)\s*$", deck, re.M) is not None
+        uses_amp = re.search(r"^x\S*\s.*\bstrumdac_(amp|core|strumdac|selector|string|gain)\s*$", deck, re.M) is not None
         result[bench["name"]] = "extracted" if drawn and uses_amp else "schematic"
     return result
 
