@@ -55,7 +55,7 @@ cload out 0 10p
 
 .control
 set num_threads=1
-tran 5n 35u 12u 5n
+tran 20n 35u 12u
 meas tran out_lp avg v(out) from=13u to=15u
 meas tran out_fast avg v(out) from=23u to=25u
 echo "edge 15e-6 1" > glitch.txt

@@ -8,7 +8,8 @@ strumdac supply step: output while vdd steps between 1.2 and 1.32 v with the cod
 .include spice/strumdac_core.spice
 .options reltol=1e-5 vntol=1e-8 abstol=1e-13
 .param code=63 fast=1
-.param low=1.2 high=1.32
+* the step spans the whole supply range, with the corner's own supply inside it
+.param low={min(vdd, 1.2)} high={max(vdd, 1.32)}
 .param b0={floor(code / 1) - 2 * floor(code / 2)}
 .param b1={floor(code / 2) - 2 * floor(code / 4)}
 .param b2={floor(code / 4) - 2 * floor(code / 8)}
@@ -61,7 +62,7 @@ cload out 0 10p
 
 .control
 set num_threads=1
-tran 5n 35u 12u 5n
+tran 20n 35u 12u
 meas tran out_low avg v(out) from=13u to=15u
 meas tran out_high avg v(out) from=23u to=25u
 let shift_mv = (out_high - out_low) * 1e3
