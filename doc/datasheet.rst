@@ -940,8 +940,8 @@ p-well inside the deep n-well, with the input inverters and their common-mode pa
 interdigitated about a common centre and dummies at the row ends and around the replica.
 Every PMOS on vbp sits in one n-well 4.5 um clear of the deep n-well. The resistors are
 res_high_po_0p35 bars, and the MIM capacitors (vddi, vbn, vbp, the pass gate, the Miller
-capacitor) lie over the devices and resistors. The block is 251.8 um x 189.5 um
-(0.048 mm2), passes the kit's DRC decks with no error and matches its schematic in LVS
+capacitor, inp's capacitor) lie over the devices and resistors. The block is
+257.6 um x 192.2 um (49,531 um2, 0.050 mm2), passes the kit's DRC decks with no error and matches its schematic in LVS
 (configuration signoff/strumdac_amp.toml).
 
 .. image:: img/strumdac_amp_layout.png
@@ -953,6 +953,17 @@ block is 57.5 um x 57.6 um (3,314 um2), passes both DRC decks and matches its sc
 LVS (configuration signoff/strumdac_gain.toml).
 
 .. image:: img/strumdac_gain_layout.png
+
+The string is drawn by layout/strumdac_string.tcl. Its 64 units are folded into eight
+columns of eight that run up and down in turn, so that a linear gradient along the string
+cancels between neighbouring columns. Each column is one res_high_po_2p85 cell turned across
+the column, with a shorted dummy strip at each end. Every tap comes down on met2 to the lower
+edge, where vrefl, t1 to t63 and vrefh are labelled in code order toward the selector. The
+block is 67.9 um x 92.8 um (6,299 um2 as sign-off measures it, against a budget of
+6,000 um2), passes both DRC decks and matches its schematic in LVS once the shorted dummies
+are dropped (configuration signoff/strumdac_string.toml).
+
+.. image:: img/strumdac_string_layout.png
 
 strumdac_selector is drawn by layout/strumdac_selector.tcl from the same device generators.
 Its 168 leaves sit in six bands, one for each level of the tree, with the inputs t1 to t64
@@ -991,6 +1002,13 @@ amplifier extracted.
 
 Full-scale steps (code 0 to 63 at 1 us and back) into 10 pF at the slow corner, amplifier
 extracted.
+
+.. image:: img/transients.png
+
+Output while the mode changes (upper, low-power to fast at 15 us and back at 25 us) and while
+vdd steps between 1.2 and 1.32 V in 1 us (lower, fast mode), code 0, at the three corners,
+measured from the level before each edge. The grey band is the 12.5 mV limit of the rows
+mode_glitch and supply_step. Every block extracted.
 
 .. image:: img/offset_histogram.png
 
