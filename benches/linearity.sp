@@ -6,7 +6,9 @@ strumdac linearity: dc sweep of the 64 codes with a small-step check of the ampl
 .include spice/strumdac_bias.spice
 .include spice/strumdac_amp.spice
 .include spice/strumdac_core.spice
-.options reltol=1e-6 vntol=1e-8 abstol=1e-13
+* each code's operating point goes straight to gmin stepping, which it needs in the kit's
+* compatibility mode anyway; the failed plain newton run first cost about a quarter of the time
+.options reltol=1e-6 vntol=1e-8 abstol=1e-13 noopiter
 
 * supplies and references through their source impedances
 vsup vsup 0 {vdd}

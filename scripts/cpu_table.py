@@ -35,21 +35,32 @@ def read_time(path):
     return float(values["user"]) + float(values["system"]), wall
 
 
+def span(folder):
+    """Seconds between the oldest and the newest file under folder."""
+    times = [item.stat().st_mtime for item in folder.rglob("*") if item.is_file()]
+    return max(times) - min(times) if times else 0.0
+
+
 def run_spans(root):
-    """{(kind, name): (runs, seconds)} over the run folders under one configuration's folder."""
+    """{(kind, name): (runs, seconds)} over the run folders under one configuration's folder.
+
+    Every folder under spec/BENCH is one run, of a deck or of a command bench. A fault's runs
+    are the deck runs under faults/NAME.
+    """
     root = Path(root)
     if not root.is_dir():
         raise TableError(f"{root}: no sign-off folder")
     spans = {}
-    for command in sorted(root.rglob("run.log.cmd")):
-        folder = command.parent
-        parts = folder.relative_to(root).parts
-        if len(parts) < 2 or parts[0] not in ("spec", "faults"):
-            continue
-        times = [item.stat().st_mtime for item in folder.iterdir() if item.is_file()]
-        key = ("bench" if parts[0] == "spec" else "fault", parts[1])
-        runs, seconds = spans.get(key, (0, 0.0))
-        spans[key] = (runs + 1, seconds + max(times) - min(times))
+
+    def add(key, seconds):
+        runs, total = spans.get(key, (0, 0.0))
+        spans[key] = (runs + 1, total + seconds)
+
+    for bench in sorted((root / "spec").glob("*/")):
+        for run in sorted(item for item in bench.iterdir() if item.is_dir()):
+            add(("bench", bench.name), span(run))
+    for command in sorted((root / "faults").rglob("run.log.cmd")):
+        add(("fault", command.relative_to(root / "faults").parts[0]), span(command.parent))
     return spans
 
 

@@ -29,7 +29,13 @@ def test_spans_add_up_per_bench(tmp_path, first, second):
     run_folder(tmp_path / "x", "spec/mode/typical_code_0.0", 12.0)
     run_folder(tmp_path / "x", "faults/stuck/run/spec/linearity/slow", 45.0)
     (tmp_path / "x" / "drc").mkdir()
+    command = tmp_path / "x" / "spec" / "model" / "typical" / "blocks"
+    command.mkdir(parents=True)
+    for name, offset in (("blocks.sp", 0.0), ("blocks.log", 20.0)):
+        (command / name).write_text("x")
+        os.utime(command / name, (1000.0 + offset, 1000.0 + offset))
     spans = run_spans(tmp_path / "x")
+    assert spans[("bench", "model")] == (1, pytest.approx(20.0))
     assert spans[("bench", "linearity")] == (2, pytest.approx(120.0))
     assert spans[("bench", "mode")] == (1, pytest.approx(12.0))
     assert spans[("fault", "stuck")] == (1, pytest.approx(45.0))
