@@ -203,15 +203,19 @@ Power-up and mode change
 After power-up, rst_n must be held low until vdd has settled, which leaves code 0 in
 low-power mode. The bias loops and the amplifier need no start-up help. The startup bench
 ramps vdd in 10 us, loads code 42 in either mode and finds the output within 0.5 LSB of its
-settled value 4.0 us (typical), 5.8 us (slow) and 3.3 us (fast) after the end of the ramp at
+settled value 3.5 us (typical), 4.3 us (slow) and 3.3 us (fast) after the end of the ramp at
 most. The settled output agrees with the same core's DC output at that code and mode within
-0.001 LSB (sign-off run, amplifier extracted).
+0.001 LSB (sign-off run, every block extracted).
 
 The mode is loaded together with the code. A change of mode with the code held moves the
-settled output by 0.30 LSB (typical), 0.10 LSB (slow) and 0.39 LSB (fast) at most, at codes 0
-and 63 (mode bench, sign-off run, amplifier extracted). The fast-mode idle current is 1.57
-to 1.59 times the low-power one over the three corners (function bench). After any load the
-output settles within the times of the rows settle_fast and settle_lp below.
+settled output by 0.10 LSB (typical), 0.26 LSB (slow) and 0.16 LSB (fast) at most, at codes 0
+and 63. While the mode changes, out stays within 6.5 mV (typical), 7.8 mV (slow) and 10.0 mV
+(fast) of its level before the edge, in either direction, at codes 0, 32 and 63, and returns
+within 0.5 LSB of its new level within 0.2 us (mode bench, sign-off run, every block
+extracted). A supply step between 1.2 and 1.32 V in 1 us moves out by 6.9 mV at most
+(supply_step bench). The fast-mode idle current is 1.57 to 1.59 times the low-power one over
+the three corners (function bench). After any load the output settles within the times of
+the rows settle_fast and settle_lp below.
 
 Characteristics
 ---------------
@@ -219,11 +223,15 @@ Characteristics
 From the sign-off run named in README.md, worst over both modes where a row is judged in
 both. The slow corner is ss, 1.2 V, 0 C with resistors and capacitors high, the fast corner
 ff, 1.32 V, 70 C with resistors and capacitors low. The netlist column says what each row's
-bench simulated: extracted where it ran the drawn amplifier from its extracted layout,
-schematic where it ran schematics alone, model, extracted where it compared the Verilog-A
-model with the transistors (amplifier extracted), RTL, gate-level for the Icarus benches, and
-routed for the flow. Every row is met. The logic rows are judged once, by the logic bench and
-the flow at their own Liberty corners.
+bench simulated: extracted where it ran the drawn amplifier, string, selector and gain
+network from their extracted layouts, amplifier schematic where the bias and loop benches
+take the OTA and the bias network apart from their schematics (the gain network extracted),
+model, extracted where it compared the Verilog-A model with the transistors, RTL, gate-level
+for the Icarus benches, and routed for the flow. Every row is met. The logic rows are judged
+once, by the logic bench and the flow at their own Liberty corners. zero_error is code 0's
+distance from 0.2 V and gain_error the end-point step's from 12.5 mV, without mismatch
+(transfer bench). mode_glitch and supply_step are the largest distance of out from its level
+before a mode change or a 1 us supply step between 1.2 and 1.32 V, in both directions.
 
 .. list-table::
    :header-rows: 1
@@ -237,30 +245,30 @@ the flow at their own Liberty corners.
      - netlist
    * - function_typical
      - max 1
-     - 0.227
+     - 0.174
      -
      -
      - LSB
      - extracted
    * - function
      - max 1
-     - 0.227
-     - 0.34
-     - 0.178
+     - 0.174
+     - 0.239
+     - 0.172
      - LSB
      - extracted
    * - inl
      - max 1
-     - 0.164
-     - 0.171
-     - 0.189
+     - 0.168
+     - 0.182
+     - 0.176
      - LSB
      - extracted
    * - dnl
      - max 0.5
-     - 0.0205
-     - 0.0202
-     - 0.0404
+     - 0.0189
+     - 0.0227
+     - 0.0336
      - LSB
      - extracted
    * - inl_yield
@@ -272,7 +280,7 @@ the flow at their own Liberty corners.
      - extracted
    * - offset
      - max 25
-     - 6.94
+     - 7.16
      -
      -
      - mV
@@ -286,28 +294,28 @@ the flow at their own Liberty corners.
      - extracted
    * - phase_margin
      - min 55
-     - 78.2
-     - 78
-     - 74.6
+     - 75.1
+     - 75.9
+     - 71.1
      - deg
      - extracted
    * - settle_fast
      - max 2
-     - 0.796
-     - 1.26
-     - 0.771
+     - 0.693
+     - 1.09
+     - 0.476
      - us
      - extracted
    * - settle_lp
      - max 20
-     - 1.67
-     - 2.64
-     - 1.09
+     - 1.2
+     - 1.74
+     - 1.03
      - us
      - extracted
    * - supply_fast
      - max 60
-     - 33.1
+     - 33.3
      -
      -
      - uA
@@ -321,23 +329,23 @@ the flow at their own Liberty corners.
      - extracted
    * - bias_loop_margin
      - min 55
-     - 82.6
-     - 79.9
+     - 82.4
+     - 79.5
      - 84.1
      - deg
-     - schematic
+     - amplifier schematic, gain network extracted
    * - startup
      - max 100
-     - 4.02
-     - 5.77
-     - 3.28
+     - 3.47
+     - 4.27
+     - 3.3
      - us
      - extracted
    * - model_inl
      - max 0.25
-     - 0.00195
-     - 0.00792
-     - 0.00256
+     - 0.00299
+     - 0.00976
+     - 0.0121
      - LSB
      - model, extracted
    * - logic_bench
@@ -377,32 +385,46 @@ the flow at their own Liberty corners.
      - routed
    * - selector_share
      - max 0.15
-     - 0.0439
-     - 0.0874
-     - 0.0235
+     - 0.0455
+     - 0.089
+     - 0.0244
      - LSB
-     - schematic
+     - extracted
    * - trip_error
      - max 20
      - 0.0731
      - 0.0746
      - 0.0457
      - mV
-     - schematic
+     - amplifier schematic, gain network extracted
    * - rail_ripple
      - max 1
      - 0
      - 0
      - 0
      - mV
-     - schematic
+     - amplifier schematic, gain network extracted
    * - junction_current
      - max 1
      - 0.000239
      - 0.000907
      - 0.0179
      - %
-     - schematic
+     - amplifier schematic, gain network extracted
+   * - zero_error
+     - max 0.25
+     - 0.154
+     - 0.0777
+     - 0.124
+     - LSB
+     - extracted
+   * - gain_error
+     - max 0.5
+     - 0.275
+     - 0.325
+     - 0.302
+     - %
+     - extracted
    * - mode_ratio
      - min 1.5
      - 1.58
@@ -416,26 +438,26 @@ the flow at their own Liberty corners.
      - 69.1
      - 129
      - mV
-     - schematic
+     - amplifier schematic, gain network extracted
    * - ap_range
      - min 30
      - 170
      - 323
      - 59.6
      - mV
-     - schematic
+     - amplifier schematic, gain network extracted
    * - ar_range
      - min 30
      - 258
      - 297
      - 106
      - mV
-     - schematic
+     - amplifier schematic, gain network extracted
    * - startup_state
      - max 1
-     - 0.00028
-     - 0.000697
-     - 2.61e-05
+     - 0.000147
+     - 0.000455
+     - 4.72e-05
      - LSB
      - extracted
    * - forward_bias_hot
@@ -444,26 +466,40 @@ the flow at their own Liberty corners.
      -
      - 0.283
      - V
-     - schematic
+     - amplifier schematic, gain network extracted
    * - forward_bias_cold
      - max 0.5
      -
      - 0.415
      -
      - V
-     - schematic
+     - amplifier schematic, gain network extracted
    * - mode_shift
      - max 0.5
-     - 0.297
-     - 0.0952
-     - 0.391
+     - 0.0959
+     - 0.263
+     - 0.158
      - LSB
+     - extracted
+   * - mode_glitch
+     - max 12.5
+     - 6.46
+     - 7.81
+     - 10
+     - mV
+     - extracted
+   * - supply_step
+     - max 12.5
+     - 5.39
+     - 6.93
+     - 6.1
+     - mV
      - extracted
    * - model_linearity
      - max 1
-     - 0.164
-     - 0.175
-     - 0.189
+     - 0.171
+     - 0.187
+     - 0.181
      - LSB
      - model, extracted
 
@@ -477,15 +513,15 @@ equations and parameters are given in the architecture document. The model bench
 parameters at the corner under test from runs of the string and selector and of the drawn
 amplifier from its extracted layout in each mode, and writes them as an instance card
 (strumdac_model.inc in its run folder). It then runs the model and the transistor linearity
-bench over the 64 codes. In the sign-off run the model's INL is within 0.008 LSB of the
+bench over the 64 codes. In the sign-off run the model's INL is within 0.013 LSB of the
 transistors' at every code, corner and mode (row model_inl, 0.25 LSB), and the model's own
-worst INL is 0.164, 0.175 and 0.189 LSB at the typical, slow and fast corners (row
+worst INL is 0.171, 0.187 and 0.181 LSB at the typical, slow and fast corners (row
 model_linearity).
 
 ``make model-settling`` compares the model's full-scale settling (code 0 to 63 and back into
 10 pF, to 0.5 LSB, worst edge) with the transistor settling bench at the three corners (run
-on 2026-12-24 on the circuit of this release, amplifier extracted, model fitted at each
-corner). The model settles within 18 % of the transistors in fast mode and up to 19 % early
+on 2026-12-24 on the circuit of the first release, amplifier extracted, model fitted at each
+corner; not rerun on the drawn core). The model settles within 18 % of the transistors in fast mode and up to 19 % early
 in low-power mode. Its amplifier has a single pole, so the settling rows are judged on the
 transistors alone.
 
@@ -579,69 +615,69 @@ rows above.
      - netlist
    * - inl
      - max 1
-     - 0.163
-     - 0.196
-     - 0.165
-     - 0.162
-     - 0.2
-     - 0.161
-     - 0.171
-     - 0.191
-     - 0.153
-     - 0.192
-     - 0.164
      - 0.175
-     - 0.236
+     - 0.193
+     - 0.171
+     - 0.167
+     - 0.212
+     - 0.164
+     - 0.182
+     - 0.192
+     - 0.159
+     - 0.207
+     - 0.172
+     - 0.179
+     - 0.197
      - LSB
      - schematic
    * - dnl
      - max 0.5
-     - 0.0183
-     - 0.0564
-     - 0.0232
-     - 0.0303
-     - 0.0243
-     - 0.0305
-     - 0.018
-     - 0.0327
-     - 0.022
-     - 0.0218
-     - 0.02
-     - 0.0253
-     - 0.205
+     - 0.0202
+     - 0.0576
+     - 0.0189
+     - 0.0236
+     - 0.0271
+     - 0.0245
+     - 0.0199
+     - 0.0275
+     - 0.0187
+     - 0.0244
+     - 0.0191
+     - 0.0193
+     - 0.206
      - LSB
      - schematic
    * - phase_margin
      - min 55
-     - 82.5
-     - 84.3
-     - 80.9
-     - 85.6
-     - 72.5
-     - 69.2
-     - 79.5
-     - 86.9
-     - 79.6
-     - 77.2
-     - 82.1
-     - 88.7
-     - 89.6
+     - 81.3
+     - 81.3
+     - 78.4
+     - 83.2
+     - 73.6
+     - 65.7
+     - 78
+     - 83.1
+     - 77.4
+     - 76.4
+     - 80.2
+     - 86
+     - 85.2
      - deg
      - schematic
    * - bias_loop_margin
      - min 55
-     - 77.9
+     - 78
      - 0
-     - 82.1
+     - 81.9
      - 80.5
-     - 73.2
+     - 72.8
      - 0
      - 0
      - 0
      - 79
      - 0
      - 0
-     - 84.6
+     - 84.5
      - 0
      - deg
      - schematic
@@ -658,7 +694,7 @@ rows above.
      - 0.0782
      - 12.6
      - 11.5
-     - 0.0156
+     - 0.0157
      - 18.2
      - mV
      - schematic
@@ -666,13 +702,13 @@ rows above.
      - max 1
      - 0.000761
      - 0.0147
-     - 7.94e-05
+     - 7.93e-05
      - 0.00838
      - 0.00166
-     - 0.00813
+     - 0.00814
      - 0.012
      - 0.229
-     - 8.53e-05
+     - 8.5e-05
      - 0.00508
      - 0.0298
      - 0.0245
@@ -739,12 +775,12 @@ rows above.
      - 0
      - 0
      - 0
-     - 0.006
+     - 0.012
      - 0
      - 0
      - 0
-     - 0.004
-     - 0.006
+     - 0.008
+     - 0.011
      - mV
      - schematic
    * - forward_bias_hot
@@ -800,20 +836,37 @@ rows above.
      - schematic
    * - mode_shift
      - max 0.5
-     - 0.158
-     - 0.362
-     - 0.329
-     - 0.379
-     - 0.322
-     - 0.437
-     - 0.119
-     - 0.377
-     - 0.374
      - 0.185
-     - 0.255
-     - 0.368
-     - 0.363
+     - 0.146
+     - 0.119
+     - 0.146
+     - 0.439
+     - 0.2
+     - 0.194
+     - 0.168
+     - 0.136
+     - 0.374
+     - 0.078
+     - 0.162
+     - 0.153
      - LSB
+     - schematic
+   * - mode_glitch
+     - max 12.5
+     - 8.23
+     - 9.2
+     - 6.25
+     - 9.99
+     - 8.03
+     - 9.21
+     - 7.27
+     - 7.83
+     - 9.41
+     - 7.5
+     - 7.7
+     - 6.17
+     - 11.4
+     - mV
      - schematic
 
 The amplifier's own rows hold at every crossing. At the skew corners sf and fs the two wells
@@ -996,11 +1049,11 @@ named in README.md.
 .. image:: img/inl_dnl.png
 
 INL and DNL against the line through codes 0 and 63 at the three corners, both modes,
-amplifier extracted.
+every block extracted.
 
 .. image:: img/settling.png
 
-Full-scale steps (code 0 to 63 at 1 us and back) into 10 pF at the slow corner, amplifier
+Full-scale steps (code 0 to 63 at 1 us and back) into 10 pF at the slow corner, every block
 extracted.
 
 .. image:: img/transients.png
@@ -1013,7 +1066,7 @@ mode_glitch and supply_step. Every block extracted.
 .. image:: img/offset_histogram.png
 
 Input-referred offset before trim over the 40 mismatch samples of the offset row at the
-typical corner, both modes, amplifier extracted.
+typical corner, both modes, every block extracted.
 
 .. image:: img/model_inl.png
 

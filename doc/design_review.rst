@@ -251,8 +251,8 @@ contains it, and the crossings on the schematic), unless a row says otherwise.
        it in fast mode); rows zero_error and gain_error; spread over the mismatch samples
        from make mismatch.
      - transfer bench, rows zero_error and gain_error at the three corners in both modes
-     - Gain within 0.30 % and code 0 within 0.16 LSB (signoff sim runs with the network
-       extracted, before sign-off).
+     - Gain within 0.33 % (0.5 %) and code 0 within 0.16 LSB (0.25 LSB) at the three
+       corners in both modes, every block extracted.
    * - G2
      - A mode change throws out by 17.7 mV at typical, and 41.9 mV at the fast corner,
        unmeasured.
@@ -261,8 +261,8 @@ contains it, and the crossings on the schematic), unless a row says otherwise.
        configurations. Mode gate with dummies, inp behind 400 kOhm and 1 pF, feedforward
        onto the pass gate (design notes).
      - mode bench, row mode_glitch at the three corners and the thirteen crossings
-     - 10.2 mV at most over the corners (extracted amplifier), 11.3 mV over the crossings
-       (schematic), against 12.5 mV.
+     - 10.0 mV at most over the corners (every block extracted), 11.4 mV over the
+       crossings (schematic), against 12.5 mV.
    * - G3
      - A 1.2 to 1.32 V supply step in 1 us moves out by up to 12.2 mV, unmeasured.
      - Major
@@ -342,7 +342,7 @@ contains it, and the crossings on the schematic), unless a row says otherwise.
      - None built: a MIM would hold the kick constant but does not fit the block's area row.
        The length was set by the mode bench at both ends of the fast corner's codes.
      - mode bench, row mode_glitch at the hot crossings
-     - tt_hi_hot 10.0 mV, fs_hot 11.3 mV, ff_lo_hot 9.2 mV, within 12.5 mV.
+     - tt_hi_hot 10.0 mV, fs_hot 11.4 mV, within 12.5 mV.
    * - M3
      - In fast mode the inverted feedforward transistor puts 0.3 pF from drive to vss, so a
        supply step reaches the pass device's gate-source voltage more directly.

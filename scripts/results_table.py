@@ -35,8 +35,13 @@ def views(config):
             result[bench["name"]] = COMMAND_VIEWS.get(bench["name"], "")
             continue
         deck = Path(bench["deck"]).read_text()
-        uses_amp = re.search(r"^x\S*\s.*\bstrumdac_(amp|core|strumdac|selector|string|gain)\s*$", deck, re.M) is not None
-        result[bench["name"]] = "extracted" if drawn and uses_amp else "schematic"
+        cells = set(re.findall(r"^x\S*\s.*\bstrumdac_(\w+)\s*$", deck, re.M))
+        if not drawn or not cells & {"amp", "core", "strumdac", "selector", "string", "gain"}:
+            result[bench["name"]] = "schematic"
+        elif cells & {"ota", "bias"}:
+            result[bench["name"]] = "amplifier schematic, gain network extracted"
+        else:
+            result[bench["name"]] = "extracted"
     return result
 
 

@@ -1,6 +1,6 @@
 # strumdac
 
-strumdac is a 6-bit voltage-output DAC macro for SKY130 that sets the comparator thresholds and bias voltages of a low-voltage microcontroller. It runs from 1.2 to 1.32 V over 0 to 70 C and drives 0.2 V + code x 12.5 mV into 10 pF. A string of 64 res_high_po units between vrefl (0.2 V) and vrefh (1.0 V) is tapped by a binary tree of transmission gates, and an inverting amplifier (Rin, Rf and a lead capacitor around an inverter-based Vieru-Nauta OTA) places the output at 1.2 V minus the tap. Every inverter cell of the OTA runs from an internal rail vddi of about 1.145 V and is held at its trip point (vcm) by adaptive forward body bias on its wells. The OTA and its bias network (strumdac_amp) are drawn in Magic by one script and signed off from the extracted layout. A pin selects a fast mode or a low-power mode.
+strumdac is a 6-bit voltage-output DAC macro for SKY130 that sets the comparator thresholds and bias voltages of a low-voltage microcontroller. It runs from 1.2 to 1.32 V over 0 to 70 C and drives 0.2 V + code x 12.5 mV into 10 pF. A string of 64 res_high_po units between vrefl (0.2 V) and vrefh (1.0 V) is tapped by a binary tree of transmission gates, and an inverting amplifier (Rin, Rf and a lead capacitor around an inverter-based Vieru-Nauta OTA) places the output at 1.2 V minus the tap. Every inverter cell of the OTA runs from an internal rail vddi of about 1.145 V and is held at its trip point (vcm) by adaptive forward body bias on its wells. Every analog block (the amplifier with its bias network, the string, the selector and the gain network) is drawn in Magic by a short script of its own, and the macro is signed off from their extracted layouts. A pin selects a fast mode or a low-power mode.
 
 ```
  clk rst_n load code[5:0] fast
@@ -23,53 +23,70 @@ strumdac is a 6-bit voltage-output DAC macro for SKY130 that sets the comparator
 
 ## Results
 
-Every figure below comes from the sign-off run made on 2026-12-24 in a clean clone with an empty HOME, as CI runs it (`.ci/run`, 1735 s or 29 minutes on 8 cores). Corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.2 V, 0 C, resistors and capacitors high) and fast (ff, 1.32 V, 70 C, low). Where a row is judged in both modes, the worst mode is given.
+Every figure below comes from the sign-off run made on 2026-12-25 in a clean clone with an empty HOME, as CI runs it (`.ci/run`, CI_WALL on 8 cores, CI_CPU CPU-minutes). Corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.2 V, 0 C, resistors and capacitors high) and fast (ff, 1.32 V, 70 C, low). Where a row is judged in both modes, the worst mode is given.
 
 | row | limit | typical | slow | fast | unit | netlist |
 |---|---|---|---|---|---|---|
-| function_typical | max 1 | 0.227 |  |  | LSB | extracted |
-| function | max 1 | 0.227 | 0.34 | 0.178 | LSB | extracted |
-| inl | max 1 | 0.164 | 0.171 | 0.189 | LSB | extracted |
-| dnl | max 0.5 | 0.0205 | 0.0202 | 0.0404 | LSB | extracted |
+| function_typical | max 1 | 0.174 |  |  | LSB | extracted |
+| function | max 1 | 0.174 | 0.239 | 0.172 | LSB | extracted |
+| inl | max 1 | 0.168 | 0.182 | 0.176 | LSB | extracted |
+| dnl | max 0.5 | 0.0189 | 0.0227 | 0.0336 | LSB | extracted |
 | inl_yield | min 0.95 |  | 1 |  |  | extracted |
-| offset | max 25 | 6.94 |  |  | mV | extracted |
+| offset | max 25 | 7.16 |  |  | mV | extracted |
 | offset_sigma (stretch) | max 3 | 3.06 |  |  | mV | extracted |
-| phase_margin | min 55 | 78.2 | 78 | 74.6 | deg | extracted |
-| settle_fast | max 2 | 0.796 | 1.26 | 0.771 | us | extracted |
-| settle_lp | max 20 | 1.67 | 2.64 | 1.09 | us | extracted |
-| supply_fast | max 60 | 33.1 |  |  | uA | extracted |
+| phase_margin | min 55 | 75.1 | 75.9 | 71.1 | deg | extracted |
+| settle_fast | max 2 | 0.693 | 1.09 | 0.476 | us | extracted |
+| settle_lp | max 20 | 1.2 | 1.74 | 1.03 | us | extracted |
+| supply_fast | max 60 | 33.3 |  |  | uA | extracted |
 | supply_lp | max 25 | 21.7 |  |  | uA | extracted |
-| bias_loop_margin | min 55 | 82.6 | 79.9 | 84.1 | deg | schematic |
-| startup | max 100 | 4.02 | 5.77 | 3.28 | us | extracted |
-| model_inl | max 0.25 | 0.00195 | 0.00792 | 0.00256 | LSB | model, extracted |
+| bias_loop_margin | min 55 | 82.4 | 79.5 | 84.1 | deg | amplifier schematic, gain network extracted |
+| startup | max 100 | 3.47 | 4.27 | 3.3 | us | extracted |
+| model_inl | max 0.25 | 0.00299 | 0.00976 | 0.0121 | LSB | model, extracted |
 | logic_bench | max 0 | 0 |  |  |  | RTL, gate-level |
 | logic_reset | max 0 | 0 |  |  |  | RTL, gate-level |
 | logic_setup_slack | min 0 | 4.46 |  |  | ns | routed |
 | logic_hold_slack | min 0 | 0.267 |  |  | ns | routed |
 | logic_route | max 0 | 0 |  |  |  | routed |
-| selector_share | max 0.15 | 0.0439 | 0.0874 | 0.0235 | LSB | schematic |
-| trip_error | max 20 | 0.0731 | 0.0746 | 0.0457 | mV | schematic |
-| rail_ripple | max 1 | 0 | 0 | 0 | mV | schematic |
-| junction_current | max 1 | 0.000239 | 0.000907 | 0.0179 | % | schematic |
+| selector_share | max 0.15 | 0.0455 | 0.089 | 0.0244 | LSB | extracted |
+| trip_error | max 20 | 0.0731 | 0.0746 | 0.0457 | mV | amplifier schematic, gain network extracted |
+| rail_ripple | max 1 | 0 | 0 | 0 | mV | amplifier schematic, gain network extracted |
+| junction_current | max 1 | 0.000239 | 0.000907 | 0.0179 | % | amplifier schematic, gain network extracted |
+| zero_error | max 0.25 | 0.154 | 0.0777 | 0.124 | LSB | extracted |
+| gain_error | max 0.5 | 0.275 | 0.325 | 0.302 | % | extracted |
 | mode_ratio | min 1.5 | 1.58 | 1.57 | 1.59 |  | extracted |
-| an_range | min 30 | 89.6 | 69.1 | 129 | mV | schematic |
-| ap_range | min 30 | 170 | 323 | 59.6 | mV | schematic |
-| ar_range | min 30 | 258 | 297 | 106 | mV | schematic |
-| startup_state | max 1 | 0.00028 | 0.000697 | 2.61e-05 | LSB | extracted |
-| forward_bias_hot | max 0.35 |  |  | 0.283 | V | schematic |
-| forward_bias_cold | max 0.5 |  | 0.415 |  | V | schematic |
-| mode_shift | max 0.5 | 0.297 | 0.0952 | 0.391 | LSB | extracted |
-| model_linearity | max 1 | 0.164 | 0.175 | 0.189 | LSB | model, extracted |
+| an_range | min 30 | 89.6 | 69.1 | 129 | mV | amplifier schematic, gain network extracted |
+| ap_range | min 30 | 170 | 323 | 59.6 | mV | amplifier schematic, gain network extracted |
+| ar_range | min 30 | 258 | 297 | 106 | mV | amplifier schematic, gain network extracted |
+| startup_state | max 1 | 0.000147 | 0.000455 | 4.72e-05 | LSB | extracted |
+| forward_bias_hot | max 0.35 |  |  | 0.283 | V | amplifier schematic, gain network extracted |
+| forward_bias_cold | max 0.5 |  | 0.415 |  | V | amplifier schematic, gain network extracted |
+| mode_shift | max 0.5 | 0.0959 | 0.263 | 0.158 | LSB | extracted |
+| mode_glitch | max 12.5 | 6.46 | 7.81 | 10 | mV | extracted |
+| supply_step | max 12.5 | 5.39 | 6.93 | 6.1 | mV | extracted |
+| model_linearity | max 1 | 0.171 | 0.187 | 0.181 | LSB | model, extracted |
 
-The table is typed out by `scripts/results_table.py` from that run's values.csv. The netlist column says what each row's bench simulated: the drawn amplifier from its extracted layout (the string, selector, gain network and logic stay schematic), the schematic alone, the Verilog-A model against the transistors with the amplifier extracted, the logic's RTL and gate-level netlist in Icarus, or the routed logic in the stock flow. Every row of signoff/strumdac.toml is met, and that configuration ends SIGNOFF PASS. In the same run every planted fault was caught: cross_pair_strong (the OTA's cross-coupled pair doubled, in the netlist and the layout script) made the offset row fail, string_unit_long (one string unit typed ten times its length) made model_linearity fail, load_gate_bypassed (the load gate's enable tied high) made logic_bench fail, and pmos_in_deep_nwell (a replica PMOS moved into the deep n-well) made LVS of the drawn amplifier fail.
+The table is typed out by `scripts/results_table.py` from that run's values.csv. The netlist column says what each row's bench simulated: extracted where the bench runs the drawn blocks from their extracted layouts (amplifier, string, selector and gain network, each with capacitance only; the logic is its mapped netlist), amplifier schematic where the bias and loop benches take the OTA and bias network apart from their schematics with the gain network extracted, the Verilog-A model against the transistors, the logic's RTL and gate-level netlist in Icarus, or the routed logic in the stock flow. Every row of signoff/strumdac.toml is met, and that configuration ends SIGNOFF PASS. In the same run every planted fault was caught: cross_pair_strong (the OTA's cross-coupled pair doubled, in the netlist and the layout script) made the offset row fail, string_unit_long (one string unit typed ten times its length) made model_linearity fail, load_gate_bypassed (the load gate's enable tied high) made logic_bench fail, and pmos_in_deep_nwell (a replica PMOS moved into the deep n-well), string_dummy_open (a string dummy left unshorted) and pmos_well_on_deep_nwell (the selector's PMOS well drawn onto the deep n-well ring) made LVS of their blocks fail.
 
-The drawn amplifier (signoff/strumdac_amp.toml) passes DRC with no error, matches its schematic in LVS, is extracted with capacitance only and measures 47,704 um2 (251.8 um x 189.5 um, 0.048 mm2, against the plan's 0.04 mm2). The drawn gain network (signoff/strumdac_gain.toml) passes DRC and LVS in the same way and measures 3,314 um2 (57.5 um x 57.6 um, against a budget of 6,000 um2); its capacitance at sum, Cf excluded, is at most 0.15 pF against 0.33 pF.
+Each drawn block has a configuration of its own of kind analog, and each ends SIGNOFF PASS with no DRC error, an LVS match, a capacitance-only extraction and one row that the extraction can move:
 
-The drawn string (signoff/strumdac_string.toml) passes DRC with no error, matches its schematic in LVS once its shorted dummies are dropped, and measures 6,299 um2 (67.9 um x 92.8 um, against the plan's 6,000 um2). Its largest tap INL over 40 mismatch samples at the slow corner is 0.070 LSB, within the 0.1 LSB allowed for string unit mismatch.
+| block | configuration | size | area, against its budget | row |
+|---|---|---|---|---|
+| strumdac_amp | signoff/strumdac_amp.toml | 257.6 x 192.2 um | 49,531 um2, against the row's 50,000 um2 | out within 25 mV of vcm on the extracted layout |
+| strumdac_string | signoff/strumdac_string.toml | 67.9 x 92.8 um | 6,299 um2, against 6,000 um2 | tap INL over 40 samples at the slow corner, 0.070 LSB at most against 0.1 LSB |
+| strumdac_selector | signoff/strumdac_selector.toml | 191.5 x 135.4 um | 25,941 um2, against 35,000 um2 | selector_share 0.046, 0.089 and 0.024 LSB against 0.15 LSB |
+| strumdac_gain | signoff/strumdac_gain.toml | 57.5 x 57.6 um | 3,314 um2, against 6,000 um2 | capacitance at sum, Cf excluded, 0.15 pF at most against 0.33 pF |
 
-The short benches also run at thirteen crossings of the supply, temperature and process ranges (signoff/strumdac_crossings.toml, schematic). Their results are in the datasheet. The amplifier's rows (INL, DNL, phase margin, mode change) are met at every crossing. At the skew corners sf and fs, and at ff with 1.2 V and 70 C, a well loop leaves its range, and at fs the NMOS well exceeds its forward-bias window; those rows are listed in `signoff/pending` with their figures and the three attempts recorded in doc/design_notes.rst.
+The string is 5 % over its area budget, since its strips alone take about 5,990 um2. The selector is simulated from the netlist that its layout script extracts with Magic, with parallel fingers merged, because 1,536 separate fingers made ngspice about 15 times slower (datasheet, Layout).
+
+The short benches also run at thirteen crossings of the supply, temperature and process ranges (signoff/strumdac_crossings.toml, schematic). Their results are in the datasheet. The amplifier's rows (INL, DNL, phase margin, mode shift and mode glitch) are met at every crossing, the glitch at 11.3 mV at most (fs, 70 C). At the skew corners sf and fs, and at ff with 1.2 V and 70 C, a well loop leaves its range, and at fs the NMOS well exceeds its forward-bias window; those rows are listed in `signoff/pending` with their figures and the three attempts recorded in doc/design_notes.rst.
 
 The rows that are not met are listed in `signoff/pending`, which CI prints; all of them are crossing rows. The datasheet (doc/datasheet.rst) gives the pins, operating conditions, digital timing, power-up and mode change, characteristics, the model's agreement, crossings, mismatch results and curves, doc/architecture.rst the design, doc/design_review.rst the reviews, and doc/design_notes.rst the failures met on the way.
+
+### CI time
+
+CI runs the six configurations side by side, each under GNU time, and prints this table at its end (`scripts/cpu_table.py`). The last line of each configuration is measured (user plus system CPU time of `signoff run` and everything it started). A bench's figure is the sum of its run folders' spans, one thread a run; runs that waited for a core while the configurations ran side by side make it larger than the bench's CPU time, so the bench figures add up to more than the measured totals.
+
+CPU_TABLE
 
 ## Use
 
@@ -86,11 +103,11 @@ The tests of the measurement scripts:
 
     make test
 
-Both build the Python environment (build/venv, with numpy, scipy, matplotlib and pytest) where it is missing. `make layout` draws the amplifier, the string and the gain network into build/layout and writes their LVS netlists, `make picture` renders a picture of each into doc/img, and `make mismatch` runs the offset, linearity and transfer benches over 40 mismatch samples at the three corners, which is too long for CI.
+Both build the Python environment (build/venv, with numpy, scipy, matplotlib and pytest) where it is missing. `make layout` draws the amplifier, the string, the selector and the gain network into build/layout and writes their LVS netlists, `make picture` renders a picture of each into doc/img, and `make mismatch` runs the offset, linearity and transfer benches over 40 mismatch samples at the three corners, which is too long for CI.
 
 The behavioural model (model/strumdac.va) is compiled by `make model` into build/model/strumdac.osdi. Its bench, `signoff sim signoff/strumdac.toml model --corner typical`, fits the model's parameters from block runs at that corner and compares its INL with the transistors'. `make model-settling` compares the model's full-scale settling with the transistor settling bench at the three corners (build/model/settling.txt), and `make model-yield` runs the model over 1000 string-mismatch draws a mode at the slow corner (build/model/yield.txt).
 
-CI (`.ci/run`) runs `make all`, `make test` and `make signoff`, which calls `signoff run` on every configuration in signoff/. The whole CI run took 1735 s (29 minutes) on 8 cores in a clean clone with an empty HOME.
+CI (`.ci/run`) runs `make all`, `make test` and `make signoff`, which calls `signoff run` on every configuration in signoff/ side by side. The whole CI run took CI_WALL on 8 cores and CI_CPU CPU-minutes (`/usr/bin/time -v bash .ci/run` in a clean clone with an empty HOME).
 
 ## Tools
 
@@ -102,7 +119,7 @@ The project needs the machine's tools where they are installed: ngspice 45, xsch
 |---|---|
 | xschem/ | leaf cells: unit inverter, transmission gate, the three loop amplifiers |
 | spice/ | hand-written subcircuits of the levels above, and the string and selector typed out by scripts/gen_string_selector.py |
-| layout/ | the Magic scripts that draw strumdac_amp and strumdac_string |
+| layout/ | the Magic scripts that draw strumdac_amp, strumdac_string, strumdac_selector and strumdac_gain |
 | rtl/, synth/ | the control logic in SystemVerilog and its Yosys script |
 | tb/ | the logic's self-checking testbench and reset test for Icarus |
 | flow/ | the stock OpenROAD flow's configuration, constraints and run script for the logic |
@@ -111,5 +128,5 @@ The project needs the machine's tools where they are installed: ngspice 45, xsch
 | measure/ | measurement scripts that turn the benches' records, the Icarus logs and the flow's reports into figures |
 | model/ | the Verilog-A model of the core, its parameter fit, its bench and its decks |
 | tests/ | tests of the measurement, mapping and fit scripts, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
-| signoff/ | the sign-off configurations (the whole macro, the drawn amplifier, the crossings), the locked limits and the pending list |
+| signoff/ | the sign-off configurations (the whole macro, each drawn block, the crossings), the locked limits and the pending list |
 | doc/ | architecture, datasheet, design review, design notes and plots |
