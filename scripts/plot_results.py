@@ -95,9 +95,9 @@ def step_panel(axes, bench, folder_of, title):
 
 def transients_plot():
     figure, axes = plt.subplots(2, 2, figsize=(8, 5), dpi=80, sharex=True, sharey=True)
-    step_panel(axes[0], "mode", lambda corner: f"{corner}_code_0.0",
+    step_panel(axes[0], "mode", lambda corner: f"{corner}_code_0",
                ("low-power to fast, code 0", "fast to low-power, code 0"))
-    step_panel(axes[1], "supply_step", lambda corner: f"{corner}_code_0.0_fast_1.0",
+    step_panel(axes[1], "supply_step", lambda corner: f"{corner}_code_0_fast_1",
                ("vdd 1.2 to 1.32 V in 1 us, fast mode, code 0", "vdd 1.32 to 1.2 V in 1 us, fast mode, code 0"))
     for panel in axes[:, 0]:
         panel.set(ylabel="out - level before (mV)")
