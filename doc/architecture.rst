@@ -437,8 +437,7 @@ rate, by the sign of the drive. Every amplifier and gain-network parameter has a
 low-power value, blended by the mode level.
 
 The model bench fits the parameters at each corner from runs of the blocks through the
-corner's models and the sign-off netlist (the drawn amplifier extracted, the rest as
-schematic), then runs the model and the transistor linearity bench over the 64 codes.
+corner's models and the sign-off netlist (every drawn block extracted), then runs the model and the transistor linearity bench over the 64 codes.
 
 .. list-table::
    :header-rows: 1
@@ -474,3 +473,39 @@ frequency, slew rates, output resistance, Cf and C(sum). Its full-scale settling
 0.49 us (19 %) short of it in low-power mode, at the slow corner. The amplifier's second
 pole and the slewing of its inner stages are not modelled, so the settling rows are judged on
 the transistors alone.
+
+Drawn core
+----------
+
+Every analog block is drawn by a short Magic script of its own in layout/, and each is signed
+off as a block of kind analog (DRC, LVS, capacitance-only extraction and one row that the
+extraction can move) before the macro's benches simulate its extraction.
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - matching and floorplan
+     - row of its own configuration
+   * - strumdac_amp
+     - input and common-mode units interdigitated about a common centre in the deep n-well,
+       replica inside the array, PMOS on vbp in an n-well apart, MIM over the devices
+     - out within 25 mV of vcm, area at most 50,000 um2
+   * - strumdac_string
+     - eight columns of eight units running up and down in turn, a shorted dummy strip at
+       each column end, taps in code order toward the selector
+     - tap INL over 40 samples at the slow corner, 0.1 LSB
+   * - strumdac_selector
+     - one band a tree level, NMOS in one p-well at vsn in deep n-well, PMOS in one n-well at
+       vsp, the well divider beside them with room for its power-down switch
+     - selector_share at the three corners, 0.15 LSB
+   * - strumdac_gain
+     - Rin and Rf segments alternating with a dummy at each end, trim units and the mode
+       switch with its dummies at the sum end, room for the power-down switches and the
+       offset trim, Cf over the bars
+     - capacitance at sum, Cf excluded, 0.33 pF
+
+The selector's fingers are merged into one instance a leaf in the netlist that the benches
+simulate, which its script extracts with Magic, since ngspice ran the separate fingers about
+15 times slower.
+
