@@ -378,3 +378,18 @@ column gap changed the worst tap INL over the 40 samples from 0.061 to 0.070 LSB
 mismatch draws follow the extracted device order. The layout script's own box leaves out the
 implants that Magic adds to the GDS, so it reads 6,254 um2 where the sign-off figure is
 6,299 um2.
+
+CI time with the drawn core
+---------------------------
+
+The first clean-clone run with the string and gain network extracted took 31.8 minutes and
+229 CPU-minutes on 8 cores, over the budget of 30 minutes and 200. The linearity bench's 64
+operating points a run were the largest share, and the mode bench at the crossings came next.
+A single DC sweep over the codes gave the same outputs and ran five times faster outside
+sign-off, but under sign-off, where the kit's compatibility mode is on, every sweep point fell
+back to gmin stepping and the sweep was slower than the operating points (87 against 66 s a
+run). The operating points now skip the plain Newton attempt that failed at every code
+(option noopiter, 50 s a run, the same outputs), and the mode and supply-step benches take a
+20 ns step in place of 5 ns (peaks within 0.4 mV at the fast corner). The run now takes 26.8
+minutes and 192.3 CPU-minutes.
+

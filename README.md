@@ -23,7 +23,7 @@ strumdac is a 6-bit voltage-output DAC macro for SKY130 that sets the comparator
 
 ## Results
 
-Every figure below comes from the sign-off run made on 2026-12-25 in a clean clone with an empty HOME, as CI runs it (`.ci/run`, CI_WALL on 8 cores, CI_CPU CPU-minutes). Corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.2 V, 0 C, resistors and capacitors high) and fast (ff, 1.32 V, 70 C, low). Where a row is judged in both modes, the worst mode is given.
+Every figure below comes from the sign-off run made on 2026-12-25 of commit 53b8909 in a clean clone with an empty HOME, as CI runs it (later commits change documents and the scripts that type them out) (`.ci/run` on 8 cores: 26.8 minutes wall and 192.3 CPU-minutes, user plus system, under `/usr/bin/time -v`). Corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.2 V, 0 C, resistors and capacitors high) and fast (ff, 1.32 V, 70 C, low). Where a row is judged in both modes, the worst mode is given.
 
 | row | limit | typical | slow | fast | unit | netlist |
 |---|---|---|---|---|---|---|
@@ -86,7 +86,45 @@ The rows that are not met are listed in `signoff/pending`, which CI prints; all 
 
 CI runs the six configurations side by side, each under GNU time, and prints this table at its end (`scripts/cpu_table.py`). The last line of each configuration is measured (user plus system CPU time of `signoff run` and everything it started). A bench's figure is the sum of its run folders' spans, one thread a run; runs that waited for a core while the configurations ran side by side make it larger than the bench's CPU time, so the bench figures add up to more than the measured totals.
 
-CPU_TABLE
+| configuration | bench or fault | runs | CPU-minutes |
+|---|---|---|---|
+| strumdac | bias | 6 | 0.2 |
+| strumdac | bias_loop | 6 | 3.2 |
+| strumdac | flow | 1 | 0.8 |
+| strumdac | function | 3 | 32.5 |
+| strumdac | linearity | 86 | 104.2 |
+| strumdac | logic | 1 | 0.0 |
+| strumdac | mode | 9 | 1.6 |
+| strumdac | model | 6 | 7.3 |
+| strumdac | offset | 80 | 2.2 |
+| strumdac | selector | 3 | 0.4 |
+| strumdac | settling | 6 | 2.4 |
+| strumdac | stability | 6 | 0.7 |
+| strumdac | startup | 6 | 12.4 |
+| strumdac | supply | 2 | 5.7 |
+| strumdac | supply_step | 12 | 2.0 |
+| strumdac | transfer | 6 | 0.7 |
+| strumdac | fault cross_pair_strong | 81 | 9.1 |
+| strumdac | fault load_gate_bypassed | 1 | 0.0 |
+| strumdac | fault string_unit_long | 1 | 3.6 |
+| strumdac_amp | amp_drawn | 3 | 0.4 |
+| strumdac_amp | fault pmos_in_deep_nwell | 1 | 0.2 |
+| strumdac_crossings | bias | 26 | 1.6 |
+| strumdac_crossings | bias_loop | 26 | 26.9 |
+| strumdac_crossings | linearity | 26 | 26.7 |
+| strumdac_crossings | mode | 39 | 14.4 |
+| strumdac_crossings | stability | 26 | 5.4 |
+| strumdac_gain | gain_sum | 6 | 0.0 |
+| strumdac_selector | selector | 3 | 1.2 |
+| strumdac_selector | fault pmos_well_on_deep_nwell | 1 | 0.7 |
+| strumdac_string | string | 40 | 0.6 |
+| strumdac_string | fault string_dummy_open | 1 | 0.1 |
+| strumdac | whole configuration, measured | | 152.4 (26.2 wall) |
+| strumdac_amp | whole configuration, measured | | 0.6 (0.8 wall) |
+| strumdac_crossings | whole configuration, measured | | 36.8 (9.5 wall) |
+| strumdac_gain | whole configuration, measured | | 0.1 (0.2 wall) |
+| strumdac_selector | whole configuration, measured | | 1.3 (1.5 wall) |
+| strumdac_string | whole configuration, measured | | 0.3 (0.3 wall) |
 
 ## Use
 
@@ -107,7 +145,7 @@ Both build the Python environment (build/venv, with numpy, scipy, matplotlib and
 
 The behavioural model (model/strumdac.va) is compiled by `make model` into build/model/strumdac.osdi. Its bench, `signoff sim signoff/strumdac.toml model --corner typical`, fits the model's parameters from block runs at that corner and compares its INL with the transistors'. `make model-settling` compares the model's full-scale settling with the transistor settling bench at the three corners (build/model/settling.txt), and `make model-yield` runs the model over 1000 string-mismatch draws a mode at the slow corner (build/model/yield.txt).
 
-CI (`.ci/run`) runs `make all`, `make test` and `make signoff`, which calls `signoff run` on every configuration in signoff/ side by side. The whole CI run took CI_WALL on 8 cores and CI_CPU CPU-minutes (`/usr/bin/time -v bash .ci/run` in a clean clone with an empty HOME).
+CI (`.ci/run`) runs `make all`, `make test` and `make signoff`, which calls `signoff run` on every configuration in signoff/ side by side. The whole CI run took 26.8 minutes wall on 8 cores and 192.3 CPU-minutes (`/usr/bin/time -v bash .ci/run` in a clean clone with an empty HOME).
 
 ## Tools
 
