@@ -347,8 +347,10 @@ turn, each judged over codes 0, 32 and 63 at the three corners:
 2. PMOS charge-balance devices on sum and inp, on the fast rails, tried on the extracted
    netlist: 11.8 mV at typical code 32, but 15 mV at the fast corner, where the N to P
    charge ratio differs, so they were not built. A resistor and capacitor in front of inp
-   instead make the units' kick common mode at every corner; over 200 kOhm to 1.6 MOhm and
-   0.15 to 2 pF the best was near 400 kOhm and 1 pF, worst 12.4 mV at the fast corner.
+   instead make the units' kick common mode at every corner; swept as ideal elements added to
+   copies of the extracted netlist, over 200 kOhm to 1.6 MOhm and 0.15 to 2 pF, the best was
+   near 400 kOhm and 1 pF, worst 12.4 mV at the fast corner. It was then built with kit
+   devices (res_high_po_0p35 and a MIM capacitor) and drawn.
 3. With that network, a feedforward onto the pass gate: a MIM of 110 to 150 fF from mode_b
    to drive would have brought the fast corner to 9.6 to 10.2 mV (ideal capacitor in the
    extracted netlist), but it adds a capacitor level, 2 um of height, which by the layout

@@ -329,8 +329,8 @@ contains it, and the crossings on the schematic), unless a row says otherwise.
        linear model with ideal common-mode rejection it cancels only about 55 % of a common
        kick and leaves a tail of the opposite sign.
      - Major
-     - None. Runs of the extracted amplifier swept the network from 200 kOhm to 1.6 MOhm and
-       0.15 to 2 pF; 200 kOhm and 0.33 pF left 10.2 mV at typical code 32 and 10.9 mV at the
+     - None. Runs of copies of the extracted amplifier with ideal elements in place of the
+       network swept it from 200 kOhm to 1.6 MOhm and 0.15 to 2 pF; 200 kOhm and 0.33 pF left 10.2 mV at typical code 32 and 10.9 mV at the
        fast corner, against 4.4 and 8.6 mV with 400 kOhm and 1 pF, because the joining units
        do not reach both inputs alike in time.
      - mode bench at the corners and crossings
