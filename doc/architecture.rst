@@ -474,6 +474,111 @@ frequency, slew rates, output resistance, Cf and C(sum). Its full-scale settling
 pole and the slewing of its inner stages are not modelled, so the settling rows are judged on
 the transistors alone.
 
+Offset trim
+-----------
+
+The trim moves the OTA's non-inverting input. inp is fed through its 400 kOhm and 1 pF
+network from vtrim, a tap of a short resistor segment whose tap at code 0 is the vcm pin
+itself, in place of the vcm pin. An input-referred shift at inp moves out by twice as much,
+like the offset that it cancels, and the gain network is not touched.
+
+The segment is a string of 56 equal res_high_po_0p35 units in strumdac_trim, fed from vddi
+through Rtop and returned to vss through Rbot, with about 0.3 uA. Two 8-to-1 transmission-gate
+trees pick its taps:
+
+* the fine tree connects vtrim to one of 8 consecutive unit taps (units 24 to 31 above the
+  bottom of the segment), chosen by trim[2:0];
+* the coarse tree connects the vcm pin to one of 8 taps spaced 8 units apart (units 0 to 56),
+  chosen by trim[5:3] read as a signed number, so that the vcm connection moves down by 8
+  units for every step of trim[5:3].
+
+V(vtrim) - V(vcm) is then the string current times code x Ru for every two's-complement code
+from -32 to 31, and at code 0 both trees land on the same node (unit 24). The fine tree
+carries no DC current, because inp draws none. The coarse tree carries only the difference
+between the currents above and below the vcm tap. (Rtop + 32 Ru) / (Rbot + 24 Ru) is 11 / 12,
+the ratio in which AR's divider sets vddi against vcm, so at code 0 that difference is a few nA (AR's offset, resistor
+mismatch and the code's displacement of up to 28 units), which the coarse switches' few kOhm
+turn into microvolts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - design value
+   * - string current, from vddi
+     - about 0.3 uA, both modes
+   * - step, input-referred
+     - 0.7 mV = I x Ru, so Ru is about 2.3 kOhm
+   * - range
+     - -32 to +31 steps, -22.4 to +21.7 mV at the nominal step
+   * - Rtop, Rbot
+     - about 1.76 and 1.94 MOhm of res_high_po_0p35
+
+The step is I x Ru, about vcm x (11/12) x Ru / (Rtop + 32 Ru): a ratio of like resistors times vcm, since
+vddi follows vcm, so it moves neither with the supply nor with process and temperature
+beyond the resistors' matching. trim[5:3] and trim[2:0] are decoded by the trees' own
+wiring from the register's true and complement lines (the coarse tree takes trim5, the
+complement of trim4 and the complement of trim3). Power-down opens the string at both ends
+(a pfet_01v8_lvt to vddi and an nfet_01v8 to vss), so it then floats at vcm through the
+coarse tree and draws nothing.
+
+Hazards that the design answers:
+
+* The segment's current could flow through the vcm pin's source impedance. It is balanced by
+  the Rtop / Rbot ratio, and the pin current at every code is printed by the trim bench.
+* AR's offset and the segment's own mismatch must not enter the untrimmed offset. At code 0
+  vtrim and the vcm pin meet on one node, so neither can, except through the coarse tree's
+  resistance times the imbalance current.
+* The tap's own impedance adds to inp's network. The coarse path to the vcm pin is a few tens
+  of kOhm against the 400 kOhm of inp's resistor, so the common-mode match that holds the mode
+  glitch is kept.
+
+The search finds each mode's code per mismatch sample: it starts at code 0, moves by the sign
+of the offset in halving steps, keeps the better of the two codes at the sign change and
+prints the residual and the code. The trim bench lists strumdac_amp and strumdac_trim in
+cell and simulates them through the sign-off netlist.
+
+Low-power units
+---------------
+
+The plan for this release keeps every input unit on in low-power mode and switches load and
+output units instead, so that the first-stage transconductance, and the offset referred from
+the loads, is the same in both modes. With the cells as drawn it can be made in three ways,
+and each is expected to break a row:
+
+* every input and cancel unit on and eight output units, as now: six more units in
+  low-power mode, about 27 uA against supply_lp's 25 uA;
+* the same with four output units: about 23 uA, but the first cut's low-power stage of six
+  output units already moved out by 0.8 LSB at a mode change (mode_shift, 0.5 LSB);
+* diode and cross-coupled loads split into two units each, half of them switched: four more
+  units in an amplifier of 49,531 um2 against its 50,000 um2 row.
+
+The first release's unit split therefore stays unless the review finds a way that keeps
+supply_lp, mode_shift, mode_glitch, the phase margin and the amplifier's area. The trim
+removes each mode's offset with its own code in either case.
+
+Power-down
+----------
+
+en low (on = 0 from the register) turns the macro off. The switches are:
+
+* the pass device's gate pulled to vdd by a pfet, so vddi falls to vss through its divider
+  and every unit cell stops;
+* the resistor-fed bias (the pfet diode's resistor and the nmos diode's resistor) opened, so
+  no loop amplifier has a tail;
+* vbn pulled to vss by an nfet; vbp follows vddi down through AP's divider, so neither well
+  is forward-biased;
+* the gain path opened at the sum end of Rin, with a like switch at the sum end of Rf, so
+  their resistance adds to both alike and does not move with the code;
+* the string opened between the vrefh pin and t64, with a switch wide enough that its share
+  of the end-point LSB stays under 0.5 %;
+* the selector's well divider opened between vsn and vsp, so vsn rests at vss and vsp at vdd;
+* the trim string opened at both ends;
+* out pulled to vss through an nfet of under 100 kOhm.
+
+Every power-down gate is driven from the register's on and on_b lines, so no gate floats
+while off, and each switch's state at reset (en = 0) is the off state.
+
 Drawn core
 ----------
 
