@@ -51,7 +51,15 @@ rmode dmode mode 1k
 vmode_b dmode_b 0 {(1 - fast) * vdd}
 rmode_b dmode_b mode_b 1k
 
-xcore vrefh vrefl vcm out s0 s1 s2 s3 s4 s5 s_b0 s_b1 s_b2 s_b3 s_b4 s_b5 mode mode_b vdd 0 strumdac_core
+* powered up, trim code 0
+von don 0 {vdd}
+ron don on 1k
+von_b don_b 0 0
+ron_b don_b on_b 1k
+vtz tz 0 0
+vtzb tzb 0 {vdd}
+
+xcore vrefh vrefl vcm out s0 s1 s2 s3 s4 s5 s_b0 s_b1 s_b2 s_b3 s_b4 s_b5 mode mode_b on on_b tz tz tz tz tz tz tzb tzb tzb tzb tzb tzb vdd 0 strumdac_core
 cload out 0 10p
 
 .control
