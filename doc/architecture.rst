@@ -496,9 +496,13 @@ V(vtrim) - V(vcm) is then the string current times code x Ru for every two's-com
 from -32 to 31, and at code 0 both trees land on the same node (unit 24). The fine tree
 carries no DC current, because inp draws none. The coarse tree carries only the difference
 between the currents above and below the vcm tap. (Rtop + 32 Ru) / (Rbot + 24 Ru) is 11 / 12,
-the ratio in which AR's divider sets vddi against vcm, so at code 0 that difference is a few nA (AR's offset, resistor
-mismatch and the code's displacement of up to 28 units), which the coarse switches' few kOhm
-turn into microvolts.
+the ratio in which AR's divider sets vddi against vcm. At other codes the vcm connection sits
+up to 32 units away from the string's own balance point, and the coarse tree then carries up
+to about 22 nA. Its resistance Rc divides each coarse step by 1 + Rc / Rth, where Rth, the
+string's resistance at the tap, is about 0.96 MOhm, so the coarse tree is built of
+pfet_01v8_lvt and nfet_01v8_lvt transmission gates of at least 30 um each, which keep the
+three gates in series under 24 kOhm at the slow corner and the step at a coarse boundary
+above 0.54 mV. The fine tree carries no current and takes 4 um gates.
 
 .. list-table::
    :header-rows: 1
@@ -519,8 +523,9 @@ vddi follows vcm, so it moves neither with the supply nor with process and tempe
 beyond the resistors' matching. trim[5:3] and trim[2:0] are decoded by the trees' own
 wiring from the register's true and complement lines (the coarse tree takes trim5, the
 complement of trim4 and the complement of trim3). Power-down opens the string at both ends
-(a pfet_01v8_lvt to vddi and an nfet_01v8 to vss), so it then floats at vcm through the
-coarse tree and draws nothing.
+(a pfet_01v8_lvt to vddi, its n-well on vdd so that it is never forward-biased when vddi
+falls, and an nfet_01v8 to vss), so it then floats at vcm through the coarse tree and draws
+nothing.
 
 Hazards that the design answers:
 
@@ -529,12 +534,17 @@ Hazards that the design answers:
 * AR's offset and the segment's own mismatch must not enter the untrimmed offset. At code 0
   vtrim and the vcm pin meet on one node, so neither can, except through the coarse tree's
   resistance times the imbalance current.
-* The tap's own impedance adds to inp's network. The coarse path to the vcm pin is a few tens
-  of kOhm against the 400 kOhm of inp's resistor, so the common-mode match that holds the mode
-  glitch is kept.
+* The tap's own impedance adds to inp's network: up to 32 units of the string and both
+  trees, about 0.15 to 0.3 MOhm at the slow corner against the 400 kOhm of inp's resistor.
+  The mode bench is therefore also run at codes -32 and +31 at the slow corner.
+* A load that changes the mode changes the trim code with it. The offset changes at once,
+  but the new code reaches inp through its 0.4 us filter, so out moves for about a
+  microsecond by up to twice the difference of the two modes' trim voltages (up to about
+  20 mV for the worst samples, whose offsets in the two modes are nearly independent with
+  the first release's unit split). mode_glitch is judged at trim code 0.
 
 The search finds each mode's code per mismatch sample: it starts at code 0, moves by the sign
-of the offset in halving steps, keeps the better of the two codes at the sign change and
+of the offset in halving steps (16, 8, 4, 2, 1, then one more step to reach -32), keeps the better of the two codes at the sign change and
 prints the residual and the code. The trim bench lists strumdac_amp and strumdac_trim in
 cell and simulates them through the sign-off netlist.
 
@@ -562,16 +572,20 @@ Power-down
 
 en low (on = 0 from the register) turns the macro off. The switches are:
 
-* the pass device's gate pulled to vdd by a pfet, so vddi falls to vss through its divider
-  and every unit cell stops;
+* the pass device's gate pulled to vdd by a pfet, and vddi clamped to vss by an nfet, since
+  the pass device leaks about 0.2 uA at the fast corner, which would hold vddi near 0.5 V
+  through its 2.3 MOhm divider;
 * the resistor-fed bias (the pfet diode's resistor and the nmos diode's resistor) opened, so
   no loop amplifier has a tail;
 * vbn pulled to vss by an nfet; vbp follows vddi down through AP's divider, so neither well
   is forward-biased;
-* the gain path opened at the sum end of Rin, with a like switch at the sum end of Rf, so
-  their resistance adds to both alike and does not move with the code;
-* the string opened between the vrefh pin and t64, with a switch wide enough that its share
-  of the end-point LSB stays under 0.5 %;
+* the selector's root level opened: the register gates its two select lines and their
+  complements with on, so both halves of the tree are off and Rin floats. Rf stays
+  connected, so sum rests at out's level and no gate of the OTA floats;
+* the string opened at its vrefl end by an nfet_01v8_lvt wide enough that its share of the
+  end-point LSB stays under 0.5 % (the string is 12.8 kOhm, so a few tens of Ohm), so that the
+  string floats at vrefh. Code 0 still takes t64 straight from the vrefh pin, so the switch
+  moves only the end-point gain, by the same share at every code;
 * the selector's well divider opened between vsn and vsp, so vsn rests at vss and vsp at vdd;
 * the trim string opened at both ends;
 * out pulled to vss through an nfet of under 100 kOhm.

@@ -11,7 +11,10 @@ runs of the kit models (D1 to D5). The signed-off first release was reviewed as 
 specification and that plan (P1 to P5). The changes made for the mode-change glitch (the
 network in front of inp, the feedforward onto the pass gate and the mode gate with its
 dummies) were reviewed the same way (M1 to M3); that review ran after the changes were first
-built and simulated, and its findings were answered with runs of the built netlist. Each row gives the failing case, its severity, the
+built and simulated, and its findings were answered with runs of the built netlist. The
+plan for the offset trim, the low-power unit split and the power-down was reviewed before
+it was built, by a reader who had only the specification and those sections, with hand
+calculations and single-device runs of the kit models (T1 to T9). Each row gives the failing case, its severity, the
 change made, and the bench or test that shows it now. Results are from the sign-off run
 named in the datasheet (the three corners, with the amplifier extracted where a bench
 contains it, and the crossings on the schematic), unless a row says otherwise.
@@ -350,4 +353,76 @@ contains it, and the crossings on the schematic), unless a row says otherwise.
      - None.
      - supply_step bench
      - As G3.
-
+   * - T1
+     - The coarse trim tree carries the vcm tap's imbalance current, up to 22 nA at the end
+       codes. Gates of 4 um (three in series, 158 kOhm at ss and 0 C) make the step from code
+       7 to 8 negative, and 1 um gates shorten the range to -12.6 and +13.9 mV.
+     - Major
+     - Coarse tree of lvt gates of at least 30 um, under 24 kOhm at the slow corner, which
+       keeps the boundary step above 0.54 mV.
+     - trim bench, rows trim_step and trim_range at the three corners
+     - Not built yet.
+   * - T2
+     - vtrim adds up to 32 string units and both trees (0.15 to 0.3 MOhm at the slow corner)
+       to inp's 400 kOhm, and the added resistance moves with the code.
+     - Minor
+     - None in the plan; the mode bench is also run at codes -32 and +31 at the slow corner.
+     - mode bench at trim codes -32 and +31
+     - Not built yet.
+   * - T3
+     - A load that changes the mode also changes the trim code. The offset changes at once
+       but the new code reaches inp through its 0.4 us filter, so out moves by up to about
+       21.6 mV for a 3-sigma difference between the modes' offsets.
+     - Major
+     - None built: keeping the input units on in both modes would make the two offsets
+       alike (see T8). The datasheet states the transient, and mode_glitch is judged at
+       trim code 0.
+     - datasheet, section on the mode pin
+     - Open.
+   * - T4
+     - Switches at the sum ends of Rin and Rf cannot both match and fit the C(sum) cap: 4 um
+       lvt gates mismatch by 13.5 kOhm sigma at ss and 0 C (3.4 % of gain), and gates wide
+       enough to match add about 0.27 pF at sum.
+     - Major
+     - No switch at sum. The register gates the selector's root level with on, so Rin
+       floats and Rf holds sum at out's level; the string is opened at its vrefl end.
+     - power-down bench, row pd_reference_current at codes 0, 32 and 63
+     - Not built yet.
+   * - T5
+     - The pass device leaks 0.22 uA at ff, 1.32 V and 70 C with its gate at vdd, which
+       holds vddi near 0.5 V through its divider and can lift out above 10 mV.
+     - Major
+     - An nfet clamps vddi to vss while off.
+     - power-down bench, rows pd_current and pd_out at the fast corner
+     - Not built yet.
+   * - T6
+     - The trim string's top switch forward-biases its n-well if the well sits on vddi.
+     - Minor
+     - Its n-well is on vdd.
+     - power-down bench, row pd_wells
+     - Not built yet.
+   * - T7
+     - A search in halving steps from code 0 reaches -31 to +31 only.
+     - Minor
+     - One more step reaches -32.
+     - tests of the search script
+     - Not built yet.
+   * - T8
+     - Of the ways to keep every input unit on in low-power mode, all units on with eight
+       output units exceeds supply_lp (about 27 uA), and split load units do not fit the
+       amplifier's area row (469 um2 left). Four output units were rejected on the first
+       cut's mode_shift figure, measured before the gain network's mode unit evened the two
+       modes, so that rejection is not shown; lowering the low-power cell current by about
+       12 % with the mode resistor is untried and risks AN's floor at the fast corner.
+     - Major
+     - None in this release: the first release's unit split stays, and each mode has its own
+       trim code.
+     - offset rows in both modes, stretch row offset_sigma
+     - Open.
+   * - T9
+     - vbn starts from 0 V on 22 pF at wake-up, so AN must source about 2.2 uA to bring it
+       up within half of the 10 us fast-mode budget.
+     - Minor
+     - None in the plan; the wake bench measures it.
+     - wake bench, rows wake_fast and wake_lp at the three corners
+     - Not built yet.
