@@ -1,0 +1,275 @@
+"""Offset trim: each sample's code by search, and the trim's step, range, drift and current."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from .records import MeasureError, print_figures, read_records, table
+
+ROOT = Path(__file__).resolve().parent.parent
+DECK = ROOT / "benches" / "trim.sp"
+RECORD = "trim.txt"
+
+FAILED = 999.0
+LOWEST = -32
+HIGHEST = 31
+STEPS = (16, 8, 4, 2, 1)
+BOUNDARIES = [(8 * coarse - 1, 8 * coarse) for coarse in range(-3, 4)]
+COLD = 0.0
+HOT = 70.0
+HIGH_SUPPLY = 1.32
+
+FAILURE = re.compile(r"^\s*Error\b|\berror:|simulation\(s\) aborted|Timestep too small|singular matrix"
+                     r"|no such vector|not available or has zero length|no such command|unknown subckt"
+                     r"|could not find|iteration limit reached", re.MULTILINE | re.IGNORECASE)
+MARK = "@@done"
+
+
+class SimulationError(MeasureError):
+    """An ngspice run failed or gave no value."""
+
+
+def search(offset_at):
+    """Code with the offset nearest zero at the sign change, and that offset.
+
+    offset_at(code) gives the offset (positive means the code is too high). The search moves
+    from code 0 by the offset's sign in halving steps. Halving stops at -31 and +31, so the
+    neighbour -32 takes one more measurement. None when the offset does not change sign.
+    """
+    seen = {}
+
+    def at(code):
+        if code not in seen:
+            seen[code] = offset_at(code)
+        return seen[code]
+
+    code = 0
+    for step in STEPS:
+        code += -step if at(code) > 0 else step
+    other = code - 1 if at(code) > 0 else code + 1
+    if not LOWEST <= other <= HIGHEST:
+        return None
+    if (at(other) > 0) == (at(code) > 0):
+        return None
+    return min((code, other), key=lambda candidate: abs(at(candidate)))
+
+
+def two_complement(code):
+    """Register lines trim[5:0] of a code from -32 to 31, bit 0 first."""
+    if not LOWEST <= code <= HIGHEST:
+        raise ValueError(f"trim code {code} out of range")
+    return [(code & 0x3F) >> bit & 1 for bit in range(6)]
+
+
+def offsets(records, path=""):
+    """{code: (offset, vcm pin current)} from the 'offset CODE VOLTS AMPS' rows."""
+    curve = {}
+    for code, volts, amps in table(records, "offset", 3, path):
+        if code != int(code) or not LOWEST <= code <= HIGHEST:
+            raise MeasureError(f"{path}: no trim code {code:g}")
+        if int(code) in curve:
+            raise MeasureError(f"{path}: code {int(code)} recorded twice")
+        curve[int(code)] = (volts, amps)
+    return curve
+
+
+def single(records, key, path):
+    rows = table(records, key, 1, path)
+    if len(rows) != 1:
+        raise MeasureError(f"{path}: expected one {key!r} row")
+    return rows[0][0]
+
+
+def figures(path):
+    """Figures of one trim run, from its record; the search is replayed on the recorded offsets."""
+    records = read_records(path)
+    curve = offsets(records, path)
+
+    def recorded(code):
+        if code not in curve:
+            raise MeasureError(f"{path}: the search needs code {code}, which is not recorded")
+        return curve[code][0]
+
+    code = search(recorded)
+    result = {"code": FAILED if code is None else float(code)}
+    if code is None:
+        result.update(residual_mv=FAILED, residual_signed_mv=FAILED, drift_mv=FAILED,
+                      residual_cold_mv=FAILED, residual_hot_mv=FAILED, residual_high_supply_mv=FAILED)
+    else:
+        drift = {key: abs(single(records, key, path)) * 1e3 for key in ("cold", "hot", "high_supply")}
+        result.update(residual_mv=abs(curve[code][0]) * 1e3, residual_signed_mv=curve[code][0] * 1e3,
+                      drift_mv=max(drift.values()), residual_cold_mv=drift["cold"],
+                      residual_hot_mv=drift["hot"], residual_high_supply_mv=drift["high_supply"])
+
+    steps = [(recorded(high) - recorded(low)) * 1e3 for low, high in BOUNDARIES]
+    on, off = table(records, "supply", 2, path)[0]
+    result.update(
+        untrimmed_mv=recorded(0) * 1e3,
+        step_mv=(recorded(HIGHEST) - recorded(LOWEST)) * 1e3 / (HIGHEST - LOWEST),
+        step_min_mv=min(steps),
+        step_max_mv=max(steps),
+        range_down_mv=(recorded(0) - recorded(LOWEST)) * 1e3,
+        range_up_mv=(recorded(HIGHEST) - recorded(0)) * 1e3,
+        current_ua=(off - on) * 1e6,
+        pin_na=max(abs(amps) for _, amps in curve.values()) * 1e9,
+    )
+    result["range_mv"] = min(result["range_down_mv"], result["range_up_mv"])
+    return result
+
+
+class Session:
+    """One ngspice process in pipe mode; the sample's mismatch holds for every command."""
+
+    def __init__(self, folder, deck):
+        self.folder = folder
+        (folder / "trim.sp").write_text(deck)
+        self.log = open(folder / "trim.log", "w")
+        self.process = subprocess.Popen(["ngspice", "-p", "trim.sp"], cwd=folder, text=True, bufsize=1,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                        stderr=subprocess.STDOUT)
+        self.send([])
+
+    def send(self, commands):
+        """Run commands and return their output lines; any ngspice error voids the run."""
+        for command in commands + [f"echo {MARK}"]:
+            self.process.stdin.write(command + "\n")
+        self.process.stdin.flush()
+        lines = []
+        for line in self.process.stdout:
+            self.log.write(line)
+            if line.strip() == MARK:
+                break
+            lines.append(line)
+        else:
+            raise SimulationError(f"ngspice ended early, see {self.folder / 'trim.log'}")
+        text = "".join(lines)
+        failure = FAILURE.search(text)
+        if failure:
+            raise SimulationError(f"{failure.group(0).strip()!r}, see {self.folder / 'trim.log'}")
+        return lines
+
+    def values(self, commands, count):
+        """The numbers that an 'echo @@value ...' line among the commands prints."""
+        for line in self.send(commands):
+            if line.startswith("@@value "):
+                words = line.split()[1:]
+                if len(words) != count:
+                    break
+                try:
+                    return [float(word) for word in words]
+                except ValueError:
+                    break
+        raise SimulationError(f"no value printed, see {self.folder / 'trim.log'}")
+
+    def close(self):
+        if self.process.poll() is None:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+            self.process.wait()
+        self.log.close()
+
+
+class Bench:
+    """The amplifier in its gain network with the trim block on inp, driven by alter."""
+
+    def __init__(self, session, vdd, fast):
+        self.session = session
+        self.vdd = vdd
+        self.fast = fast
+        self.code = None
+
+    def levels(self, code):
+        bits = two_complement(code)
+        high = self.vdd
+        lines = [f"alter vtr{bit} dc = {high * value}" for bit, value in enumerate(bits)]
+        lines += [f"alter vtr_b{bit} dc = {high * (1 - value)}" for bit, value in enumerate(bits)]
+        return lines
+
+    def supply(self, vdd):
+        self.vdd = vdd
+        lines = [f"alter vsup dc = {vdd}", f"alter von dc = {vdd}", f"alter vtrim_on dc = {vdd}",
+                 f"alter vmode dc = {vdd * self.fast}", f"alter vmode_b dc = {vdd * (1 - self.fast)}"]
+        return lines + (self.levels(self.code) if self.code is not None else [])
+
+    def offset(self, code):
+        """Offset v(sum) - v(vcm) and the vcm pin's current at a code."""
+        self.code = code
+        return self.session.values(self.levels(code) + [
+            "op", "let offset = v(sum) - v(vcm)", "let pin = i(vcm_src)",
+            "echo @@value $&offset $&pin"], 2)
+
+    def supply_current(self, trim_on):
+        vdd = self.vdd if trim_on else 0
+        return self.session.values([
+            f"alter vtrim_on dc = {vdd}", f"alter vtrim_on_b dc = {self.vdd - vdd}", "op",
+            "let supply = i(vsup)", "echo @@value $&supply"], 1)[0]
+
+
+def environment():
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_FAST")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SimulationError(f"not set: {', '.join(missing)}")
+    fast = float(os.environ["SIGNOFF_FAST"])
+    if fast not in (0.0, 1.0):
+        raise SimulationError(f"SIGNOFF_FAST is {fast:g}, not 0 or 1")
+    return (Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+            float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]), fast)
+
+
+def measure_run(folder, header, netlist, vdd, temp, fast):
+    """Simulate one sample and mode, writing the record that figures() reads."""
+    deck = DECK.read_text()
+    fields = {"HEADER": header, "NETLIST": netlist, "VDD": vdd, "MODE": vdd * fast, "MODE_B": vdd * (1 - fast)}
+    for key, value in fields.items():
+        deck = deck.replace(f"@{key}@", str(value))
+    session = Session(folder, deck)
+    try:
+        bench = Bench(session, vdd, fast)
+        curve = {}
+
+        def offset_at(code):
+            if code not in curve:
+                curve[code] = bench.offset(code)
+            return curve[code][0]
+
+        code = search(offset_at)
+        for low, high in [(LOWEST, HIGHEST)] + BOUNDARIES:
+            offset_at(low)
+            offset_at(high)
+        lines = [f"offset {key} {volts:.9e} {amps:.6e}" for key, (volts, amps) in sorted(curve.items())]
+
+        bench.offset(0)
+        on = bench.supply_current(True)
+        off = bench.supply_current(False)
+        session.send([f"alter vtrim_on dc = {vdd}", "alter vtrim_on_b dc = 0"])
+        lines.append(f"supply {on:.9e} {off:.9e}")
+
+        if code is not None:
+            for key, condition in (("cold", f"option temp = {COLD}"), ("hot", f"option temp = {HOT}")):
+                session.send([condition])
+                lines.append(f"{key} {bench.offset(code)[0]:.9e}")
+            session.send([f"option temp = {temp}"])
+            session.send(bench.supply(HIGH_SUPPLY))
+            lines.append(f"high_supply {bench.offset(code)[0]:.9e}")
+    finally:
+        session.close()
+    (folder / RECORD).write_text("".join(line + "\n" for line in lines))
+    return folder / RECORD
+
+
+def main():
+    try:
+        record = measure_run(*environment())
+        result = figures(record)
+    except MeasureError as error:
+        print(f"trim error: {error}", file=sys.stderr)
+        return 1
+    print_figures(result)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
