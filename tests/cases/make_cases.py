@@ -230,7 +230,33 @@ def model_cases():
     write("blocks_tap_missing.txt", ["string -6.25e-05 6.25e-05"] + taps[:40] + taps[41:])
 
 
+def trim_record(offset_mv, codes=range(-32, 32), drift=True, supply=True, extra=()):
+    """A trim bench record: the offset of each code, the drift rows and the supply currents."""
+    lines = [f"offset {code} {offset_mv(code) * 1e-3:.9e} {2e-9 * code:.6e}" for code in codes]
+    if drift:
+        lines += ["cold 4.0e-04", "hot -1.2e-03", "high_supply 2.0e-04"]
+    if supply:
+        lines.append("supply -2.0650e-05 -2.0350e-05")
+    return lines + list(extra)
+
+
+def trim_cases():
+    write("trim_needs_lowest.txt", trim_record(lambda code: 22.3 + 0.7 * code))
+    write("trim_needs_highest.txt", trim_record(lambda code: -21.6 + 0.7 * code))
+    write("trim_no_sign_change.txt", trim_record(lambda code: 30.0 + 0.7 * code, drift=False))
+    write("trim_upper_better.txt", trim_record(lambda code: -2.0 + 0.7 * code))
+    write("trim_lower_better.txt", trim_record(lambda code: -1.6 + 0.7 * code))
+    write("trim_boundary_dip.txt", trim_record(lambda code: -1.6 + 0.7 * code - (0.2 if code >= 24 else 0.0)))
+    write("trim_code_missing.txt", trim_record(lambda code: -2.0 + 0.7 * code,
+                                                 codes=[c for c in range(-32, 32) if c != 4]))
+    write("trim_garbled.txt", trim_record(lambda code: -2.0 + 0.7 * code)[:-1] + ["supply -2.0650e-05 x"])
+    write("trim_no_supply.txt", trim_record(lambda code: -2.0 + 0.7 * code, supply=False))
+    write("trim_no_drift.txt", trim_record(lambda code: -2.0 + 0.7 * code, drift=False))
+    write("trim_code_twice.txt", trim_record(lambda code: -2.0 + 0.7 * code, extra=["offset 3 1.0e-04 0"]))
+
+
 if __name__ == "__main__":
+    trim_cases()
     model_cases()
     record_cases()
     linearity_cases()
