@@ -16,7 +16,7 @@ LVS := build/lvs/strumdac_amp.spice
 LVS_GAIN := build/lvs/strumdac_gain.spice
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all venv netlists ctrl logic flow layout picture function test signoff mismatch cases decks clean model model-settling model-yield
+.PHONY: all venv netlists ctrl logic flow layout picture function test signoff mismatch cases decks clean model model-settling model-yield trim-sweep
 
 all: venv netlists ctrl layout model
 
@@ -89,6 +89,15 @@ picture: build/layout/strumdac_amp.gds build/layout/strumdac_string.gds build/la
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/strumdac_string.gds doc/img/strumdac_string_layout.png
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/strumdac_gain.gds doc/img/strumdac_gain_layout.png
 
+# the offset trim reads its devices and unit lengths from its schematic
+layout: build/layout/strumdac_trim.gds
+
+build/layout/strumdac_trim.gds: layout/strumdac_trim.tcl spice/strumdac_trim.spice
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/strumdac_trim.tcl > build/layout/magic_trim.log 2>&1
+	@grep "strumdac_trim:" build/layout/magic_trim.log
+	@test -s $@
+
 # the selector: its layout with the extracted netlist that the benches simulate, its LVS
 # netlist and its picture
 SELECTOR_LVS := build/lvs/strumdac_selector.spice
@@ -143,6 +152,17 @@ mismatch: all
 		done; \
 		signoff sim $(CONFIG) transfer --corner $$corner --samples 40 --at fast=0,1 > build/mismatch/transfer.$$corner.log 2>&1 || exit 1; \
 		grep ' mismatch:' build/mismatch/transfer.$$corner.log | sed 's/: .*zero_signed_lsb=/: zero_signed_lsb=/'; \
+	done
+
+# the trim bench over two more seeds of 40 samples at the three corners, too long for CI
+trim-sweep: all
+	@mkdir -p build/trim
+	@for seed in 2 3; do \
+		for corner in typical slow fast; do \
+			signoff sim $(CONFIG) trim --corner $$corner --samples 40 --seed $$seed \
+				--out build/trim/$$corner.$$seed -j 2 > build/trim/$$corner.$$seed.log 2>&1 || exit 1; \
+			grep '^row' build/trim/$$corner.$$seed.log; \
+		done; \
 	done
 
 # behavioural model; the two modes' runs may build it at once, so the file is moved in whole
