@@ -1,4 +1,4 @@
-strumdac trim settling: the block alone, a code step from 0 to -32 at vtrim
+strumdac trim settling: the block alone with vtrim open, a code step from 0 to -32
 .options reltol=1e-5
 
 vsup vdd 0 {vdd}
@@ -24,15 +24,12 @@ vtr_b4 tr_b4 0 {vdd}
 vtr_b5 tr_b5 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
 
 xtrim vddi vcm vtrim on on_b tr0 tr1 tr2 tr3 tr4 tr5 tr_b0 tr_b1 tr_b2 tr_b3 tr_b4 tr_b5 vdd 0 strumdac_trim
-* inp's resistor and capacitor, as the amplifier hangs them on vtrim
-xrp vtrim inp 0 sky130_fd_pr__res_high_po_0p35 l=400
-xcp inp 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=16.7
 
 .control
 set num_threads=1
-tran 2n 11u
+tran 0.5n 4u
 let trim = v(vtrim) - v(vcm)
-meas tran final find trim at=11u
+meas tran final find trim at=4u
 let error = abs(trim - final)
 meas tran last_out when error=1e-4 fall=last
 let settle_us = (last_out - 1u) * 1e6
