@@ -12,6 +12,9 @@ LOW_POWER_WINDOW = 6e-6
 BURST = 3
 SAMPLE = 0.2e-6
 IDLE = 2e-6
+# every load powers the macro up at trim code 0
+LOAD_EN = 1
+LOAD_TRIM = 0
 
 
 def schedule():
@@ -48,13 +51,22 @@ def clock(loads):
     return pwl(levels)
 
 
+def pin(name, levels):
+    """A piecewise-linear source behind 1 kohm on pin name."""
+    return f"v{name} d{name} 0 {pwl(levels)}\nr{name} d{name} {name} 1k\n"
+
+
 def main():
     loads, stop = schedule()
     setup = CLOCK / 4
     code_pins = []
     for bit in range(6):
         levels = [(0, 0)] + [(t - setup, (code >> bit) & 1) for t, code, _, _ in loads]
-        code_pins.append(f"vcode{bit} dcode{bit} 0 {pwl(levels)}\nrcode{bit} dcode{bit} code{bit} 1k\n")
+        code_pins.append(pin(f"code{bit}", levels))
+    code_pins.append(pin("en", [(0, 0)] + [(t - setup, LOAD_EN) for t, _, _, _ in loads]))
+    for bit in range(6):
+        levels = [(0, 0)] + [(t - setup, (LOAD_TRIM >> bit) & 1) for t, _, _, _ in loads]
+        code_pins.append(pin(f"trim{bit}", levels))
     fast = [(0, 0)] + [(t - setup, f) for t, _, f, _ in loads]
     load = [(0, 0)]
     for t, _, _, _ in loads:
@@ -103,7 +115,7 @@ rload dload load 1k
 vfast dfast 0 {pwl(fast)}
 rfast dfast fast 1k
 {"".join(code_pins)}
-xdut vdd 0 vrefh vrefl vcm out clk rst_n load fast code0 code1 code2 code3 code4 code5 strumdac_strumdac
+xdut vdd 0 vrefh vrefl vcm out clk rst_n load fast code0 code1 code2 code3 code4 code5 en trim0 trim1 trim2 trim3 trim4 trim5 strumdac_strumdac
 cload out 0 10p
 
 .control

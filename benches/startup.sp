@@ -1,4 +1,4 @@
-strumdac startup: 10 us supply ramp, reset, code 42 loaded in the mode of fast
+strumdac startup: 10 us supply ramp, reset, code 42 loaded in the mode of fast with en high and trim 0
 .include build/ctrl/strumdac_ctrl.spice
 .include spice/strumdac_string.spice
 .include spice/strumdac_selector.spice
@@ -36,8 +36,15 @@ rcode2 0 code2 1k
 rcode3 dramp code3 1k
 rcode4 0 code4 1k
 rcode5 dramp code5 1k
+ren dramp en 1k
+rtrim0 0 trim0 1k
+rtrim1 0 trim1 1k
+rtrim2 0 trim2 1k
+rtrim3 0 trim3 1k
+rtrim4 0 trim4 1k
+rtrim5 0 trim5 1k
 
-xdut vdd 0 vrefh vrefl vcm out clk rst_n load fast code0 code1 code2 code3 code4 code5 strumdac_strumdac
+xdut vdd 0 vrefh vrefl vcm out clk rst_n load fast code0 code1 code2 code3 code4 code5 en trim0 trim1 trim2 trim3 trim4 trim5 strumdac_strumdac
 cload out 0 10p
 
 * reference: the core alone at code 42 in the same mode, powered from the start

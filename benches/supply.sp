@@ -19,7 +19,7 @@ rrefl drefl vrefl 100
 vcm_src dcm 0 0.6
 rcm dcm vcm 100
 
-* clk at 50 mhz from the start, one load at 110 ns in the mode of fast, code 42
+* clk at 50 mhz from the start, one load at 110 ns in the mode of fast, code 42, en high, trim 0
 vclk dclk 0 pulse(0 {vdd} 9n 1n 1n 9n 20n)
 rclk dclk clk 1k
 vrst drst 0 pwl(0 0 50n 0 51n {vdd})
@@ -35,8 +35,15 @@ rcode2 0 code2 1k
 rcode3 dhigh code3 1k
 rcode4 0 code4 1k
 rcode5 dhigh code5 1k
+ren dhigh en 1k
+rtrim0 0 trim0 1k
+rtrim1 0 trim1 1k
+rtrim2 0 trim2 1k
+rtrim3 0 trim3 1k
+rtrim4 0 trim4 1k
+rtrim5 0 trim5 1k
 
-xdut vdd 0 vrefh vrefl vcm out clk rst_n load fast code0 code1 code2 code3 code4 code5 strumdac_strumdac
+xdut vdd 0 vrefh vrefl vcm out clk rst_n load fast code0 code1 code2 code3 code4 code5 en trim0 trim1 trim2 trim3 trim4 trim5 strumdac_strumdac
 cload out 0 10p
 
 .control

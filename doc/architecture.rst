@@ -368,12 +368,20 @@ frequency, stays where the settling rows were met.
 Control logic
 -------------
 
-strumdac_ctrl holds the code and the mode in seven flip-flops with asynchronous reset. They
-are clocked through a dlclkp_1 clock gate enabled by load, so that code and fast are taken
-together on a rising clk edge while load is high and the registers see no clock edge while
-load is low. The gate's latch holds load while clk is high, so load must meet setup to the
-rising edge only. Kit cells drive the outputs: buf_8 and inv_8 for the selector lines, buf_2
-and inv_2 for the amplifier's mode switches.
+strumdac_ctrl holds the code, the mode, the enable and the trim code in fourteen flip-flops
+with asynchronous reset. They are clocked through a dlclkp_1 clock gate enabled by load, so
+that code, fast, en and trim are taken together on a rising clk edge while load is high and
+the registers see no clock edge while load is low. The gate's latch holds load while clk is
+high, so load must meet setup to the rising edge only. Kit cells drive the outputs: buf_8 and
+inv_8 for the selector lines, buf_2 and inv_2 for the amplifier's mode switches, buf_4 and
+inv_4 for the power-down lines and buf_1 and inv_1 for the trim lines.
+
+Since one load takes all four inputs, the trim code of each mode is loaded with that mode,
+and a load that changes the mode must carry that mode's trim code. Reset clears en, so the
+macro comes out of reset powered down and drives out only after a load with en = 1. The
+power-down lines reach about twenty switch gates across the core and change only when en is
+loaded, so edges of a few nanoseconds are enough. Each trim line drives a few gates of the
+two 8-to-1 trim trees.
 
 .. list-table::
    :header-rows: 1
@@ -390,16 +398,25 @@ and inv_2 for the amplifier's mode switches.
      - 1
      - 0 (low-power mode)
      - mode, mode_b
+   * - en_q
+     - 1
+     - 0 (powered down)
+     - on, on_b
+   * - trim_q
+     - 6
+     - 0
+     - tr[5:0], tr_b[5:0]
 
 rst_n must rise while load is low. The gate then holds the register clock still, so the
 release of reset is not timed.
 
 The testbench runs in Icarus on the RTL and on the Yosys netlist, both with the kit's
-functional cell models. It resets the logic with every input active, loads every code in
-each mode on consecutive edges, changes code and fast with load low, loads on single and
-alternate edges, raises load for less than a period between two rising edges, changes the
-mode with the code held, and resets in the middle of a cycle. After every cycle it compares
-each output and the number of gated clock edges with its own expectation. A reset test
+functional cell models. It resets the logic with every input active, loads every code and
+every trim code in each mode on consecutive edges with en toggling, changes every input with
+load low, loads on single and alternate edges, raises load for less than a period between
+two rising edges, changes the mode and then en with the other inputs held, and resets in the
+middle of a cycle. After every cycle it compares each output (on, on_b, tr and tr_b
+included) and the number of gated clock edges with its own expectation. A reset test
 starts with every input unknown and counts the output bits that are still unknown once
 rst_n is low, while the clock runs with load low.
 

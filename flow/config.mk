@@ -30,8 +30,8 @@ export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0.1
 export SKIP_CTS_REPAIR_TIMING = 1
 
-# The selector and mode drivers are kit cells chosen for their load and must reach the
-# output pins themselves, so ports get no buffers and the drivers are not touched.
+# The selector, mode, power-down and trim drivers are kit cells chosen for their load and
+# must reach the output pins themselves, so ports get no buffers and the drivers are not touched.
 export DONT_BUFFER_PORTS = 1
 export PRE_FLOORPLAN_TCL = $(PROJECT_DIR)/flow/keep_cells.tcl
 

@@ -5,7 +5,7 @@ create_clock -name clk -period 20.0 [get_ports clk]
 
 # Inputs come from registers of the same clock. Half the period is left to the
 # driving logic, and a zero minimum makes the macro meet hold at its pins alone.
-set input_ports [get_ports {code[*] fast load}]
+set input_ports [get_ports {code[*] fast en trim[*] load}]
 set_input_delay -max 10.0 -clock clk $input_ports
 set_input_delay -min 0.0 -clock clk $input_ports
 

@@ -7,17 +7,21 @@ from pathlib import Path
 from .records import MeasureError
 
 DESIGN = "strumdac_ctrl"
-INPUTS = ("code", "fast", "load")
-OUTPUTS = ("s", "s_b", "mode", "mode_b")
+INPUTS = ("code", "fast", "en", "trim", "load")
+OUTPUTS = ("s", "s_b", "mode", "mode_b", "on", "on_b", "tr", "tr_b")
 END = "end"
 
 # the kit cells that the RTL instantiates by name
 KEPT = {"load_gate": "sky130_fd_sc_hd__dlclkp_1",
         "mode_drive": "sky130_fd_sc_hd__buf_2",
-        "mode_b_drive": "sky130_fd_sc_hd__inv_2"}
+        "mode_b_drive": "sky130_fd_sc_hd__inv_2",
+        "power_drive": "sky130_fd_sc_hd__buf_4",
+        "power_b_drive": "sky130_fd_sc_hd__inv_4"}
 for _index in range(6):
     KEPT[f"select_drive[{_index}].true_drive"] = "sky130_fd_sc_hd__buf_8"
     KEPT[f"select_drive[{_index}].complement_drive"] = "sky130_fd_sc_hd__inv_8"
+    KEPT[f"trim_drive[{_index}].true_drive"] = "sky130_fd_sc_hd__buf_1"
+    KEPT[f"trim_drive[{_index}].complement_drive"] = "sky130_fd_sc_hd__inv_1"
 
 DRT_COUNT = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.")
 

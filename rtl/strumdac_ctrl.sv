@@ -4,15 +4,23 @@ module strumdac_ctrl (
   input  logic       load,
   input  logic [5:0] code,
   input  logic       fast,
+  input  logic       en,
+  input  logic [5:0] trim,
   output logic [5:0] s,
   output logic [5:0] s_b,
   output logic       mode,
-  output logic       mode_b
+  output logic       mode_b,
+  output logic       on,
+  output logic       on_b,
+  output logic [5:0] tr,
+  output logic [5:0] tr_b
 );
 
   logic       load_clk;
   logic [5:0] code_q;
   logic       fast_q;
+  logic       en_q;
+  logic [5:0] trim_q;
 
   // the latch holds load while clk is high, so load needs only meet setup to the rising edge
   sky130_fd_sc_hd__dlclkp_1 load_gate (
@@ -25,9 +33,13 @@ module strumdac_ctrl (
     if (!rst_n) begin
       code_q <= 6'd0;
       fast_q <= 1'b0;
+      en_q   <= 1'b0;
+      trim_q <= 6'd0;
     end else begin
       code_q <= code;
       fast_q <= fast;
+      en_q   <= en;
+      trim_q <= trim;
     end
   end
 
@@ -52,5 +64,30 @@ module strumdac_ctrl (
     .A (fast_q),
     .Y (mode_b)
   );
+
+  // power-down drivers
+  // on and on_b reach about twenty switch gates spread over the whole core, a few hundred fF
+  // with the wire. They change only when en is loaded, so edges of a few ns are enough and
+  // buf_4 and inv_4 keep the cells small against the selector's buf_8.
+  sky130_fd_sc_hd__buf_4 power_drive (
+    .A (en_q),
+    .X (on)
+  );
+  sky130_fd_sc_hd__inv_4 power_b_drive (
+    .A (en_q),
+    .Y (on_b)
+  );
+
+  // trim drivers, a few gates of the two 8-to-1 trim trees per line
+  for (genvar index = 0; index < 6; index++) begin : trim_drive
+    sky130_fd_sc_hd__buf_1 true_drive (
+      .A (trim_q[index]),
+      .X (tr[index])
+    );
+    sky130_fd_sc_hd__inv_1 complement_drive (
+      .A (trim_q[index]),
+      .Y (tr_b[index])
+    );
+  end
 
 endmodule

@@ -17,9 +17,13 @@ TOP = "strumdac_ctrl"
 
 PORTS = (["clk", "rst_n", "load", "fast"]
          + [f"code{k}" for k in range(6)]
+         + ["en"] + [f"trim{k}" for k in range(6)]
          + [f"s{k}" for k in range(6)]
          + [f"s_b{k}" for k in range(6)]
-         + ["mode", "mode_b", "vdd", "vss"])
+         + ["mode", "mode_b", "on", "on_b"]
+         + [f"tr{k}" for k in range(6)]
+         + [f"tr_b{k}" for k in range(6)]
+         + ["vdd", "vss"])
 SUPPLIES = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss"}
 
 

@@ -10,20 +10,26 @@ module strumdac_ctrl_reset_tb;
   logic       load;
   logic [5:0] code;
   logic       fast;
+  logic       en;
+  logic [5:0] trim;
   logic [5:0] s;
   logic [5:0] s_b;
   logic       mode;
   logic       mode_b;
+  logic       on;
+  logic       on_b;
+  logic [5:0] tr;
+  logic [5:0] tr_b;
 
   strumdac_ctrl dut (.*);
 
-  logic [13:0] unknown = '0;
+  logic [27:0] unknown = '0;
   int          samples;
 
   task automatic sample();
-    logic [13:0] outputs;
-    outputs = {s, s_b, mode, mode_b};
-    for (int index = 0; index < 14; index++)
+    logic [27:0] outputs;
+    outputs = {s, s_b, mode, mode_b, on, on_b, tr, tr_b};
+    for (int index = 0; index < 28; index++)
       if ($isunknown(outputs[index])) begin
         if (!unknown[index])
           $display("unknown output bit %0d at %0t ps", index, $time);
@@ -37,7 +43,7 @@ module strumdac_ctrl_reset_tb;
     #(PERIOD) rst_n = 1'b0;
     #(PERIOD / 4) sample();
 
-    // clock starts with load low, code and fast stay unknown
+    // clock starts with load low, code, fast, en and trim stay unknown
     clk = 1'b0;
     load = 1'b0;
     #(PERIOD / 4) sample();

@@ -38,6 +38,10 @@ def test_pin_timing_known_answer():
     # clock to output: min from the hold slack, max from the period less the setup slack
     assert rows[("slow", "s")] == pytest.approx((4.8, 5.4))
     assert rows[("fast", "mode_b")] == pytest.approx((3.8 / 8, 4.4 / 8))
+    assert rows[("slow", "trim")] == pytest.approx((4.2, -1.3))
+    assert rows[("fast", "en")] == pytest.approx((3.8 / 8, -1.4 / 8))
+    assert rows[("slow", "on")] == pytest.approx((4.0, 4.6))
+    assert rows[("fast", "tr_b")] == pytest.approx((3.6 / 8, 4.3 / 8))
     assert [row[0] for row in inputs[:3]] == ["slow"] * 3
 
 
@@ -50,13 +54,26 @@ def test_table_names_the_libraries():
 @pytest.mark.parametrize("name, message", [
     ("flow_truncated.txt", "before its end line"),
     ("flow_garbled.txt", "unreadable number"),
-    ("flow_no_output.txt", "no output mode_b at fast"),
+    ("flow_no_output.txt", "no output tr_b at fast"),
     ("flow_resized_driver.txt", "kit cells differ"),
     ("no_such_report.txt", "no such report"),
 ])
 def test_truncated_garbled_incomplete_or_missing_report_fails(name, message):
     with pytest.raises(MeasureError, match=message):
         read_figures(CASES / name)
+
+
+@pytest.mark.parametrize("name, cell", [
+    ("power_drive", "sky130_fd_sc_hd__buf_2"),
+    ("trim_drive\\[5\\].complement_drive", "sky130_fd_sc_hd__inv_2"),
+])
+def test_resized_power_down_or_trim_driver_fails(tmp_path, name, cell):
+    lines = (CASES / "flow_slow_setup_fast_hold.txt").read_text().splitlines()
+    changed = [f"cell {name} {cell}" if line.startswith(f"cell {name} ") else line for line in lines]
+    assert changed != lines
+    (tmp_path / "report.txt").write_text("\n".join(changed) + "\n")
+    with pytest.raises(MeasureError, match="kit cells differ"):
+        read_figures(tmp_path / "report.txt")
 
 
 def test_drc_count_from_report_and_router():

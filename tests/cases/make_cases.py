@@ -170,10 +170,13 @@ def logic_cases():
 def flow_report(setup, hold, antennas=0, cells=None, last=True, extra=()):
     """A report as flow/report.tcl writes it; setup and hold map corner to worst slack."""
     libraries = {"slow": "sky130_fd_sc_hd__ss_n40C_1v28", "fast": "sky130_fd_sc_hd__ff_n40C_1v56"}
-    kept = {"load_gate": "dlclkp_1", "mode_drive": "buf_2", "mode_b_drive": "inv_2"}
+    kept = {"load_gate": "dlclkp_1", "mode_drive": "buf_2", "mode_b_drive": "inv_2",
+            "power_drive": "buf_4", "power_b_drive": "inv_4"}
     for k in range(6):
         kept[f"select_drive\\[{k}\\].true_drive"] = "buf_8"
         kept[f"select_drive\\[{k}\\].complement_drive"] = "inv_8"
+        kept[f"trim_drive\\[{k}\\].true_drive"] = "buf_1"
+        kept[f"trim_drive\\[{k}\\].complement_drive"] = "inv_1"
     kept.update(cells or {})
     lines = [f"library {corner} {name}" for corner, name in libraries.items()]
     lines += [f"cell {name} sky130_fd_sc_hd__{cell}" for name, cell in kept.items()]
@@ -183,11 +186,17 @@ def flow_report(setup, hold, antennas=0, cells=None, last=True, extra=()):
     for corner, scale in (("slow", 1.0), ("fast", 0.125)):
         lines += [f"input {corner} code {20 - 4.0 * scale:.6f} {1.5 * scale:.6f}",
                   f"input {corner} fast {20 - 3.9 * scale:.6f} {1.6 * scale:.6f}",
+                  f"input {corner} en {20 - 3.8 * scale:.6f} {1.4 * scale:.6f}",
+                  f"input {corner} trim {20 - 4.2 * scale:.6f} {1.3 * scale:.6f}",
                   f"input {corner} load {20 - 5.5 * scale:.6f} {3.7 * scale:.6f}",
                   f"output {corner} s {20 - 5.4 * scale:.6f} {4.8 * scale:.6f}",
                   f"output {corner} s_b {20 - 5.0 * scale:.6f} {4.3 * scale:.6f}",
                   f"output {corner} mode {20 - 4.9 * scale:.6f} {4.1 * scale:.6f}",
-                  f"output {corner} mode_b {20 - 4.4 * scale:.6f} {3.8 * scale:.6f}"]
+                  f"output {corner} mode_b {20 - 4.4 * scale:.6f} {3.8 * scale:.6f}",
+                  f"output {corner} on {20 - 4.6 * scale:.6f} {4.0 * scale:.6f}",
+                  f"output {corner} on_b {20 - 4.5 * scale:.6f} {3.9 * scale:.6f}",
+                  f"output {corner} tr {20 - 4.7 * scale:.6f} {4.2 * scale:.6f}",
+                  f"output {corner} tr_b {20 - 4.3 * scale:.6f} {3.6 * scale:.6f}"]
     lines += list(extra)
     return lines + (["end"] if last else [])
 
@@ -198,7 +207,7 @@ def flow_cases():
     write("flow_truncated.txt", flow_report({"slow": 4.4, "fast": 9.2}, {"slow": 1.6, "fast": 0.27}, last=False))
     write("flow_garbled.txt", flow_report({"slow": 4.4, "fast": "9.2ns"}, {"slow": 1.6, "fast": 0.27}))
     write("flow_no_output.txt", [line for line in flow_report({"slow": 4.4, "fast": 9.2}, {"slow": 1.6, "fast": 0.27})
-                                 if not line.startswith("output fast mode_b")])
+                                 if not line.startswith("output fast tr_b")])
     write("flow_resized_driver.txt", flow_report({"slow": 4.4, "fast": 9.2}, {"slow": 1.6, "fast": 0.27},
                                                  cells={"select_drive\\[3\\].true_drive": "buf_4"}))
     drc = ["violation type: Short", "    srcs: net12 net14", "    bbox = ( 20.1, 31.2 ) - ( 20.4, 31.5 ) on Layer met1",
