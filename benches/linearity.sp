@@ -17,7 +17,7 @@ vrefh_src drefh 0 1.0
 rrefh drefh vrefh 100
 vrefl_src drefl 0 0.2
 rrefl drefl vrefl 100
-vcm_src dcm 0 dc 0.6 pulse(0.6 0.62 2u 10n 10n 6u)
+vcm_src dcm 0 dc 0.6 pulse(0.6 0.62 1u 10n 10n 4u)
 rcm dcm vcm 100
 
 * code to select levels, each line through 1 kohm
@@ -61,7 +61,7 @@ ron_b don_b on_b 1k
 vtz tz 0 0
 vtzb tzb 0 {vdd}
 
-xcore vrefh vrefl vcm out s0 s1 s2 s3 s4 s5 s_b0 s_b1 s_b2 s_b3 s_b4 s_b5 mode mode_b on on_b tz tz tz tz tz tz tzb tzb tzb tzb tzb tzb vdd 0 strumdac_core
+xcore vrefh vrefl vcm out s0 s1 s2 s3 s4 s5 s_b0 s_b1 s_b2 s_b3 s_b4 s_b5 mode mode_b on on_b tz tz tz tz tz tz tzb tzb tzb tzb tzb tzb s_b5 s5 vdd 0 strumdac_core
 cload out 0 10p
 
 .control
@@ -75,10 +75,10 @@ end
 
 * small step on vcm at mid-scale: the output must follow it and come back
 alter vcode dc = 32
-tran 20n 18u
-meas tran v_dc find v(out) at=1.9u
-meas tran v_during find v(out) at=7.9u
-meas tran v_end find v(out) at=18u
+tran 20n 10u
+meas tran v_dc find v(out) at=0.9u
+meas tran v_during find v(out) at=4.9u
+meas tran v_end find v(out) at=10u
 echo "step $&v_dc $&v_during $&v_end 0.04" >> linearity.txt
 .endc
 .end

@@ -76,7 +76,7 @@ vron dron 0 {vdd}
 rron dron ron 1k
 rron_b 0 ron_b 1k
 vrtzb drtzb 0 {vdd}
-xref rvrefh rvrefl vcm outref rs0 rs1 rs2 rs3 rs4 rs5 rs_b0 rs_b1 rs_b2 rs_b3 rs_b4 rs_b5 rmode rmode_b ron ron_b 0 0 0 0 0 0 drtzb drtzb drtzb drtzb drtzb drtzb rvdd 0 strumdac_core
+xref rvrefh rvrefl vcm outref rs0 rs1 rs2 rs3 rs4 rs5 rs_b0 rs_b1 rs_b2 rs_b3 rs_b4 rs_b5 rmode rmode_b ron ron_b 0 0 0 0 0 0 drtzb drtzb drtzb drtzb drtzb drtzb rs_b5 rs5 rvdd 0 strumdac_core
 crload outref 0 10p
 
 .control

@@ -8,7 +8,7 @@ from .records import MeasureError
 
 DESIGN = "strumdac_ctrl"
 INPUTS = ("code", "fast", "en", "trim", "load")
-OUTPUTS = ("s", "s_b", "mode", "mode_b", "on", "on_b", "tr", "tr_b")
+OUTPUTS = ("s", "s_b", "mode", "mode_b", "on", "on_b", "tr", "tr_b", "root_p", "root_p_b")
 END = "end"
 
 # the kit cells that the RTL instantiates by name
@@ -16,10 +16,15 @@ KEPT = {"load_gate": "sky130_fd_sc_hd__dlclkp_1",
         "mode_drive": "sky130_fd_sc_hd__buf_2",
         "mode_b_drive": "sky130_fd_sc_hd__inv_2",
         "power_drive": "sky130_fd_sc_hd__buf_4",
-        "power_b_drive": "sky130_fd_sc_hd__inv_4"}
-for _index in range(6):
+        "power_b_drive": "sky130_fd_sc_hd__inv_4",
+        "root_drive": "sky130_fd_sc_hd__and2_4",
+        "root_b_drive": "sky130_fd_sc_hd__and2b_4",
+        "root_p_drive": "sky130_fd_sc_hd__nand2_4",
+        "root_p_b_drive": "sky130_fd_sc_hd__nand2b_4"}
+for _index in range(5):
     KEPT[f"select_drive[{_index}].true_drive"] = "sky130_fd_sc_hd__buf_8"
     KEPT[f"select_drive[{_index}].complement_drive"] = "sky130_fd_sc_hd__inv_8"
+for _index in range(6):
     KEPT[f"trim_drive[{_index}].true_drive"] = "sky130_fd_sc_hd__buf_1"
     KEPT[f"trim_drive[{_index}].complement_drive"] = "sky130_fd_sc_hd__inv_1"
 

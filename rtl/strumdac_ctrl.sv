@@ -13,7 +13,9 @@ module strumdac_ctrl (
   output logic       on,
   output logic       on_b,
   output logic [5:0] tr,
-  output logic [5:0] tr_b
+  output logic [5:0] tr_b,
+  output logic       root_p,
+  output logic       root_p_b
 );
 
   logic       load_clk;
@@ -44,7 +46,7 @@ module strumdac_ctrl (
   end
 
   // selector drivers, up to 6 pF of transmission-gate gates per line
-  for (genvar index = 0; index < 6; index++) begin : select_drive
+  for (genvar index = 0; index < 5; index++) begin : select_drive
     sky130_fd_sc_hd__buf_8 true_drive (
       .A (code_q[index]),
       .X (s[index])
@@ -54,6 +56,31 @@ module strumdac_ctrl (
       .Y (s_b[index])
     );
   end
+
+  // root level of the selector
+  // en gates both halves of the root off, so Rin floats while the macro is off. Each half's
+  // pfets then need a line of their own: root_p serves the half whose nfets take s[5],
+  // root_p_b the half whose nfets take s_b[5].
+  sky130_fd_sc_hd__and2_4 root_drive (
+    .A (code_q[5]),
+    .B (en_q),
+    .X (s[5])
+  );
+  sky130_fd_sc_hd__and2b_4 root_b_drive (
+    .A_N (code_q[5]),
+    .B   (en_q),
+    .X   (s_b[5])
+  );
+  sky130_fd_sc_hd__nand2_4 root_p_drive (
+    .A (code_q[5]),
+    .B (en_q),
+    .Y (root_p)
+  );
+  sky130_fd_sc_hd__nand2b_4 root_p_b_drive (
+    .A_N (code_q[5]),
+    .B   (en_q),
+    .Y   (root_p_b)
+  );
 
   // mode drivers, a few amplifier switches
   sky130_fd_sc_hd__buf_2 mode_drive (

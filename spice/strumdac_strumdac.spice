@@ -1,6 +1,6 @@
 .subckt strumdac_strumdac vdd vss vrefh vrefl vcm out clk rst_n load fast code0 code1 code2 code3 code4 code5 en trim0 trim1 trim2 trim3 trim4 trim5
-xctrl clk rst_n load fast code0 code1 code2 code3 code4 code5 en trim0 trim1 trim2 trim3 trim4 trim5 s0 s1 s2 s3 s4 s5 s_b0 s_b1 s_b2 s_b3 s_b4 s_b5 mode mode_b on on_b tr0 tr1 tr2 tr3 tr4 tr5 tr_b0 tr_b1 tr_b2 tr_b3 tr_b4 tr_b5 vdd vss strumdac_ctrl
-xcore vrefh vrefl vcm out s0 s1 s2 s3 s4 s5 s_b0 s_b1 s_b2 s_b3 s_b4 s_b5 mode mode_b on on_b tr0 tr1 tr2 tr3 tr4 tr5 tr_b0 tr_b1 tr_b2 tr_b3 tr_b4 tr_b5 vdd vss strumdac_core
+xctrl clk rst_n load fast code0 code1 code2 code3 code4 code5 en trim0 trim1 trim2 trim3 trim4 trim5 s0 s1 s2 s3 s4 s5 s_b0 s_b1 s_b2 s_b3 s_b4 s_b5 mode mode_b on on_b tr0 tr1 tr2 tr3 tr4 tr5 tr_b0 tr_b1 tr_b2 tr_b3 tr_b4 tr_b5 root_p root_p_b vdd vss strumdac_ctrl
+xcore vrefh vrefl vcm out s0 s1 s2 s3 s4 s5 s_b0 s_b1 s_b2 s_b3 s_b4 s_b5 mode mode_b on on_b tr0 tr1 tr2 tr3 tr4 tr5 tr_b0 tr_b1 tr_b2 tr_b3 tr_b4 tr_b5 root_p root_p_b vdd vss strumdac_core
 
 * wire load estimate, select lines across the tree
 cw_s0 s0 vss 10f
@@ -15,6 +15,8 @@ cw_s_b2 s_b2 vss 10f
 cw_s_b3 s_b3 vss 10f
 cw_s_b4 s_b4 vss 10f
 cw_s_b5 s_b5 vss 10f
+cw_root_p root_p vss 10f
+cw_root_p_b root_p_b vss 10f
 cw_mode mode vss 10f
 cw_mode_b mode_b vss 10f
 

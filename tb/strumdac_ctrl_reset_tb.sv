@@ -20,16 +20,18 @@ module strumdac_ctrl_reset_tb;
   logic       on_b;
   logic [5:0] tr;
   logic [5:0] tr_b;
+  logic       root_p;
+  logic       root_p_b;
 
   strumdac_ctrl dut (.*);
 
-  logic [27:0] unknown = '0;
+  logic [29:0] unknown = '0;
   int          samples;
 
   task automatic sample();
-    logic [27:0] outputs;
-    outputs = {s, s_b, mode, mode_b, on, on_b, tr, tr_b};
-    for (int index = 0; index < 28; index++)
+    logic [29:0] outputs;
+    outputs = {s, s_b, mode, mode_b, on, on_b, tr, tr_b, root_p, root_p_b};
+    for (int index = 0; index < 30; index++)
       if ($isunknown(outputs[index])) begin
         if (!unknown[index])
           $display("unknown output bit %0d at %0t ps", index, $time);

@@ -29,6 +29,8 @@ module strumdac_ctrl_tb;
   logic       on_b;
   logic [5:0] tr;
   logic [5:0] tr_b;
+  logic       root_p;
+  logic       root_p_b;
 
   strumdac_ctrl dut (.*);
 
@@ -54,8 +56,10 @@ module strumdac_ctrl_tb;
   endtask
 
   task automatic check_outputs(input string step);
-    compare("s", s, expected.code, step);
-    compare("s_b", s_b, ~expected.code, step);
+    compare("s", s, {expected.code[5] & expected.en, expected.code[4:0]}, step);
+    compare("s_b", s_b, {~expected.code[5] & expected.en, ~expected.code[4:0]}, step);
+    compare("root_p", {5'b0, root_p}, {5'b0, ~(expected.code[5] & expected.en)}, step);
+    compare("root_p_b", {5'b0, root_p_b}, {5'b0, ~(~expected.code[5] & expected.en)}, step);
     compare("mode", {5'b0, mode}, {5'b0, expected.fast}, step);
     compare("mode_b", {5'b0, mode_b}, {5'b0, ~expected.fast}, step);
     compare("on", {5'b0, on}, {5'b0, expected.en}, step);

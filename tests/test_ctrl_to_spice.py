@@ -35,7 +35,8 @@ def test_subcircuit_ports_take_enable_and_trim():
     ports = next(line for line in text.splitlines() if line.startswith(".subckt")).split()[2:]
     assert ports[10:17] == ["en", "trim0", "trim1", "trim2", "trim3", "trim4", "trim5"]
     assert ports[29:33] == ["mode", "mode_b", "on", "on_b"]
-    assert ports[33:] == [f"tr{k}" for k in range(6)] + [f"tr_b{k}" for k in range(6)] + ["vdd", "vss"]
+    assert ports[33:] == ([f"tr{k}" for k in range(6)] + [f"tr_b{k}" for k in range(6)]
+                          + ["root_p", "root_p_b", "vdd", "vss"])
 
 
 @pytest.mark.parametrize("port", ["en", "trim", "on_b", "tr_b"])

@@ -171,10 +171,12 @@ def flow_report(setup, hold, antennas=0, cells=None, last=True, extra=()):
     """A report as flow/report.tcl writes it; setup and hold map corner to worst slack."""
     libraries = {"slow": "sky130_fd_sc_hd__ss_n40C_1v28", "fast": "sky130_fd_sc_hd__ff_n40C_1v56"}
     kept = {"load_gate": "dlclkp_1", "mode_drive": "buf_2", "mode_b_drive": "inv_2",
-            "power_drive": "buf_4", "power_b_drive": "inv_4"}
-    for k in range(6):
+            "power_drive": "buf_4", "power_b_drive": "inv_4", "root_drive": "and2_4",
+            "root_b_drive": "and2b_4", "root_p_drive": "nand2_4", "root_p_b_drive": "nand2b_4"}
+    for k in range(5):
         kept[f"select_drive\\[{k}\\].true_drive"] = "buf_8"
         kept[f"select_drive\\[{k}\\].complement_drive"] = "inv_8"
+    for k in range(6):
         kept[f"trim_drive\\[{k}\\].true_drive"] = "buf_1"
         kept[f"trim_drive\\[{k}\\].complement_drive"] = "inv_1"
     kept.update(cells or {})
@@ -196,7 +198,9 @@ def flow_report(setup, hold, antennas=0, cells=None, last=True, extra=()):
                   f"output {corner} on {20 - 4.6 * scale:.6f} {4.0 * scale:.6f}",
                   f"output {corner} on_b {20 - 4.5 * scale:.6f} {3.9 * scale:.6f}",
                   f"output {corner} tr {20 - 4.7 * scale:.6f} {4.2 * scale:.6f}",
-                  f"output {corner} tr_b {20 - 4.3 * scale:.6f} {3.6 * scale:.6f}"]
+                  f"output {corner} tr_b {20 - 4.3 * scale:.6f} {3.6 * scale:.6f}",
+                  f"output {corner} root_p {20 - 4.8 * scale:.6f} {4.4 * scale:.6f}",
+                  f"output {corner} root_p_b {20 - 4.9 * scale:.6f} {4.5 * scale:.6f}"]
     lines += list(extra)
     return lines + (["end"] if last else [])
 
