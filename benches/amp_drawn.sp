@@ -9,7 +9,11 @@ rmode dmode mode 1k
 vmode_b dmode_b 0 0
 rmode_b dmode_b mode_b 1k
 
-xamp vcm sum out vdd 0 mode mode_b strumdac_amp
+* powered up
+ron vdd on 1k
+ron_b 0 on_b 1k
+
+xamp vcm sum out vdd 0 mode mode_b on on_b vcm vddi strumdac_amp
 
 * rin and rf as in the dac, with the tap at vcm, so the output sits at vcm too
 vtap_src dtap 0 0.6
@@ -22,7 +26,7 @@ cload out 0 10p
 .control
 set num_threads=1
 tran 20n 40u 0 20n
-meas tran vddi_v avg v(xamp.vddi) from=35u to=40u
+meas tran vddi_v avg v(vddi) from=35u to=40u
 meas tran out_v avg v(out) from=35u to=40u
 let out_error_mv = abs(out_v - 0.6) * 1e3
 echo "vddi_v = $&vddi_v"

@@ -12,8 +12,12 @@ rmode dmode mode 1k
 vmode_b dmode_b 0 pwl(0 0 10u {(1 - fast) * vdd})
 rmode_b dmode_b mode_b 1k
 
+* powered up
+ron vdd on 1k
+ron_b 0 on_b 1k
+
 * the amplifier as in strumdac_amp, with ammeters in the well drives
-xbias vdd 0 vcm vddi vbn vbp mode mode_b an_out ap_out drive drive strumdac_bias
+xbias vdd 0 vcm vddi vbn vbp mode mode_b on on_b an_out ap_out drive drive strumdac_bias
 vwell_n an_out vbn 0
 vwell_p ap_out vbp 0
 xota vcm sum out vdd vddi 0 vbn vbp mode mode_b strumdac_ota
@@ -24,7 +28,7 @@ cw_vbp vbp 0 20f
 * dac network with the tap near vcm
 vtap_src dtap 0 0.6
 rtap dtap tap 8k
-xgain tap sum out mode mode_b vdd 0 strumdac_gain
+xgain tap sum out mode mode_b on on_b vdd 0 strumdac_gain
 cload out 0 10p
 
 * unit cell tied at its trip point, on the amplifier's rail and wells

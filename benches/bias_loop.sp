@@ -12,8 +12,12 @@ rmode dmode mode 1k
 vmode_b dmode_b 0 {(1 - fast) * vdd}
 rmode_b dmode_b mode_b 1k
 
+* powered up
+ron vdd on 1k
+ron_b 0 on_b 1k
+
 * the amplifier as in strumdac_amp, with a double-injection probe in each loop
-xbias vdd 0 vcm vddi vbn vbp mode mode_b an_out ap_out ar_out drive strumdac_bias
+xbias vdd 0 vcm vddi vbn vbp mode mode_b on on_b an_out ap_out ar_out drive strumdac_bias
 vinj_an vbn an_out dc 0 ac 0
 iinj_an 0 vbn dc 0 ac 0
 vinj_ap vbp ap_out dc 0 ac 0
@@ -27,7 +31,7 @@ cw_vbp vbp 0 20f
 
 vtap_src dtap 0 0.6
 rtap dtap tap 8k
-xgain tap sum out mode mode_b vdd 0 strumdac_gain
+xgain tap sum out mode mode_b on on_b vdd 0 strumdac_gain
 cload out 0 10p
 
 * output range of each loop amplifier, open loop, on copies of the block's own tail biases

@@ -5,11 +5,13 @@ strumdac gain network: capacitance at sum and the dc ratio rf / rin
 vsup vdd 0 {vdd}
 vmode mode 0 {fast * vdd}
 vmode_b mode_b 0 {(1 - fast) * vdd}
+von on 0 {vdd}
+von_b on_b 0 0
 
 * out, tap and the supplies are ac ground, and sum is driven by 1 a
 vtap tap 0 0.6
 vout out 0 0.6
-xgain tap sum out mode mode_b vdd 0 strumdac_gain
+xgain tap sum out mode mode_b on on_b vdd 0 strumdac_gain
 isum 0 sum dc 0 ac 1
 
 * cf's own plate-to-plate capacitance, from a copy of the kit device
@@ -20,7 +22,7 @@ xplate plate 0 sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5
 vratio_tap rtap 0 0.7
 vratio_sum rsum 0 0.6
 vratio_out rout 0 0.5
-xratio rtap rsum rout mode mode_b vdd 0 strumdac_gain
+xratio rtap rsum rout mode mode_b on on_b vdd 0 strumdac_gain
 
 .control
 set num_threads=1

@@ -19,8 +19,12 @@ rmode dmode mode 1k
 vmode_b dmode_b 0 {(1 - fast) * vdd}
 rmode_b dmode_b mode_b 1k
 
-xgain tap sum out mode mode_b vdd 0 strumdac_gain
-xamp vcm sum out vdd 0 mode mode_b strumdac_amp
+* powered up
+ron vdd on 1k
+ron_b 0 on_b 1k
+
+xgain tap sum out mode mode_b on on_b vdd 0 strumdac_gain
+xamp vcm sum out vdd 0 mode mode_b on on_b vcm vddi strumdac_amp
 cload out 0 10p
 
 .control

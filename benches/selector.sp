@@ -3,6 +3,7 @@ strumdac selector: path resistance against tap voltage for every code
 
 vsup vsup 0 {vdd}
 rsup vsup vdd 1
+ron vdd on 1k
 
 * ideal taps, so that the path alone is measured
 vt1 t1 0 0.2125
@@ -97,7 +98,7 @@ bsb5 dsb5 0 v = {vdd} - v(ds5)
 rs5 ds5 s5 1k
 rsb5 dsb5 s_b5 1k
 
-xselector t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 t33 t34 t35 t36 t37 t38 t39 t40 t41 t42 t43 t44 t45 t46 t47 t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 t63 t64 tap s0 s1 s2 s3 s4 s5 s_b0 s_b1 s_b2 s_b3 s_b4 s_b5 vdd 0 strumdac_selector
+xselector t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 t33 t34 t35 t36 t37 t38 t39 t40 t41 t42 t43 t44 t45 t46 t47 t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 t63 t64 tap s0 s1 s2 s3 s4 s5 s_b0 s_b1 s_b2 s_b3 s_b4 s_b5 on vdd 0 strumdac_selector
 
 * small-signal probe current into the tap output
 iprobe 0 tap dc 0 ac 1

@@ -1,4 +1,4 @@
-.subckt strumdac_bias vdd vss vcm vddi vbn vbp mode mode_b an_out ap_out ar_out drive
+.subckt strumdac_bias vdd vss vcm vddi vbn vbp mode mode_b on on_b an_out ap_out ar_out drive
 * the loop amplifiers' outputs are ports apart from the nets that they drive, so that a bench
 * can break each loop there; strumdac_amp joins an_out to vbn, ap_out to vbp and ar_out to drive
 
@@ -6,14 +6,22 @@
 * resistor-fed diodes, so every amplifier has current as soon as vdd rises
 XMB vb vb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 1.4 Mohm sets 0.42 uA in the diode and every tail at 1.2 V
-XRB vb vss vss sky130_fd_pr__res_high_po_0p35 L=1500
+XRB vb vb_low vss sky130_fd_pr__res_high_po_0p35 L=1500
+* a few kohm against 1.4 mohm
+XSB vb_low on vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * the nmos-input amplifiers' tails
 XMBN vbt vbt vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRBN vdd vbt vss sky130_fd_pr__res_high_po_0p35 L=1500
+XRBN vbt_high vbt vss sky130_fd_pr__res_high_po_0p35 L=1500
+XSBN vbt_high on_b vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * rail loop AR
 * W 40 keeps the gate above 0.35 V at 1.2 V with the fast corner's load
 XMPASS vddi drive vdd vdd sky130_fd_pr__pfet_01v8_lvt W=40 L=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* standard vt, so that it leaks nothing into drive while the macro runs
+XPD drive on vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* the pass device still leaks 0.2 uA at the fast corner while off, which would hold vddi
+* 90 mv above vbp through the divider; this gate takes it to vss instead
+XPV vddi on_b vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * nmos input, so the output reaches the gate's level at 1.32 V and light load
 XAR sense_rail vcm ar_out vbt vdd vss strumdac_biasamp_n
 * the gate is the dominant pole, far below the vddi pole; tied to vdd to hold the gate-source voltage
@@ -55,6 +63,8 @@ XAN qrep vcm an_out vb vdd vss strumdac_biasamp
 XCN1 vbn vss sky130_fd_pr__cap_mim_m3_1 W=30 L=125
 XCN2 vbn vss sky130_fd_pr__cap_mim_m3_1 W=30 L=125
 XCN3 vbn vss sky130_fd_pr__cap_mim_m3_1 W=30 L=125
+* empties 22 pf within a microsecond; long, so it leaks nothing at 0.3 V while the macro runs
+XPN vbn on_b vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * pmos replica
 * replica units match the cell pmos

@@ -1,4 +1,4 @@
-.subckt strumdac_gain tap sum out mode mode_b vdd vss
+.subckt strumdac_gain tap sum out mode mode_b on on_b vdd vss
 
 * rin, four 100 kohm units of two 50 kohm segments each; 400 kohm keeps the selector
 * share under a quarter lsb and the resistor pole far above the 1.5 mhz crossover
@@ -9,22 +9,30 @@ xrin2b rin3 rin4 vss sky130_fd_pr__res_high_po_0p35 l=44.4
 xrin3a rin4 rin5 vss sky130_fd_pr__res_high_po_0p35 l=44.4
 xrin3b rin5 rin6 vss sky130_fd_pr__res_high_po_0p35 l=44.4
 xrin4a rin6 rin7 vss sky130_fd_pr__res_high_po_0p35 l=44.4
-xrin4b rin7 sum vss sky130_fd_pr__res_high_po_0p35 l=44.4
+xrin4b rin7 rin8 vss sky130_fd_pr__res_high_po_0p35 l=44.4
+
+* power-down gates at the sum ends of rin and rf
+* both ends sit at vcm, so each gate adds the same few kohm to rin and rf at every code;
+* the pmos carries it at the slow corner, where the lvt nmos at 0.6 v is nearly off
+xpin rin8 on sum vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpip rin8 on_b sum vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpfn rf0 on sum vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpfp rf0 on_b sum vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * rf trim units, at the sum end where every terminal stays near vcm
 * rmode sets the low-power end-point gain: each um of l adds 0.26 % and moves code 0 by
 * -0.09 lsb (0.15 % and -0.05 lsb in fast mode)
-xrmode sum rt vss sky130_fd_pr__res_high_po_0p35 l=11.3
+xrmode rf0 rt vss sky130_fd_pr__res_high_po_0p35 l=11.3
 * fast mode puts rpar across rmode through the switch: each um of l adds 0.015 % to the
 * fast-mode gain. the switch's resistance, in series with rpar, moves the gain far less over
 * the corners than it did when the switch shorted a mode unit alone
-xsn sum mode rp vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsp sum mode_b rp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsn rf0 mode rp vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsp rf0 mode_b rp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xrpar rp rt vss sky130_fd_pr__res_high_po_0p35 l=31.9
 * dummies take back the switch's channel charge, which would otherwise throw out by Q / Cf
-* at every mode change; both sit at sum's level, so they match the switch at every corner
-xdn sum mode_b sum vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xdp sum mode sum vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* at every mode change; both sit at rf0, a few kohm from sum, so they match the switch at every corner
+xdn rf0 mode_b rf0 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xdp rf0 mode rf0 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * rf, equal to rin
 xrf1a rt rf1 vss sky130_fd_pr__res_high_po_0p35 l=44.4
@@ -39,4 +47,7 @@ xrf4b rf7 out vss sky130_fd_pr__res_high_po_0p35 l=44.4
 * cf matches c(sum) (ota input 0.28 pf, rin end and wire 0.03 pf) to keep the feedback factor flat;
 * its top plate is on sum, so the bottom plate's capacitance to the substrate lands on out
 xcf sum out sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5
+
+* out to vss while off; 25 kohm at the slow corner, and a long gate leaks nothing into out
+xpo out on_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends strumdac_gain

@@ -7,6 +7,8 @@ vsup vdd 0 {vdd}
 vcm vcm 0 0.6
 vmode mode 0 0
 vmode_b mode_b 0 {vdd}
+von on 0 {vdd}
+von_b on_b 0 0
 
 * rin and rf as fitted, with an inductor that opens the feedback for ac and keeps it for dc
 vin in 0 dc 0.6 ac 0 pulse(0.2 1.0 1u 1n 1n 10u 20u)
@@ -15,7 +17,7 @@ rf out fb @RF_LP@
 lf fb sum 1e12
 cload out 0 10p
 iout 0 out dc 0 ac 0
-xamp vcm sum out vdd 0 mode mode_b strumdac_amp
+xamp vcm sum out vdd 0 mode mode_b on on_b vcm vddi strumdac_amp
 
 .control
 set num_threads=1

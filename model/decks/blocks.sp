@@ -10,7 +10,9 @@ vsup vdd 0 {vdd}
 * string between ideal references
 vrefh vrefh 0 1.0
 vrefl vrefl 0 0.2
-xstring vrefl vrefh t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 t33 t34 t35 t36 t37 t38 t39 t40 t41 t42 t43 t44 t45 t46 t47 t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 t63 0 strumdac_string
+von on 0 {vdd}
+von_b on_b 0 0
+xstring vrefl vrefh t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 t33 t34 t35 t36 t37 t38 t39 t40 t41 t42 t43 t44 t45 t46 t47 t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 t63 t64 on_b vdd 0 strumdac_string
 
 * selector between ideal taps, with a small-signal probe on its output
 vi1 i1 0 0.2125
@@ -102,7 +104,7 @@ bs5 ds5 0 v = {vdd} * (floor(v(code) / 32 + 1e-3) - 2 * floor(v(code) / 64 + 1e-
 bsb5 dsb5 0 v = {vdd} - v(ds5)
 rs5 ds5 s5 1k
 rsb5 dsb5 s_b5 1k
-xselector i1 i2 i3 i4 i5 i6 i7 i8 i9 i10 i11 i12 i13 i14 i15 i16 i17 i18 i19 i20 i21 i22 i23 i24 i25 i26 i27 i28 i29 i30 i31 i32 i33 i34 i35 i36 i37 i38 i39 i40 i41 i42 i43 i44 i45 i46 i47 i48 i49 i50 i51 i52 i53 i54 i55 i56 i57 i58 i59 i60 i61 i62 i63 i64 tap s0 s1 s2 s3 s4 s5 s_b0 s_b1 s_b2 s_b3 s_b4 s_b5 vdd 0 strumdac_selector
+xselector i1 i2 i3 i4 i5 i6 i7 i8 i9 i10 i11 i12 i13 i14 i15 i16 i17 i18 i19 i20 i21 i22 i23 i24 i25 i26 i27 i28 i29 i30 i31 i32 i33 i34 i35 i36 i37 i38 i39 i40 i41 i42 i43 i44 i45 i46 i47 i48 i49 i50 i51 i52 i53 i54 i55 i56 i57 i58 i59 i60 i61 i62 i63 i64 tap s0 s1 s2 s3 s4 s5 s_b0 s_b1 s_b2 s_b3 s_b4 s_b5 on vdd 0 strumdac_selector
 iprobe 0 tap dc 0 ac 1
 
 * gain network with its three nodes driven
@@ -111,7 +113,7 @@ vmode_b mode_b 0 {vdd}
 vg_tap g_tap 0 1.0
 vg_sum g_sum 0 dc 0.6 ac 0
 vg_out g_out 0 0.2
-xgain g_tap g_sum g_out mode mode_b vdd 0 strumdac_gain
+xgain g_tap g_sum g_out mode mode_b on on_b vdd 0 strumdac_gain
 
 .control
 set num_threads=1

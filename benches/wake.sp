@@ -1,0 +1,75 @@
+strumdac wake: output after the edge that turns the macro on, from a long power-down
+.include spice/strumdac_string.spice
+.include spice/strumdac_selector.spice
+.include spice/strumdac_gain.spice
+.include spice/strumdac_ota.spice
+.include spice/strumdac_bias.spice
+.include spice/strumdac_amp.spice
+.include spice/strumdac_core.spice
+.options reltol=1e-4
+.param code=63
+
+vsup vsup 0 {vdd}
+rsup vsup vdd 1
+vrefh_src drefh 0 1.0
+rrefh drefh vrefh 100
+vrefl_src drefl 0 0.2
+rrefl drefl vrefl 100
+vcm_src dcm 0 0.6
+rcm dcm vcm 100
+
+* code held, each select line through 1 kohm
+vs0 ds0 0 {vdd * (floor(code / 1) - 2 * floor(code / 2))}
+vs1 ds1 0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}
+vs2 ds2 0 {vdd * (floor(code / 4) - 2 * floor(code / 8))}
+vs3 ds3 0 {vdd * (floor(code / 8) - 2 * floor(code / 16))}
+vs4 ds4 0 {vdd * (floor(code / 16) - 2 * floor(code / 32))}
+vs5 ds5 0 {vdd * (floor(code / 32) - 2 * floor(code / 64))}
+vsb0 dsb0 0 {vdd - vdd * (floor(code / 1) - 2 * floor(code / 2))}
+vsb1 dsb1 0 {vdd - vdd * (floor(code / 2) - 2 * floor(code / 4))}
+vsb2 dsb2 0 {vdd - vdd * (floor(code / 4) - 2 * floor(code / 8))}
+vsb3 dsb3 0 {vdd - vdd * (floor(code / 8) - 2 * floor(code / 16))}
+vsb4 dsb4 0 {vdd - vdd * (floor(code / 16) - 2 * floor(code / 32))}
+vsb5 dsb5 0 {vdd - vdd * (floor(code / 32) - 2 * floor(code / 64))}
+rs0 ds0 s0 1k
+rs1 ds1 s1 1k
+rs2 ds2 s2 1k
+rs3 ds3 s3 1k
+rs4 ds4 s4 1k
+rs5 ds5 s5 1k
+rsb0 dsb0 s_b0 1k
+rsb1 dsb1 s_b1 1k
+rsb2 dsb2 s_b2 1k
+rsb3 dsb3 s_b3 1k
+rsb4 dsb4 s_b4 1k
+rsb5 dsb5 s_b5 1k
+
+vmode dmode 0 {fast * vdd}
+rmode dmode mode 1k
+vmode_b dmode_b 0 {(1 - fast) * vdd}
+rmode_b dmode_b mode_b 1k
+
+* off from the start, so the operating point is the settled power-down state; on rises at 2 us
+von don 0 pwl(0 0 2u 0 2.001u {vdd})
+ron don on 1k
+von_b don_b 0 pwl(0 {vdd} 2u {vdd} 2.001u 0)
+ron_b don_b on_b 1k
+vtz tz 0 0
+vtzb tzb 0 {vdd}
+
+xcore vrefh vrefl vcm out s0 s1 s2 s3 s4 s5 s_b0 s_b1 s_b2 s_b3 s_b4 s_b5 mode mode_b on on_b tz tz tz tz tz tz tzb tzb tzb tzb tzb tzb vdd 0 strumdac_core
+cload out 0 10p
+
+* the ideal output at the code, for the state check
+bexpected expected 0 v = {0.2 + code * 0.0125}
+
+.control
+set num_threads=1
+save v(out) v(expected)
+tran 20n 50u 0 20n
+wrdata wake.dat v(out)
+meas tran expected_v find v(expected) at=1u
+echo "edge 2e-6" > wake.txt
+echo "expected $&expected_v" >> wake.txt
+.endc
+.end
