@@ -8,7 +8,7 @@ strumdac powerdown: supply, reference and well levels after the edge that turns 
 .include spice/strumdac_core.spice
 * gear, since trapezoidal integration rings on the 1 ohm supply once every node is still
 .options reltol=1e-4 abstol=1e-14 method=gear
-.param code=32
+.param code=32 fast=0
 
 vsup vsup 0 {vdd}
 rsup vsup vdd 1
@@ -45,10 +45,10 @@ rsb3 dsb3 s_b3 1k
 rsb4 dsb4 s_b4 1k
 rsb5 dsb5 s_b5 1k
 
-* low-power mode, as after reset
-vmode dmode 0 0
+* mode held, so the mode switches are judged off in both states
+vmode dmode 0 {fast * vdd}
 rmode dmode mode 1k
-vmode_b dmode_b 0 {vdd}
+vmode_b dmode_b 0 {(1 - fast) * vdd}
 rmode_b dmode_b mode_b 1k
 
 * on falls at 2 us with a 1 ns edge; trim code 0
@@ -65,9 +65,9 @@ cload out 0 10p
 .control
 set num_threads=1
 * supply, reference pins, out, and each well beside the nodes that it could forward-bias
-save i(vsup) i(vrefh_src) i(vrefl_src) v(out) v(xcore.vddi) v(xcore.xamp.vbn) v(xcore.xamp.vbp) v(xcore.xselector.vsn) v(xcore.xselector.vsp) v(xcore.xamp.xota.o1) v(xcore.xamp.xota.o2) v(xcore.xamp.xota.c) v(xcore.t64) v(xcore.tap) v(vrefl)
+save i(vsup) i(vrefh_src) i(vrefl_src) v(out) v(xcore.vddi) v(xcore.xamp.vbn) v(xcore.xamp.vbp) v(xcore.xselector.vsn) v(xcore.xselector.vsp) v(xcore.xamp.xota.o1) v(xcore.xamp.xota.o2) v(xcore.xamp.xota.c) v(xcore.t64) v(xcore.tap) v(vrefl) v(xcore.sum) v(xcore.xgain.rin8) v(xcore.xgain.rf0)
 tran 50n 200u 0 2u
-wrdata powerdown.dat i(vsup) i(vrefh_src) i(vrefl_src) v(out) v(xcore.vddi) v(xcore.xamp.vbn) v(xcore.xamp.vbp) v(xcore.xselector.vsn) v(xcore.xselector.vsp) v(xcore.xamp.xota.o1) v(xcore.xamp.xota.o2) v(xcore.xamp.xota.c) v(xcore.t64) v(xcore.tap) v(vrefl)
+wrdata powerdown.dat i(vsup) i(vrefh_src) i(vrefl_src) v(out) v(xcore.vddi) v(xcore.xamp.vbn) v(xcore.xamp.vbp) v(xcore.xselector.vsn) v(xcore.xselector.vsp) v(xcore.xamp.xota.o1) v(xcore.xamp.xota.o2) v(xcore.xamp.xota.c) v(xcore.t64) v(xcore.tap) v(vrefl) v(xcore.sum) v(xcore.xgain.rin8) v(xcore.xgain.rf0)
 echo "edge 2e-6" > powerdown.txt
 echo "window 150e-6 200e-6" >> powerdown.txt
 .endc

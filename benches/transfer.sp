@@ -1,4 +1,4 @@
-strumdac transfer: zero-scale and end-point gain errors from operating points at codes 0 and 63
+strumdac transfer: zero-scale and end-point gain errors, and the power-down switches' share, from operating points at codes 0 and 63
 .include spice/strumdac_string.spice
 .include spice/strumdac_selector.spice
 .include spice/strumdac_gain.spice
@@ -68,10 +68,18 @@ set num_threads=1
 op
 let sample = v(out)
 set out_zero = "$&sample"
+let string_share = (v(vrefh) - v(xcore.t64)) / (v(vrefh) - v(vrefl))
+let gain_share = (v(xcore.sum) - v(xcore.xgain.rf0)) / (v(xcore.sum) - v(out)) - (v(xcore.xgain.rin8) - v(xcore.sum)) / (v(xcore.tap) - v(xcore.sum))
+set string_zero = "$&string_share"
+set gain_zero = "$&gain_share"
 alter vcode dc = 63
 op
 let sample = v(out)
 set out_full = "$&sample"
+let string_share = (v(vrefh) - v(xcore.t64)) / (v(vrefh) - v(vrefl))
+let gain_share = (v(xcore.sum) - v(xcore.xgain.rf0)) / (v(xcore.sum) - v(out)) - (v(xcore.xgain.rin8) - v(xcore.sum)) / (v(xcore.tap) - v(xcore.sum))
+set string_full = "$&string_share"
+set gain_full = "$&gain_share"
 
 * a 20 mv step on vcm at code 63 must move the output by about 40 mv and let it return;
 * a latched or dead loop prints 999 for both figures
@@ -95,6 +103,20 @@ echo "loop_moved = $&moved"
 echo "zero_signed_lsb = $&zero_signed"
 echo "gain_signed_pct = $&gain_signed"
 echo "zero_error_lsb = $&zero_error_lsb"
+
+* power-down switches' share of the end-point lsb at each end code: the string switch shortens
+* every tap step by its drop over the reference span, and the gain-path switches change rf / rin
+* by the difference of their shares of the drops across rf and rin. A share that moves by more
+* than half the row's limit between the codes bends the transfer curve and counts as 999.
+let share_zero = 100 * ($gain_zero - $string_zero)
+let share_full = 100 * ($gain_full - $string_full)
+let share_move_pct = abs(share_full - share_zero)
+let share_worst = (abs(share_zero) + abs(share_full) + abs(abs(share_zero) - abs(share_full))) / 2
+let switch_share_pct = share_move_pct <= 0.25 ? share_worst : 999
+echo "share_zero_pct = $&share_zero"
+echo "share_full_pct = $&share_full"
+echo "share_move_pct = $&share_move_pct"
+echo "switch_share_pct = $&switch_share_pct"
 echo "gain_error_pct = $&gain_error_pct"
 .endc
 .end

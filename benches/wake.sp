@@ -7,7 +7,7 @@ strumdac wake: output after the edge that turns the macro on, from a long power-
 .include spice/strumdac_amp.spice
 .include spice/strumdac_core.spice
 .options reltol=1e-4
-.param code=63
+.param code=63 fast=0
 
 vsup vsup 0 {vdd}
 rsup vsup vdd 1

@@ -12,12 +12,17 @@ xrin4a rin6 rin7 vss sky130_fd_pr__res_high_po_0p35 l=44.4
 xrin4b rin7 rin8 vss sky130_fd_pr__res_high_po_0p35 l=44.4
 
 * power-down gates at the sum ends of rin and rf
-* both ends sit at vcm, so each gate adds the same few kohm to rin and rf at every code;
-* the pmos carries it at the slow corner, where the lvt nmos at 0.6 v is nearly off
-xpin rin8 on sum vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpip rin8 on_b sum vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xpfn rf0 on sum vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpfp rf0 on_b sum vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* both ends sit at vcm, so each gate adds the same few kohm to rin and rf at every code.
+* the pmos carries it at the slow corner, where the lvt nmos at 0.6 v is nearly off. Each pmos
+* has a well of its own on its far end: with the wells on vdd the two gates differed by
+* 1.6 kohm with the sign of the signal current (0.95 % of the gain between codes 0 and 63 at
+* the slow corner), and a well on sum was forward-biased by the tap once sum was held at vss.
+xpin rin8 on sum vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpip rin8 on_b sum rin8 sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpfn rf0 on sum vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpfp rf0 on_b sum rf0 sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* holds the ota's gates on sum at vss while off; long, so it leaks nothing into sum
+xps sum on_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * rf trim units, at the sum end where every terminal stays near vcm
 * rmode sets the low-power end-point gain: each um of l adds 0.26 % and moves code 0 by
