@@ -1,18 +1,29 @@
 # unit lengths are read from the schematic, so a retuned trim unit is drawn as simulated
 set netlist spice/strumdac_gain.spice
-# mode switch and its charge dummies: generator, w, l, drain, gate, source
+# mode switch and its charge dummies, then the power-down gates: generator, w, l, drain, gate, source
 set switch_n {
-    nfet_01v8_lvt 8 0.5 rp mode sum
-    nfet_01v8_lvt 8 0.5 sum mode_b sum
+    nfet_01v8_lvt 8 0.5 rp mode rf0
+    nfet_01v8_lvt 8 0.5 rf0 mode_b rf0
+    nfet_01v8_lvt 4 0.15 rin8 on sum
+    nfet_01v8_lvt 4 0.15 rf0 on sum
+    nfet_01v8 0.42 1 sum on_b vss
+    nfet_01v8 0.42 1 out on_b vss
 }
 set switch_p {
-    pfet_01v8_lvt 8 0.35 rp mode_b sum
-    pfet_01v8_lvt 8 0.35 sum mode sum
+    pfet_01v8_lvt 8 0.35 rp mode_b rf0
+    pfet_01v8_lvt 8 0.35 rf0 mode rf0
+}
+# each power-down pmos sits in a well of its own, tied to its far end
+set power_rin {
+    pfet_01v8_lvt 16 0.35 rin8 on_b sum
+}
+set power_rf {
+    pfet_01v8_lvt 16 0.35 rf0 on_b sum
 }
 set widest 4.0
-set ports {tap sum out mode mode_b vdd vss}
+set ports {tap sum out mode mode_b on on_b vdd vss}
 set pitch 0.7
-set spare 12.0
+set spare 2.0
 
 proc ongrid {v} {return [expr {round($v * 200) / 200.0}]}
 
@@ -246,7 +257,7 @@ foreach name [concat $rin_units $rf_units] {
     if {[lindex [dict get $units $name] 2] != $segment} {error "unit $name is not $segment um long"}
 }
 
-set channel_top [channel c [concat $ports rt rp] 0]
+set channel_top [channel c [concat $ports rt rp rin8 rf0] 0]
 set field [expr {$channel_top + 1.5}]
 
 # rin and rf bars alternate, a dummy at each end, so that a gradient moves both alike
@@ -274,7 +285,7 @@ foreach {first chain} [list 1 $rin_units 2 $rf_units] {
         }
     }
 }
-foreach {index net} [list 1 tap 2 out [expr {$bars - 3}] sum [expr {$bars - 2}] rt] {
+foreach {index net} [list 1 tap 2 out [expr {$bars - 3}] rin8 [expr {$bars - 2}] rt] {
     lassign [lindex $bottom $index] x
     stub c $net $x $mid_low
 }
@@ -309,14 +320,14 @@ foreach {xt yt} $joints {
 rect metal1 [lindex $joints 0] $roof [expr {$x_rt + 0.115}] [expr {$roof + 0.25}]
 stub c rt $x_rt [expr {$roof + 0.25}]
 
-# mode switch: nmos on the substrate, pmos in an n-well on vdd
+# switches: nmos on the substrate, pmos in n-wells on vdd, rin8 and rf0
 set base [expr {$channel_top + 1.2}]
 set x [expr {$x_rt + 1.5}]
 set tallest 0
-foreach {gen w l drain gate source} [concat $switch_n $switch_p] {
+foreach {gen w l drain gate source} [concat $switch_n $switch_p $power_rin $power_rf] {
     set tallest [expr {max($tallest, [height $gen $w $l])}]
 }
-foreach {kind net devices} [list p vss $switch_n n vdd $switch_p] {
+foreach {kind net devices} [list p vss $switch_n n vdd $switch_p n rin8 $power_rin n rf0 $power_rf] {
     set left $x
     set x [expr {$x + 1.2}]
     foreach {gen w l drain gate source} $devices {
@@ -326,7 +337,7 @@ foreach {kind net devices} [list p vss $switch_n n vdd $switch_p] {
     if {$kind eq "n"} {
         rect nwell [expr {$left - 0.4}] [expr {$base - 0.4}] [expr {$x + 0.4}] [expr {$base + 1.0 + $tallest + 0.4}]
     }
-    set x [expr {$x + 2.0}]
+    set x [expr {$x + 2.5}]
 }
 set right [expr {$x + $spare}]
 

@@ -14,11 +14,11 @@ set divider_bars 12
 set divider_length 106.4
 set divider_taps {vss 0 vsn 3 vsp 7 vdd 11}
 
-set column {vss vsn vsp vdd}
+set column {vss vsn vsp vdd on}
 set selects {s0 s1 s2 s3 s4 s5 s_b0 s_b1 s_b2 s_b3 s_b4 s_b5}
 set ports {}
 for {set k 1} {$k <= 64} {incr k} {lappend ports t$k}
-lappend ports tap {*}$selects vdd vss
+lappend ports tap {*}$selects on vdd vss
 
 proc ongrid {v} {return [expr {round($v * 200) / 200.0}]}
 
@@ -339,9 +339,10 @@ foreach r [dict get $info shapes viali] {
 set bottom [lsort -real -index 0 $bottom]
 set top [lsort -real -index 0 $top]
 
-# the top jumper after bar 5 is where a power-down switch will open the divider, so the
-# space above it stays clear
+# the top jumper after bar 5 gives way to the power-down switch
+set open_jumper 4
 for {set k 0} {$k < $divider_bars - 1} {incr k} {
+    if {$k == $open_jumper} continue
     set ends [expr {$k % 2 ? $bottom : $top}]
     lassign [lindex $ends $k] xa ya
     lassign [lindex $ends [expr {$k + 1}]] xb
@@ -356,9 +357,43 @@ foreach {net k} $divider_taps {
 }
 tap p 0.5 [expr {[dict get $columns vss] - 1.5}] 0.3 vss
 
+# power-down switch above the open jumper, with a substrate tie of its own
+lassign [lindex $top $open_jumper] xa ya
+lassign [lindex $top [expr {$open_jumper + 1}]] xb
+set params {w 4 l 0.15 nf 1 guard 1 topc 1 botc 0}
+set info [generate nfet_01v8_lvt $params]
+lassign [dict get $info bbox] bx1 by1 bx2 by2
+set dx [expr {$xa + 1.0 - $bx1}]
+set dy [expr {$ya + 4.0 - $by1}]
+place nfet_01v8_lvt $params $dx $dy
+# the guard ring's own contacts lie outside the gate's poly and the diffusion
+lassign [bounds [dict get $info shapes ndiff]] nx1 ny1 nx2 ny2
+lassign [bounds [dict get $info shapes poly]] px1 py1 px2 py2
+set contacts {}
+foreach r [dict get $info shapes viali] {
+    lassign [centre $r] cx cy
+    if {$cx > $nx1 && $cx < $nx2 && $cy > $ny1 && $cy < $py2} {lappend contacts [list $cx $cy]}
+}
+set contacts [lsort -real -index 1 $contacts]
+lassign [lindex $contacts end] gx gy
+lassign [lsort -real -index 0 [lrange $contacts 0 end-1]] source drain
+# above the resistor heads, the source's jumper runs over the drain's, so the two never cross
+foreach {pad contact yc} [list $xa $source [expr {$ya + 3.0}] $xb $drain [expr {$ya + 2.5}]] {
+    set xc [expr {$dx + [lindex $contact 0]}]
+    rect metal1 [expr {$xc - 0.125}] [expr {$yc - 0.15}] [expr {$xc + 0.125}] [expr {$dy + [lindex $contact 1]}]
+    rect metal1 [expr {min($pad, $xc) - 0.125}] [expr {$yc - 0.15}] [expr {max($pad, $xc) + 0.125}] [expr {$yc + 0.15}]
+    rect metal1 [expr {$pad - 0.125}] [expr {$ya - 0.15}] [expr {$pad + 0.125}] [expr {$yc + 0.15}]
+}
+set y_gate [expr {$dy + $by2 + 1.0}]
+set xg [expr {$dx + $gx}]
+rect metal1 [expr {$xg - 0.16}] [expr {$dy + $gy}] [expr {$xg + 0.16}] [expr {$y_gate + 0.16}]
+feed on $xg $y_gate
+tap p [expr {$dx + $bx2 + 0.6}] [expr {$dx + $bx2 + 2.6}] [expr {$dy + $by1 + 1.0}] vss
+tap p [expr {$dx + $bx1 - 2.6}] [expr {$dx + $bx1 - 0.6}] [expr {$dy + $by1 + 2.0}] vss
+
 dict for {net xc} $columns {
     rect metal3 [expr {$xc - 0.3}] 0.3 [expr {$xc + 0.3}] $y_high
-    if {$net in {vdd vss}} {
+    if {$net in {vdd vss on}} {
         pin $net metal3 [expr {$xc - 0.3}] [expr {$y_high - 0.8}] [expr {$xc + 0.3}] $y_high
     }
 }

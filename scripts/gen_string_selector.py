@@ -21,8 +21,9 @@ DIVIDER_SEGMENTS = 12
 DIVIDER_LENGTH = 106.4
 VSN_SEGMENT = 4
 VSP_SEGMENT = 8
+OPEN_NODE = 5
 
-# top switch: about 12 Ohm at the slow corner, under 0.1 % of the end-point LSB
+# top switch: about 13 Ohm at the slow corner, under 0.1 % of the end-point LSB
 TOP_FINGERS = 48
 TOP_FINGER_WIDTH = 20
 
@@ -65,13 +66,15 @@ def selector_netlist():
     nodes[VSN_SEGMENT] = "vsn"
     nodes[VSP_SEGMENT] = "vsp"
     for k in range(DIVIDER_SEGMENTS):
-        low = "vsn_open" if k == VSN_SEGMENT else nodes[k]
+        low = f"div{OPEN_NODE}_upper" if k == OPEN_NODE else nodes[k]
         lines.append(f"xdiv{k} {low} {nodes[k + 1]} vss sky130_fd_pr__res_high_po_0p35 l={DIVIDER_LENGTH}")
 
-    # opened just above vsn, where the gate has 0.8 V of drive
+    # opened one segment above vsn, in the room left beside the divider's top jumper
     lines.append("")
-    lines.append("* power-down switch: off, vsn rests at vss and vsp at vdd; lvt for a few kOhm at the slow corner")
-    lines.append("xdivoff vsn_open on vsn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58")
+    lines.append("* power-down switch: off, vsn rests at vss and vsp at vdd; lvt and 4 um for a few kOhm")
+    lines.append("* at the slow corner with its source at 0.5 V")
+    lines.append(f"xdivoff div{OPEN_NODE}_upper on div{OPEN_NODE} vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 "
+                 "ad=1.16 as=1.16 pd=8.58 ps=8.58")
 
     # the lower input of each pair conducts when the code bit is 1, so code c picks t(64 - c)
     lines.append("")
