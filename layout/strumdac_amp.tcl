@@ -20,6 +20,9 @@ set row_m_n {
     nfet_01v8_lvt 4   1    ap_dmir sense ap_tail
     nfet_01v8_lvt 4   1    vbp tap_well ap_tail
     nfet_01v8     5   9    mode_b drive mode_b
+    nfet_01v8     1   0.15 vb_low on vss
+    nfet_01v8     1   0.5  vbn on_b vss
+    nfet_01v8     1   0.5  vddi on_b vss
 }
 set row_m_vdd {
     pfet_01v8     4   0.15 vddf1 mode_b vddi
@@ -32,6 +35,8 @@ set row_m_vdd {
     pfet_01v8_lvt 2   2    drive ar_dmir vdd
     pfet_01v8_lvt 8   2    ap_dmir ap_dmir vdd
     pfet_01v8_lvt 8   2    vbp ap_dmir vdd
+    pfet_01v8     1   0.15 vbt_high on_b vdd
+    pfet_01v8     1   0.15 drive on vdd
 }
 set row_m_tail {
     pfet_01v8_lvt 4   1    an_dmir qrep an_s1
@@ -56,10 +61,10 @@ set resistors {
     258  {top2 3 sense 2 bottom2}
     258  {top3 3 sense 2 bottom3}
     2000 {vbp 1 tap_well 3 vss}
-    1500 {vb 1 vss}
-    1500 {vdd 1 vbt}
+    1500 {vb 1 vb_low}
+    1500 {vbt_high 1 vbt}
     800  {o1 1 o2}
-    400  {vcm 1 inp}
+    400  {vtrim 1 inp}
     320  {an_tail 1 an_s1}
     320  {an_tail 1 an_s2}
     30   {comp 1 o1}
@@ -97,7 +102,7 @@ set array {
     i5 out4 out5 out6 out12 out13 out14 out15 out16 dummy
 }
 
-set ports {vcm sum out vdd vss mode mode_b}
+set ports {vcm sum out vdd vss mode mode_b on on_b vtrim vddi}
 set pitch 0.7
 
 proc ongrid {v} {return [expr {round($v * 200) / 200.0}]}
@@ -437,7 +442,8 @@ foreach band $capacitors {
 }
 set cap_top $y
 
-# risers: met3 at the right, one per net that leaves its channel
+# risers: met3 at the right, one per net that leaves its channel, at 0.8 um so that the
+# power-down nets fit within the area row
 set reach [dict create]
 dict for {chan nets} $tracks {
     dict for {net track} $nets {dict lappend reach $net [lindex $track 0]}
@@ -448,7 +454,7 @@ set risers [dict create]
 dict for {net ys} $reach {
     if {[llength $ys] > 1 || $net in $ports} {
         dict set risers $net $x
-        set x [expr {$x + 1.0}]
+        set x [expr {$x + 0.8}]
     }
 }
 dict for {chan nets} $tracks {
