@@ -139,6 +139,62 @@ def startup_cases():
     write("startup_wrong_mode.txt", ["ramp_end 10e-6", f"expected {target}", "idd_ref 36e-6", "idd_window 50e-6 60e-6"])
 
 
+def powerdown_wave(time, edge, idd_off, irefh, irefl, out, wells):
+    """Columns of the powerdown bench: every quantity steps at the edge to its off value."""
+    after = time >= edge
+    on = {"isup": -20e-6, "irefh": -62.5e-6, "irefl": 62.5e-6, "out": 0.6, "vddi": 1.15, "vbn": 0.25,
+          "vbp": 0.9, "vsn": 0.4, "vsp": 0.8, "o1": 0.6, "o2": 0.6, "c": 0.6, "t64": 1.0, "tap": 0.6,
+          "vrefl": 0.2, "sum": 0.6, "rin8": 0.6, "rf0": 0.6}
+    off = {"isup": -idd_off, "irefh": -irefh, "irefl": irefl, "out": out, "vddi": 0.0, "vbn": 0.0,
+           "vbp": 0.0, "vsn": 0.0, "vsp": 1.2, "o1": 0.0, "o2": 0.0, "c": 0.0, "t64": 0.2, "tap": 0.2,
+           "vrefl": 0.2, "sum": 0.0, "rin8": 0.2, "rf0": 0.0}
+    off.update(wells)
+    columns = []
+    for name in on:
+        columns += [time, np.where(after, off[name], on[name])]
+    return np.column_stack(columns)
+
+
+def powerdown_cases():
+    time = np.linspace(0, 200e-6, 2001)
+    record = ["edge 2e-6", "window 150e-6 200e-6"]
+    cases = {
+        # irefh above irefl, vbp forward-biased by vddi
+        "pd_refh_worse": (50e-9, 3e-9, 1e-9, 0.004, {"vddi": 0.07, "vbp": 0.02}),
+        # irefl above irefh, vsn above the lowest tap node
+        "pd_refl_worse": (50e-9, 1e-9, 3e-9, -0.004, {"vsn": 0.28}),
+    }
+    for name, (idd, irefh, irefl, out, wells) in cases.items():
+        np.savetxt(HERE / f"{name}.dat", powerdown_wave(time, 2e-6, idd, irefh, irefl, out, wells), fmt="%.9e")
+        write(f"{name}.txt", record)
+    # the edge turns the macro on instead: off before, running after
+    swapped = powerdown_wave(time, 2e-6, 50e-9, 1e-9, 1e-9, 0.0, {})
+    swapped[:, 1::2] = swapped[::-1, 1::2]
+    np.savetxt(HERE / "pd_swapped.dat", swapped, fmt="%.9e")
+    write("pd_swapped.txt", record)
+    write("pd_no_wave.txt", record)
+    np.savetxt(HERE / "pd_short.dat", powerdown_wave(time, 2e-6, 50e-9, 1e-9, 1e-9, 0.0, {})[:, :-2], fmt="%.9e")
+    write("pd_short.txt", record)
+
+
+def wake_cases():
+    time = np.linspace(0, 50e-6, 5001)
+    target = 0.2 + 63 * LSB
+    for name, tau in (("wake_fast", 1e-6), ("wake_slow", 2e-6)):
+        volts = np.where(time < 2e-6, 0.0, target * (1 - np.exp(-(time - 2e-6) / tau)))
+        np.savetxt(HERE / f"{name}.dat", np.column_stack([time, volts]), fmt="%.9e")
+        write(f"{name}.txt", ["edge 2e-6", f"expected {target}"])
+    # still rising at the end of the run
+    drifting = np.where(time < 2e-6, 0.0, target * (time - 2e-6) / 60e-6)
+    np.savetxt(HERE / "wake_drifting.dat", np.column_stack([time, drifting]), fmt="%.9e")
+    write("wake_drifting.txt", ["edge 2e-6", f"expected {target}"])
+    # on before the edge, so the edge is the wrong one
+    running = np.full_like(time, target)
+    np.savetxt(HERE / "wake_running.dat", np.column_stack([time, running]), fmt="%.9e")
+    write("wake_running.txt", ["edge 2e-6", f"expected {target}"])
+    write("wake_garbled.txt", ["edge 2e-6x", f"expected {target}"])
+
+
 def selector_cases():
     taps = [1.0 - c * LSB for c in range(64)]
     bump = [5e3 + 2e3 * np.exp(-((v - 0.75) / 0.1) ** 2) for v in taps]
@@ -240,5 +296,7 @@ if __name__ == "__main__":
     glitch_cases()
     startup_cases()
     selector_cases()
+    powerdown_cases()
+    wake_cases()
     logic_cases()
     flow_cases()
