@@ -560,24 +560,93 @@ removes each mode's offset with its own code in either case.
 Power-down
 ----------
 
-en low (on = 0 from the register) turns the macro off. The switches are:
+en low (on = 0 and on_b = vdd from the register, the reset state) turns the macro off. Every
+power-down gate is driven from on or on_b, so no gate floats while off.
 
-* the pass device's gate pulled to vdd by a pfet, so vddi falls to vss through its divider
-  and every unit cell stops;
-* the resistor-fed bias (the pfet diode's resistor and the nmos diode's resistor) opened, so
-  no loop amplifier has a tail;
-* vbn pulled to vss by an nfet; vbp follows vddi down through AP's divider, so neither well
-  is forward-biased;
-* the gain path opened at the sum end of Rin, with a like switch at the sum end of Rf, so
-  their resistance adds to both alike and does not move with the code;
-* the string opened between the vrefh pin and t64, with a switch wide enough that its share
-  of the end-point LSB stays under 0.5 %;
-* the selector's well divider opened between vsn and vsp, so vsn rests at vss and vsp at vdd;
-* the trim string opened at both ends;
-* out pulled to vss through an nfet of under 100 kOhm.
+.. list-table::
+   :header-rows: 1
 
-Every power-down gate is driven from the register's on and on_b lines, so no gate floats
-while off, and each switch's state at reset (en = 0) is the off state.
+   * - block
+     - device
+     - size (W / L, um)
+     - while off
+   * - strumdac_bias
+     - pfet_01v8 from the pass gate (drive) to vdd
+     - 1 / 0.15
+     - the pass device is off and vddi falls
+   * - strumdac_bias
+     - nfet_01v8 from vddi to vss
+     - 1 / 0.5
+     - vddi at vss although the pass device leaks 0.23 uA at the fast corner
+   * - strumdac_bias
+     - nfet_01v8 in series with XRB, pfet_01v8 in series with XRBN
+     - 1 / 0.15 each
+     - no tail current in AN, AP or AR
+   * - strumdac_bias
+     - nfet_01v8 from vbn to vss
+     - 1 / 0.5
+     - vbn at vss
+   * - strumdac_gain
+     - nfet_01v8_lvt and pfet_01v8_lvt at the sum end of Rin (node rin8) and of Rf (node rf0)
+     - 4 / 0.15 and 16 / 0.35 each
+     - gain path open
+   * - strumdac_gain
+     - nfet_01v8 from sum to vss, and from out to vss
+     - 0.42 / 1 each
+     - the OTA's inputs on sum at vss, out at vss (under 25 kOhm at the slow corner)
+   * - strumdac_string
+     - 48 pfet_01v8_lvt of 20 um between the vrefh pin and t64
+     - 960 / 0.35
+     - string open at the top
+   * - strumdac_selector
+     - nfet_01v8_lvt in the well divider, one segment above vsn
+     - 4 / 0.15
+     - vsn at vss and vsp at vdd through their own segments
+
+vbp follows vddi down through AP's divider and stays above it, so no PMOS well is forward-biased.
+The feedforward device XMFF has its gate at vdd while off and its source and drain on mode_b, so it
+carries no current in either mode.
+
+Each PMOS of the gain-path gates sits in a well of its own tied to its far end (rin8, rf0). With
+both wells on vdd, the two gates' resistance differed with the sign of the signal current, which
+moved the gain by 0.95 % between codes 0 and 63 at the slow corner. With the wells on their own
+ends the two gates differ by under 0.2 kOhm and the gain moves by 0.08 %. sum is held at vss while
+off, so that neither well is forward-biased by the tap, which rests at vrefl.
+
+Only a PMOS passes vrefh at 1 V with its gate at vss. Its drop shortens every tap step, by 0.087 %
+at the slow corner, and the selector's code-0 input is t64 below it. The transfer bench prints the
+switches' share of the end-point LSB from the DC drops across the string switch and the two
+gain-path gates at codes 0 and 63 (row pd_switch_share). The offset trim's string is opened at
+both ends by its own block.
+
+Results on the schematic, from transients after the edge of on (rows pd_current_typical,
+pd_current_fast, pd_reference_current, pd_out, pd_wells, wake_fast and wake_lp):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - vdd current, nA
+     - reference current, nA
+     - wake, fast mode, us
+     - wake, low-power mode, us
+   * - typical
+     - 1.96
+     - 0.82
+     - 5.1
+     - 4.7
+   * - slow
+     - 0.53
+     - 0.32
+     - 7.4
+     - 11.2
+   * - fast
+     - 230.5
+     - 6.7
+     - 2.9
+     - 2.6
+
+The reference current at the fast corner is the string switch's leakage.
 
 Drawn core
 ----------
@@ -602,12 +671,11 @@ extraction can move) before the macro's benches simulate its extraction.
      - tap INL over 40 samples at the slow corner, 0.1 LSB
    * - strumdac_selector
      - one band a tree level, NMOS in one p-well at vsn in deep n-well, PMOS in one n-well at
-       vsp, the well divider beside them with room for its power-down switch
+       vsp, the well divider beside them with its power-down switch above the open jumper
      - selector_share at the three corners, 0.15 LSB
    * - strumdac_gain
-     - Rin and Rf segments alternating with a dummy at each end, trim units and the mode
-       switch with its dummies at the sum end, room for the power-down switches and the
-       offset trim, Cf over the bars
+     - Rin and Rf segments alternating with a dummy at each end, trim units, the mode
+       switch with its dummies and the power-down gates at the sum end, Cf over the bars
      - capacitance at sum, Cf excluded, 0.33 pF
 
 The selector's fingers are merged into one instance a leaf in the netlist that the benches

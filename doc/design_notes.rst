@@ -397,3 +397,37 @@ run). The operating points now skip the plain Newton attempt that failed at ever
 20 ns step in place of 5 ns (peaks within 0.4 mV at the fast corner). The run now takes 26.8
 minutes and 192.3 CPU-minutes.
 
+
+Rail held up by the pass device's leakage
+-----------------------------------------
+
+With the pass gate pulled to vdd, the pass device still leaked 0.22 uA at the fast corner, which
+held vddi 86 to 89 mV above vbp through the rail divider while off (powerdown bench, schematic).
+An nfet_01v8 of 1 / 0.5 um now takes vddi to vss while off, and the PMOS wells are reverse-biased
+by 8 mV at that corner.
+
+Gain-path gates with their wells on vdd
+---------------------------------------
+
+The first power-down gates at the sum ends of Rin and Rf (lvt TGs of 4 and 8 um, PMOS wells on
+vdd) moved code 0 by -0.49 LSB in low-power mode and -0.60 LSB in fast mode at the slow corner
+(transfer bench, schematic). At 0.6 V with 0 C and slow process both devices are near threshold,
+and the two gates' resistance depends on their common-mode level, which differs by the drop across
+them with the sign of the signal current (31 kOhm at -40 mV and 21 kOhm at +40 mV for one gate).
+Doubling the gates left 0.95 % of gain movement between codes 0 and 63. Each PMOS now has a well
+tied to its far end, which removes the body effect, and the movement is 0.08 %.
+
+Floating sum while off
+----------------------
+
+With both gain-path gates open, sum floated and was kicked below the tap by Cf when out fell, so the
+well of the Rin gate was forward-biased by 0.20 to 0.26 V at code 63 (powerdown bench, schematic,
+with the wells then on sum). sum is now held at vss by an nfet_01v8 of 0.42 / 1 um, and the wells
+moved to rin8 and rf0.
+
+Planted fault on the Rf gate
+----------------------------
+
+The Rin gate alone opens the only path from the references to out, so a missing Rf gate draws no
+reference current while off, and the powerdown bench cannot see it. The fault rf_switch_missing
+is judged by gain_error instead, since Rf then lacks the few kOhm that Rin keeps.
