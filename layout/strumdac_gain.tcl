@@ -1,16 +1,17 @@
 # unit lengths are read from the schematic, so a retuned trim unit is drawn as simulated
 set netlist spice/strumdac_gain.spice
-# mode switch and its charge dummies: generator, w, l, drain, gate, source
+# mode switch and its charge dummies, then out's power-down pull-down: generator, w, l, drain, gate, source
 set switch_n {
     nfet_01v8_lvt 8 0.5 rp mode sum
     nfet_01v8_lvt 8 0.5 sum mode_b sum
+    nfet_01v8 0.42 1 out on_b vss
 }
 set switch_p {
     pfet_01v8_lvt 8 0.35 rp mode_b sum
     pfet_01v8_lvt 8 0.35 sum mode sum
 }
 set widest 4.0
-set ports {tap sum out mode mode_b vdd vss}
+set ports {tap sum out mode mode_b on_b vdd vss}
 set pitch 0.7
 set spare 12.0
 
@@ -309,7 +310,7 @@ foreach {xt yt} $joints {
 rect metal1 [lindex $joints 0] $roof [expr {$x_rt + 0.115}] [expr {$roof + 0.25}]
 stub c rt $x_rt [expr {$roof + 0.25}]
 
-# mode switch: nmos on the substrate, pmos in an n-well on vdd
+# switches: nmos on the substrate, pmos in an n-well on vdd
 set base [expr {$channel_top + 1.2}]
 set x [expr {$x_rt + 1.5}]
 set tallest 0
