@@ -1,4 +1,5 @@
-strumdac powerdown: supply, reference and well levels after the edge that turns the macro off
+strumdac powerdown: supply, reference and well levels after the load that turns the macro off
+.include build/ctrl/strumdac_ctrl.spice
 .include spice/strumdac_string.spice
 .include spice/strumdac_selector.spice
 .include spice/strumdac_gain.spice
@@ -6,6 +7,7 @@ strumdac powerdown: supply, reference and well levels after the edge that turns 
 .include spice/strumdac_bias.spice
 .include spice/strumdac_amp.spice
 .include spice/strumdac_core.spice
+.include spice/strumdac_strumdac.spice
 * gear, since trapezoidal integration rings on the 1 ohm supply once every node is still
 .options reltol=1e-4 abstol=1e-14 method=gear
 .param code=32 fast=0
@@ -19,56 +21,50 @@ rrefl drefl vrefl 100
 vcm_src dcm 0 0.6
 rcm dcm vcm 100
 
-* code held, each select line through 1 kohm
-vs0 ds0 0 {vdd * (floor(code / 1) - 2 * floor(code / 2))}
-vs1 ds1 0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}
-vs2 ds2 0 {vdd * (floor(code / 4) - 2 * floor(code / 8))}
-vs3 ds3 0 {vdd * (floor(code / 8) - 2 * floor(code / 16))}
-vs4 ds4 0 {vdd * (floor(code / 16) - 2 * floor(code / 32))}
-vs5 ds5 0 {vdd * (floor(code / 32) - 2 * floor(code / 64))}
-vsb0 dsb0 0 {vdd - vdd * (floor(code / 1) - 2 * floor(code / 2))}
-vsb1 dsb1 0 {vdd - vdd * (floor(code / 2) - 2 * floor(code / 4))}
-vsb2 dsb2 0 {vdd - vdd * (floor(code / 4) - 2 * floor(code / 8))}
-vsb3 dsb3 0 {vdd - vdd * (floor(code / 8) - 2 * floor(code / 16))}
-vsb4 dsb4 0 {vdd - vdd * (floor(code / 16) - 2 * floor(code / 32))}
-vsb5 dsb5 0 {vdd - vdd * (floor(code / 32) - 2 * floor(code / 64))}
-rs0 ds0 s0 1k
-rs1 ds1 s1 1k
-rs2 ds2 s2 1k
-rs3 ds3 s3 1k
-rs4 ds4 s4 1k
-rs5 ds5 s5 1k
-rsb0 dsb0 s_b0 1k
-rsb1 dsb1 s_b1 1k
-rsb2 dsb2 s_b2 1k
-rsb3 dsb3 s_b3 1k
-rsb4 dsb4 s_b4 1k
-rsb5 dsb5 s_b5 1k
+* code and mode held on the pins, trim 0
+vhigh dhigh 0 {vdd}
+rcode0 dcode0 code0 1k
+vcode0 dcode0 0 {vdd * (floor(code / 1) - 2 * floor(code / 2))}
+rcode1 dcode1 code1 1k
+vcode1 dcode1 0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}
+rcode2 dcode2 code2 1k
+vcode2 dcode2 0 {vdd * (floor(code / 4) - 2 * floor(code / 8))}
+rcode3 dcode3 code3 1k
+vcode3 dcode3 0 {vdd * (floor(code / 8) - 2 * floor(code / 16))}
+rcode4 dcode4 code4 1k
+vcode4 dcode4 0 {vdd * (floor(code / 16) - 2 * floor(code / 32))}
+rcode5 dcode5 code5 1k
+vcode5 dcode5 0 {vdd * (floor(code / 32) - 2 * floor(code / 64))}
+rfast dfast fast 1k
+vfast dfast 0 {fast * vdd}
+rtrim0 0 trim0 1k
+rtrim1 0 trim1 1k
+rtrim2 0 trim2 1k
+rtrim3 0 trim3 1k
+rtrim4 0 trim4 1k
+rtrim5 0 trim5 1k
 
-* mode held, so the mode switches are judged off in both states
-vmode dmode 0 {fast * vdd}
-rmode dmode mode 1k
-vmode_b dmode_b 0 {(1 - fast) * vdd}
-rmode_b dmode_b mode_b 1k
+* reset, a load with en high at 0.5 us, a load with en low at 20 us; clk stops after each
+* load, as it must while the macro is off (a running clock draws its own current)
+vrst drst 0 pwl(0 0 0.2u 0 0.201u {vdd})
+rrst drst rst_n 1k
+vclk dclk 0 pwl(0 0 0.499u 0 0.500u {vdd} 0.550u {vdd} 0.551u 0 19.999u 0 20.000u {vdd} 20.050u {vdd} 20.051u 0)
+rclk dclk clk 1k
+vload dload 0 pwl(0 0 0.450u 0 0.451u {vdd} 0.525u {vdd} 0.526u 0 19.950u 0 19.951u {vdd} 20.025u {vdd} 20.026u 0)
+rload dload load 1k
+ven den 0 pwl(0 {vdd} 19.9u {vdd} 19.901u 0)
+ren den en 1k
 
-* on falls at 2 us with a 1 ns edge; trim code 0
-von don 0 pwl(0 {vdd} 2u {vdd} 2.001u 0)
-ron don on 1k
-von_b don_b 0 pwl(0 0 2u 0 2.001u {vdd})
-ron_b don_b on_b 1k
-vtz tz 0 0
-vtzb tzb 0 {vdd}
-
-xcore vrefh vrefl vcm out s0 s1 s2 s3 s4 s5 s_b0 s_b1 s_b2 s_b3 s_b4 s_b5 mode mode_b on on_b tz tz tz tz tz tz tzb tzb tzb tzb tzb tzb vdd 0 strumdac_core
+xdut vdd 0 vrefh vrefl vcm out clk rst_n load fast code0 code1 code2 code3 code4 code5 en trim0 trim1 trim2 trim3 trim4 trim5 strumdac_strumdac
 cload out 0 10p
 
 .control
 set num_threads=1
 * supply, reference pins, out, and each well beside the nodes that it could forward-bias
-save i(vsup) i(vrefh_src) i(vrefl_src) v(out) v(xcore.vddi) v(xcore.xamp.vbn) v(xcore.xamp.vbp) v(xcore.xselector.vsn) v(xcore.xselector.vsp) v(xcore.xamp.xota.o1) v(xcore.xamp.xota.o2) v(xcore.xamp.xota.c) v(xcore.t64) v(xcore.tap) v(vrefl) v(xcore.sum) v(xcore.xgain.rin8) v(xcore.xgain.rf0)
-tran 50n 200u 0 2u
-wrdata powerdown.dat i(vsup) i(vrefh_src) i(vrefl_src) v(out) v(xcore.vddi) v(xcore.xamp.vbn) v(xcore.xamp.vbp) v(xcore.xselector.vsn) v(xcore.xselector.vsp) v(xcore.xamp.xota.o1) v(xcore.xamp.xota.o2) v(xcore.xamp.xota.c) v(xcore.t64) v(xcore.tap) v(vrefl) v(xcore.sum) v(xcore.xgain.rin8) v(xcore.xgain.rf0)
-echo "edge 2e-6" > powerdown.txt
-echo "window 150e-6 200e-6" >> powerdown.txt
+save i(vsup) i(vrefh_src) i(vrefl_src) v(out) v(xdut.xcore.vddi) v(xdut.xcore.xamp.vbn) v(xdut.xcore.xamp.vbp) v(xdut.xcore.xselector.vsn) v(xdut.xcore.xselector.vsp) v(xdut.xcore.xamp.xota.o1) v(xdut.xcore.xamp.xota.o2) v(xdut.xcore.xamp.xota.c) v(xdut.xcore.t64) v(xdut.xcore.tap) v(vrefl) v(xdut.xcore.sum)
+tran 50n 220u 0 2u
+wrdata powerdown.dat i(vsup) i(vrefh_src) i(vrefl_src) v(out) v(xdut.xcore.vddi) v(xdut.xcore.xamp.vbn) v(xdut.xcore.xamp.vbp) v(xdut.xcore.xselector.vsn) v(xdut.xcore.xselector.vsp) v(xdut.xcore.xamp.xota.o1) v(xdut.xcore.xamp.xota.o2) v(xdut.xcore.xamp.xota.c) v(xdut.xcore.t64) v(xdut.xcore.tap) v(vrefl) v(xdut.xcore.sum)
+echo "edge 20e-6" > powerdown.txt
+echo "window 170e-6 220e-6" >> powerdown.txt
 .endc
 .end

@@ -15,7 +15,7 @@ set divider_length 106.4
 set divider_taps {vss 0 vsn 3 vsp 7 vdd 11}
 
 set column {vss vsn vsp vdd on}
-set selects {s0 s1 s2 s3 s4 s5 s_b0 s_b1 s_b2 s_b3 s_b4 s_b5}
+set selects {s0 s1 s2 s3 s4 s5 s_b0 s_b1 s_b2 s_b3 s_b4 s_b5 root_p root_p_b}
 set ports {}
 for {set k 1} {$k <= 64} {incr k} {lappend ports t$k}
 lappend ports tap {*}$selects on vdd vss
@@ -222,6 +222,9 @@ foreach region {n p} {
             set role [expr {($i / $c) % 2}]
             set input [expr {2 * $branch + $role}]
             set gate [expr {($role == ($region eq "n" ? 0 : 1)) ? "s$band" : "s_b$band"}]
+            set line [string match s_b* $gate]
+            # the root's pmos take their own lines, so that en can open both halves
+            if {$band == $levels - 1 && $region eq "p"} {set gate [expr {$role == 0 ? "root_p" : "root_p_b"}]}
             set xc [expr {$x0 + ($i + 0.5) * $pitch}]
             place [dict get $dev gen] [dict get $dev params] $xc [expr {$y_d - [dict get $dev dy1]}]
             set strips [dict get $dev strips]
@@ -251,7 +254,7 @@ foreach region {n p} {
             set xs [expr {$xc + [lindex $strips 0]}]
             rect metal1 [expr {$xs - 0.16}] $pad_low [expr {$xc + [dict get $dev pad_right]}] $bar_top
             via via1 $xs [expr {$bar_top - 0.16}] 0.32
-            set ys [lindex $y_sel [string match s_b* $gate]]
+            set ys [lindex $y_sel $line]
             rect metal2 [expr {$xs - 0.16}] [expr {$bar_top - 0.32}] [expr {$xs + 0.16}] $ys
             via via2 $xs $ys 0.4
             set key $region,$band,$gate

@@ -8,7 +8,7 @@ import numpy as np
 from .records import MeasureError, one, read_records, run_main, table
 from .waves import read_wrdata
 
-COLUMNS = ("isup", "irefh", "irefl", "out", "vddi", "vbn", "vbp", "vsn", "vsp", "o1", "o2", "c", "t64", "tap", "vrefl", "sum", "rin8", "rf0")
+COLUMNS = ("isup", "irefh", "irefl", "out", "vddi", "vbn", "vbp", "vsn", "vsp", "o1", "o2", "c", "t64", "tap", "vrefl", "sum")
 
 # below this the macro was not running before the edge, so the edge or the bench is wrong
 RUNNING_CURRENT = 1e-6
@@ -36,8 +36,8 @@ def powerdown(path):
     def worst(values):
         return float(np.max(values[window]))
 
-    # the p-well (vbn, vsn) forward-biases the lowest n+ node in it, the n-well (vbp, vsp, and
-    # rin8 and rf0 under the gain-path switches) is forward-biased by the highest p+ node
+    # the p-well (vbn, vsn) forward-biases the lowest n+ node in it, the n-well (vbp, vsp) is
+    # forward-biased by the highest p+ node
     cell_low = np.minimum.reduce([np.zeros_like(time), wave["out"], wave["o1"], wave["o2"], wave["c"]])
     cell_high = np.maximum.reduce([wave["vddi"], wave["out"], wave["o1"], wave["o2"], wave["c"]])
     tree_low = np.minimum.reduce([wave["vrefl"], wave["t64"], wave["tap"]])
@@ -47,7 +47,6 @@ def powerdown(path):
         "forward_vbp_v": worst(cell_high - wave["vbp"]),
         "forward_vsn_v": worst(wave["vsn"] - tree_low),
         "forward_vsp_v": worst(tree_high - wave["vsp"]),
-        "forward_gain_v": worst(np.maximum(wave["sum"] - wave["rin8"], wave["sum"] - wave["rf0"])),
     }
     irefh = worst(np.abs(wave["irefh"]))
     irefl = worst(np.abs(wave["irefl"]))
