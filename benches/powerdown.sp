@@ -10,7 +10,7 @@ strumdac powerdown: supply, reference and well levels after the load that turns 
 .include spice/strumdac_strumdac.spice
 * gear, since trapezoidal integration rings on the 1 ohm supply once every node is still
 .options reltol=1e-4 abstol=1e-14 method=gear
-.param code=32 fast=0
+.param code=32 fast=1
 
 vsup vsup 0 {vdd}
 rsup vsup vdd 1
@@ -44,15 +44,15 @@ rtrim3 0 trim3 1k
 rtrim4 0 trim4 1k
 rtrim5 0 trim5 1k
 
-* reset, a load with en high at 0.5 us, a load with en low at 20 us; clk stops after each
+* reset, a load with en high at 0.5 us, a load with en low at 12 us; clk stops after each
 * load, as it must while the macro is off (a running clock draws its own current)
 vrst drst 0 pwl(0 0 0.2u 0 0.201u {vdd})
 rrst drst rst_n 1k
-vclk dclk 0 pwl(0 0 0.499u 0 0.500u {vdd} 0.550u {vdd} 0.551u 0 19.999u 0 20.000u {vdd} 20.050u {vdd} 20.051u 0)
+vclk dclk 0 pwl(0 0 0.499u 0 0.500u {vdd} 0.550u {vdd} 0.551u 0 11.999u 0 12.000u {vdd} 12.050u {vdd} 12.051u 0)
 rclk dclk clk 1k
-vload dload 0 pwl(0 0 0.450u 0 0.451u {vdd} 0.525u {vdd} 0.526u 0 19.950u 0 19.951u {vdd} 20.025u {vdd} 20.026u 0)
+vload dload 0 pwl(0 0 0.450u 0 0.451u {vdd} 0.525u {vdd} 0.526u 0 11.950u 0 11.951u {vdd} 12.025u {vdd} 12.026u 0)
 rload dload load 1k
-ven den 0 pwl(0 {vdd} 19.9u {vdd} 19.901u 0)
+ven den 0 pwl(0 {vdd} 11.9u {vdd} 11.901u 0)
 ren den en 1k
 
 xdut vdd 0 vrefh vrefl vcm out clk rst_n load fast code0 code1 code2 code3 code4 code5 en trim0 trim1 trim2 trim3 trim4 trim5 strumdac_strumdac
@@ -62,9 +62,9 @@ cload out 0 10p
 set num_threads=1
 * supply, reference pins, out, and each well beside the nodes that it could forward-bias
 save i(vsup) i(vrefh_src) i(vrefl_src) v(out) v(xdut.xcore.vddi) v(xdut.xcore.xamp.vbn) v(xdut.xcore.xamp.vbp) v(xdut.xcore.xselector.vsn) v(xdut.xcore.xselector.vsp) v(xdut.xcore.xamp.xota.o1) v(xdut.xcore.xamp.xota.o2) v(xdut.xcore.xamp.xota.c) v(xdut.xcore.t64) v(xdut.xcore.tap) v(vrefl) v(xdut.xcore.sum)
-tran 50n 220u 0 2u
+tran 50n 212u 0 2u
 wrdata powerdown.dat i(vsup) i(vrefh_src) i(vrefl_src) v(out) v(xdut.xcore.vddi) v(xdut.xcore.xamp.vbn) v(xdut.xcore.xamp.vbp) v(xdut.xcore.xselector.vsn) v(xdut.xcore.xselector.vsp) v(xdut.xcore.xamp.xota.o1) v(xdut.xcore.xamp.xota.o2) v(xdut.xcore.xamp.xota.c) v(xdut.xcore.t64) v(xdut.xcore.tap) v(vrefl) v(xdut.xcore.sum)
-echo "edge 20e-6" > powerdown.txt
-echo "window 170e-6 220e-6" >> powerdown.txt
+echo "edge 12e-6" > powerdown.txt
+echo "window 162e-6 212e-6" >> powerdown.txt
 .endc
 .end
