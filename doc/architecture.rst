@@ -368,12 +368,20 @@ frequency, stays where the settling rows were met.
 Control logic
 -------------
 
-strumdac_ctrl holds the code and the mode in seven flip-flops with asynchronous reset. They
-are clocked through a dlclkp_1 clock gate enabled by load, so that code and fast are taken
-together on a rising clk edge while load is high and the registers see no clock edge while
-load is low. The gate's latch holds load while clk is high, so load must meet setup to the
-rising edge only. Kit cells drive the outputs: buf_8 and inv_8 for the selector lines, buf_2
-and inv_2 for the amplifier's mode switches.
+strumdac_ctrl holds the code, the mode, the enable and the trim code in fourteen flip-flops
+with asynchronous reset. They are clocked through a dlclkp_1 clock gate enabled by load, so
+that code, fast, en and trim are taken together on a rising clk edge while load is high and
+the registers see no clock edge while load is low. The gate's latch holds load while clk is
+high, so load must meet setup to the rising edge only. Kit cells drive the outputs: buf_8 and
+inv_8 for the selector lines, buf_2 and inv_2 for the amplifier's mode switches, buf_4 and
+inv_4 for the power-down lines and buf_1 and inv_1 for the trim lines.
+
+Since one load takes all four inputs, the trim code of each mode is loaded with that mode,
+and a load that changes the mode must carry that mode's trim code. Reset clears en, so the
+macro comes out of reset powered down and drives out only after a load with en = 1. The
+power-down lines reach about twenty switch gates across the core and change only when en is
+loaded, so edges of a few nanoseconds are enough. Each trim line drives a few gates of the
+two 8-to-1 trim trees.
 
 .. list-table::
    :header-rows: 1
@@ -390,16 +398,25 @@ and inv_2 for the amplifier's mode switches.
      - 1
      - 0 (low-power mode)
      - mode, mode_b
+   * - en_q
+     - 1
+     - 0 (powered down)
+     - on, on_b
+   * - trim_q
+     - 6
+     - 0
+     - tr[5:0], tr_b[5:0]
 
 rst_n must rise while load is low. The gate then holds the register clock still, so the
 release of reset is not timed.
 
 The testbench runs in Icarus on the RTL and on the Yosys netlist, both with the kit's
-functional cell models. It resets the logic with every input active, loads every code in
-each mode on consecutive edges, changes code and fast with load low, loads on single and
-alternate edges, raises load for less than a period between two rising edges, changes the
-mode with the code held, and resets in the middle of a cycle. After every cycle it compares
-each output and the number of gated clock edges with its own expectation. A reset test
+functional cell models. It resets the logic with every input active, loads every code and
+every trim code in each mode on consecutive edges with en toggling, changes every input with
+load low, loads on single and alternate edges, raises load for less than a period between
+two rising edges, changes the mode and then en with the other inputs held, and resets in the
+middle of a cycle. After every cycle it compares each output (on, on_b, tr and tr_b
+included) and the number of gated clock edges with its own expectation. A reset test
 starts with every input unknown and counts the output bits that are still unknown once
 rst_n is low, while the clock runs with load low.
 
@@ -570,28 +587,68 @@ removes each mode's offset with its own code in either case.
 Power-down
 ----------
 
-en low (on = 0 from the register) turns the macro off. The switches are:
+en low (on = 0 and on_b = vdd from the register, the reset state) turns the macro off. Every
+power-down gate is driven from on, on_b or the selector's root lines, so no gate floats while
+off.
 
-* the pass device's gate pulled to vdd by a pfet, and vddi clamped to vss by an nfet, since
-  the pass device leaks about 0.2 uA at the fast corner, which would hold vddi near 0.5 V
-  through its 2.3 MOhm divider;
-* the resistor-fed bias (the pfet diode's resistor and the nmos diode's resistor) opened, so
-  no loop amplifier has a tail;
-* vbn pulled to vss by an nfet; vbp follows vddi down through AP's divider, so neither well
-  is forward-biased;
-* the selector's root level opened: the register gates its two select lines and their
-  complements with on, so both halves of the tree are off and Rin floats. Rf stays
-  connected, so sum rests at out's level and no gate of the OTA floats;
-* the string opened at its vrefl end by an nfet_01v8_lvt wide enough that its share of the
-  end-point LSB stays under 0.5 % (the string is 12.8 kOhm, so a few tens of Ohm), so that the
-  string floats at vrefh. Code 0 still takes t64 straight from the vrefh pin, so the switch
-  moves only the end-point gain, by the same share at every code;
-* the selector's well divider opened between vsn and vsp, so vsn rests at vss and vsp at vdd;
-* the trim string opened at both ends;
-* out pulled to vss through an nfet of under 100 kOhm.
+.. list-table::
+   :header-rows: 1
 
-Every power-down gate is driven from the register's on and on_b lines, so no gate floats
-while off, and each switch's state at reset (en = 0) is the off state.
+   * - block
+     - device
+     - size (W / L, um)
+     - while off
+   * - strumdac_bias
+     - pfet_01v8 from the pass gate (drive) to vdd
+     - 1 / 0.15
+     - the pass device is off and vddi falls
+   * - strumdac_bias
+     - nfet_01v8 from vddi to vss
+     - 1 / 0.5
+     - vddi at vss although the pass device leaks 0.23 uA at the fast corner
+   * - strumdac_bias
+     - nfet_01v8 in series with XRB, pfet_01v8 in series with XRBN
+     - 1 / 0.15 each
+     - no tail current in AN, AP or AR
+   * - strumdac_bias
+     - nfet_01v8 from vbn to vss
+     - 1 / 0.5
+     - vbn at vss
+   * - strumdac_selector
+     - the root level's transmission gates, driven by s[5], s_b[5], root_p and root_p_b
+     - as the tree
+     - both halves of the root open, so Rin floats
+   * - strumdac_gain
+     - nfet_01v8 from out to vss
+     - 0.42 / 1
+     - out at vss (under 25 kOhm at the slow corner); sum follows it through Rf
+   * - strumdac_string
+     - 48 pfet_01v8_lvt of 20 um between the vrefh pin and t64
+     - 960 / 0.35
+     - string open at the top
+   * - strumdac_selector
+     - nfet_01v8_lvt in the well divider, one segment above vsn
+     - 4 / 0.15
+     - vsn at vss and vsp at vdd through their own segments
+   * - strumdac_trim
+     - pfet_01v8_lvt at the top of the trim string, nfet_01v8 at its bottom
+     - see Offset trim
+     - the trim string floats at vcm
+
+The register gates the root level of the selector with en: s[5] and s_b[5] are both low while
+off, and the root's PMOS take root_p and root_p_b, both high while off, so neither half of the
+tree conducts. Rin then floats behind the root, and the gain path needs no switch at sum, where
+a gate's mismatch would enter Rf / Rin and its capacitance C(sum). sum rests at out's level
+through Rf, so no gate of the OTA floats.
+
+vbp follows vddi down through AP's divider and stays above it, so no PMOS well is forward-biased.
+The feedforward device XMFF has its gate at vdd while off and its source and drain on mode_b, so it
+carries no current in either mode.
+
+Only a PMOS passes vrefh at 1 V with its gate at vss. Its drop shortens every tap step, by 0.087 %
+at the slow corner, and the selector's code-0 input is t64 below it. The transfer bench prints the
+switch's share of the end-point LSB from the DC drop across it at codes 0 and 63 (row
+pd_switch_share).
 
 Drawn core
 ----------
@@ -616,12 +673,11 @@ extraction can move) before the macro's benches simulate its extraction.
      - tap INL over 40 samples at the slow corner, 0.1 LSB
    * - strumdac_selector
      - one band a tree level, NMOS in one p-well at vsn in deep n-well, PMOS in one n-well at
-       vsp, the well divider beside them with room for its power-down switch
+       vsp, the well divider beside them with its power-down switch above the open jumper
      - selector_share at the three corners, 0.15 LSB
    * - strumdac_gain
-     - Rin and Rf segments alternating with a dummy at each end, trim units and the mode
-       switch with its dummies at the sum end, room for the power-down switches and the
-       offset trim, Cf over the bars
+     - Rin and Rf segments alternating with a dummy at each end, trim units, the mode
+       switch with its dummies and the power-down gates at the sum end, Cf over the bars
      - capacitance at sum, Cf excluded, 0.33 pF
 
 The selector's fingers are merged into one instance a leaf in the netlist that the benches

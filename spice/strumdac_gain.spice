@@ -1,4 +1,4 @@
-.subckt strumdac_gain tap sum out mode mode_b vdd vss
+.subckt strumdac_gain tap sum out mode mode_b on_b vdd vss
 
 * rin, four 100 kohm units of two 50 kohm segments each; 400 kohm keeps the selector
 * share under a quarter lsb and the resistor pole far above the 1.5 mhz crossover
@@ -39,4 +39,8 @@ xrf4b rf7 out vss sky130_fd_pr__res_high_po_0p35 l=44.4
 * cf matches c(sum) (ota input 0.28 pf, rin end and wire 0.03 pf) to keep the feedback factor flat;
 * its top plate is on sum, so the bottom plate's capacitance to the substrate lands on out
 xcf sum out sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5
+
+* out to vss while off; 25 kohm at the slow corner, and a long gate leaks nothing into out.
+* sum follows out through rf, and rin floats behind the selector's open root
+xpo out on_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends strumdac_gain

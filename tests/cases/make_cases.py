@@ -139,6 +139,62 @@ def startup_cases():
     write("startup_wrong_mode.txt", ["ramp_end 10e-6", f"expected {target}", "idd_ref 36e-6", "idd_window 50e-6 60e-6"])
 
 
+def powerdown_wave(time, edge, idd_off, irefh, irefl, out, wells):
+    """Columns of the powerdown bench: every quantity steps at the edge to its off value."""
+    after = time >= edge
+    on = {"isup": -20e-6, "irefh": -62.5e-6, "irefl": 62.5e-6, "out": 0.6, "vddi": 1.15, "vbn": 0.25,
+          "vbp": 0.9, "vsn": 0.4, "vsp": 0.8, "o1": 0.6, "o2": 0.6, "c": 0.6, "t64": 1.0, "tap": 0.6,
+          "vrefl": 0.2, "sum": 0.6}
+    off = {"isup": -idd_off, "irefh": -irefh, "irefl": irefl, "out": out, "vddi": 0.0, "vbn": 0.0,
+           "vbp": 0.0, "vsn": 0.0, "vsp": 1.2, "o1": 0.0, "o2": 0.0, "c": 0.0, "t64": 0.2, "tap": 0.2,
+           "vrefl": 0.2, "sum": 0.0}
+    off.update(wells)
+    columns = []
+    for name in on:
+        columns += [time, np.where(after, off[name], on[name])]
+    return np.column_stack(columns)
+
+
+def powerdown_cases():
+    time = np.linspace(0, 200e-6, 2001)
+    record = ["edge 2e-6", "window 150e-6 200e-6"]
+    cases = {
+        # irefh above irefl, vbp forward-biased by vddi
+        "pd_refh_worse": (50e-9, 3e-9, 1e-9, 0.004, {"vddi": 0.07, "vbp": 0.02}),
+        # irefl above irefh, vsn above the lowest tap node
+        "pd_refl_worse": (50e-9, 1e-9, 3e-9, -0.004, {"vsn": 0.28}),
+    }
+    for name, (idd, irefh, irefl, out, wells) in cases.items():
+        np.savetxt(HERE / f"{name}.dat", powerdown_wave(time, 2e-6, idd, irefh, irefl, out, wells), fmt="%.9e")
+        write(f"{name}.txt", record)
+    # the edge turns the macro on instead: off before, running after
+    swapped = powerdown_wave(time, 2e-6, 50e-9, 1e-9, 1e-9, 0.0, {})
+    swapped[:, 1::2] = swapped[::-1, 1::2]
+    np.savetxt(HERE / "pd_swapped.dat", swapped, fmt="%.9e")
+    write("pd_swapped.txt", record)
+    write("pd_no_wave.txt", record)
+    np.savetxt(HERE / "pd_short.dat", powerdown_wave(time, 2e-6, 50e-9, 1e-9, 1e-9, 0.0, {})[:, :-2], fmt="%.9e")
+    write("pd_short.txt", record)
+
+
+def wake_cases():
+    time = np.linspace(0, 50e-6, 5001)
+    target = 0.2 + 63 * LSB
+    for name, tau in (("wake_fast", 1e-6), ("wake_slow", 2e-6)):
+        volts = np.where(time < 2e-6, 0.0, target * (1 - np.exp(-(time - 2e-6) / tau)))
+        np.savetxt(HERE / f"{name}.dat", np.column_stack([time, volts]), fmt="%.9e")
+        write(f"{name}.txt", ["edge 2e-6", f"expected {target}"])
+    # still rising at the end of the run
+    drifting = np.where(time < 2e-6, 0.0, target * (time - 2e-6) / 60e-6)
+    np.savetxt(HERE / "wake_drifting.dat", np.column_stack([time, drifting]), fmt="%.9e")
+    write("wake_drifting.txt", ["edge 2e-6", f"expected {target}"])
+    # on before the edge, so the edge is the wrong one
+    running = np.full_like(time, target)
+    np.savetxt(HERE / "wake_running.dat", np.column_stack([time, running]), fmt="%.9e")
+    write("wake_running.txt", ["edge 2e-6", f"expected {target}"])
+    write("wake_garbled.txt", ["edge 2e-6x", f"expected {target}"])
+
+
 def selector_cases():
     taps = [1.0 - c * LSB for c in range(64)]
     bump = [5e3 + 2e3 * np.exp(-((v - 0.75) / 0.1) ** 2) for v in taps]
@@ -170,10 +226,15 @@ def logic_cases():
 def flow_report(setup, hold, antennas=0, cells=None, last=True, extra=()):
     """A report as flow/report.tcl writes it; setup and hold map corner to worst slack."""
     libraries = {"slow": "sky130_fd_sc_hd__ss_n40C_1v28", "fast": "sky130_fd_sc_hd__ff_n40C_1v56"}
-    kept = {"load_gate": "dlclkp_1", "mode_drive": "buf_2", "mode_b_drive": "inv_2"}
-    for k in range(6):
+    kept = {"load_gate": "dlclkp_1", "mode_drive": "buf_2", "mode_b_drive": "inv_2",
+            "power_drive": "buf_4", "power_b_drive": "inv_4", "root_drive": "and2_4",
+            "root_b_drive": "and2b_4", "root_p_drive": "nand2_4", "root_p_b_drive": "nand2b_4"}
+    for k in range(5):
         kept[f"select_drive\\[{k}\\].true_drive"] = "buf_8"
         kept[f"select_drive\\[{k}\\].complement_drive"] = "inv_8"
+    for k in range(6):
+        kept[f"trim_drive\\[{k}\\].true_drive"] = "buf_1"
+        kept[f"trim_drive\\[{k}\\].complement_drive"] = "inv_1"
     kept.update(cells or {})
     lines = [f"library {corner} {name}" for corner, name in libraries.items()]
     lines += [f"cell {name} sky130_fd_sc_hd__{cell}" for name, cell in kept.items()]
@@ -183,11 +244,19 @@ def flow_report(setup, hold, antennas=0, cells=None, last=True, extra=()):
     for corner, scale in (("slow", 1.0), ("fast", 0.125)):
         lines += [f"input {corner} code {20 - 4.0 * scale:.6f} {1.5 * scale:.6f}",
                   f"input {corner} fast {20 - 3.9 * scale:.6f} {1.6 * scale:.6f}",
+                  f"input {corner} en {20 - 3.8 * scale:.6f} {1.4 * scale:.6f}",
+                  f"input {corner} trim {20 - 4.2 * scale:.6f} {1.3 * scale:.6f}",
                   f"input {corner} load {20 - 5.5 * scale:.6f} {3.7 * scale:.6f}",
                   f"output {corner} s {20 - 5.4 * scale:.6f} {4.8 * scale:.6f}",
                   f"output {corner} s_b {20 - 5.0 * scale:.6f} {4.3 * scale:.6f}",
                   f"output {corner} mode {20 - 4.9 * scale:.6f} {4.1 * scale:.6f}",
-                  f"output {corner} mode_b {20 - 4.4 * scale:.6f} {3.8 * scale:.6f}"]
+                  f"output {corner} mode_b {20 - 4.4 * scale:.6f} {3.8 * scale:.6f}",
+                  f"output {corner} on {20 - 4.6 * scale:.6f} {4.0 * scale:.6f}",
+                  f"output {corner} on_b {20 - 4.5 * scale:.6f} {3.9 * scale:.6f}",
+                  f"output {corner} tr {20 - 4.7 * scale:.6f} {4.2 * scale:.6f}",
+                  f"output {corner} tr_b {20 - 4.3 * scale:.6f} {3.6 * scale:.6f}",
+                  f"output {corner} root_p {20 - 4.8 * scale:.6f} {4.4 * scale:.6f}",
+                  f"output {corner} root_p_b {20 - 4.9 * scale:.6f} {4.5 * scale:.6f}"]
     lines += list(extra)
     return lines + (["end"] if last else [])
 
@@ -198,7 +267,7 @@ def flow_cases():
     write("flow_truncated.txt", flow_report({"slow": 4.4, "fast": 9.2}, {"slow": 1.6, "fast": 0.27}, last=False))
     write("flow_garbled.txt", flow_report({"slow": 4.4, "fast": "9.2ns"}, {"slow": 1.6, "fast": 0.27}))
     write("flow_no_output.txt", [line for line in flow_report({"slow": 4.4, "fast": 9.2}, {"slow": 1.6, "fast": 0.27})
-                                 if not line.startswith("output fast mode_b")])
+                                 if not line.startswith("output fast tr_b")])
     write("flow_resized_driver.txt", flow_report({"slow": 4.4, "fast": 9.2}, {"slow": 1.6, "fast": 0.27},
                                                  cells={"select_drive\\[3\\].true_drive": "buf_4"}))
     drc = ["violation type: Short", "    srcs: net12 net14", "    bbox = ( 20.1, 31.2 ) - ( 20.4, 31.5 ) on Layer met1",
@@ -266,5 +335,7 @@ if __name__ == "__main__":
     glitch_cases()
     startup_cases()
     selector_cases()
+    powerdown_cases()
+    wake_cases()
     logic_cases()
     flow_cases()
