@@ -32,7 +32,7 @@ vtr_b3 tr_b3 0 @VDD@
 vtr_b4 tr_b4 0 @VDD@
 vtr_b5 tr_b5 0 @VDD@
 
-xgain tap sum out mode mode_b vdd 0 strumdac_gain
+xgain tap sum out mode mode_b on_b vdd 0 strumdac_gain
 xamp vcm sum out vdd 0 mode mode_b on on_b vtrim vddi strumdac_amp
 xtrim vddi vcm vtrim trim_on trim_on_b tr0 tr1 tr2 tr3 tr4 tr5 tr_b0 tr_b1 tr_b2 tr_b3 tr_b4 tr_b5 vdd 0 strumdac_trim
 cload out 0 10p

@@ -16,14 +16,16 @@ FAILED = 999.0
 LOWEST = -32
 HIGHEST = 31
 STEPS = (16, 8, 4, 2, 1)
-BOUNDARIES = [(8 * coarse - 1, 8 * coarse) for coarse in range(-3, 4)]
+# the outer boundaries lose most to the string's own resistance, the inner ones least
+BOUNDARIES = [(-25, -24), (-9, -8), (7, 8), (23, 24)]
 COLD = 0.0
 HOT = 70.0
 HIGH_SUPPLY = 1.32
 
 FAILURE = re.compile(r"^\s*Error\b|\berror:|simulation\(s\) aborted|Timestep too small|singular matrix"
                      r"|no such vector|not available or has zero length|no such command|unknown subckt"
-                     r"|could not find|iteration limit reached", re.MULTILINE | re.IGNORECASE)
+                     r"|could not find|iteration limit reached"
+                     r"|interrupted due to error|too few parameters|too many parameters", re.MULTILINE | re.IGNORECASE)
 MARK = "@@done"
 
 
@@ -194,17 +196,19 @@ class Bench:
         return lines + (self.levels(self.code) if self.code is not None else [])
 
     def offset(self, code):
-        """Offset v(sum) - v(vcm) and the vcm pin's current at a code."""
+        """Offset v(sum) - v(vcm), the vcm pin's current and the supply current at a code."""
         self.code = code
         return self.session.values(self.levels(code) + [
-            "op", "let offset = v(sum) - v(vcm)", "let pin = i(vcm_src)",
-            "echo @@value $&offset $&pin"], 2)
+            "op", "let offset = v(sum) - v(vcm)", "let pin = i(vcm_src)", "let supply = i(vsup)",
+            "echo @@value $&offset $&pin $&supply"], 3)
 
-    def supply_current(self, trim_on):
-        vdd = self.vdd if trim_on else 0
-        return self.session.values([
-            f"alter vtrim_on dc = {vdd}", f"alter vtrim_on_b dc = {self.vdd - vdd}", "op",
+    def string_off(self):
+        """Supply current at the last code with the trim string switched off; it is switched back on."""
+        supply = self.session.values([
+            "alter vtrim_on dc = 0", f"alter vtrim_on_b dc = {self.vdd}", "op",
             "let supply = i(vsup)", "echo @@value $&supply"], 1)[0]
+        self.session.send([f"alter vtrim_on dc = {self.vdd}", "alter vtrim_on_b dc = 0"])
+        return supply
 
 
 def environment():
@@ -239,12 +243,10 @@ def measure_run(folder, header, netlist, vdd, temp, fast):
         for low, high in [(LOWEST, HIGHEST)] + BOUNDARIES:
             offset_at(low)
             offset_at(high)
-        lines = [f"offset {key} {volts:.9e} {amps:.6e}" for key, (volts, amps) in sorted(curve.items())]
+        lines = [f"offset {key} {volts:.9e} {amps:.6e}" for key, (volts, amps, _) in sorted(curve.items())]
 
-        bench.offset(0)
-        on = bench.supply_current(True)
-        off = bench.supply_current(False)
-        session.send([f"alter vtrim_on dc = {vdd}", "alter vtrim_on_b dc = 0"])
+        on = curve[bench.code][2]
+        off = bench.string_off()
         lines.append(f"supply {on:.9e} {off:.9e}")
 
         if code is not None:
