@@ -203,8 +203,13 @@ class Bench:
             "echo @@value $&offset $&pin $&supply"], 3)
 
     def string_off(self):
-        """Supply current at the last code with the trim string switched off; it is switched back on."""
-        supply = self.session.values([
+        """Supply current at code 0 with the trim string switched off; it is switched back on.
+
+        Only at code 0 does vtrim stay where it was when the string opens, so only there does the
+        difference from the string on leave the amplifier's own current out.
+        """
+        self.code = 0
+        supply = self.session.values(self.levels(0) + [
             "alter vtrim_on dc = 0", f"alter vtrim_on_b dc = {self.vdd}", "op",
             "let supply = i(vsup)", "echo @@value $&supply"], 1)[0]
         self.session.send([f"alter vtrim_on dc = {self.vdd}", "alter vtrim_on_b dc = 0"])
@@ -245,7 +250,7 @@ def measure_run(folder, header, netlist, vdd, temp, fast):
             offset_at(high)
         lines = [f"offset {key} {volts:.9e} {amps:.6e}" for key, (volts, amps, _) in sorted(curve.items())]
 
-        on = curve[bench.code][2]
+        on = curve[0][2]
         off = bench.string_off()
         lines.append(f"supply {on:.9e} {off:.9e}")
 
