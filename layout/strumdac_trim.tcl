@@ -1,7 +1,7 @@
 # devices and unit lengths are read from the schematic, so the drawing follows the netlist
 set netlist spice/strumdac_trim.spice
 set ports {vddi vcm vtrim on on_b tr0 tr1 tr2 tr3 tr4 tr5 tr_b0 tr_b1 tr_b2 tr_b3 tr_b4 tr_b5 vdd vss}
-set pitch 0.7
+set pitch 0.6
 
 proc ongrid {v} {return [expr {round($v * 200) / 200.0}]}
 
