@@ -495,75 +495,148 @@ Offset trim
 -----------
 
 The trim moves the OTA's non-inverting input. inp is fed through its 400 kOhm and 1 pF
-network from vtrim, a tap of a short resistor segment whose tap at code 0 is the vcm pin
-itself, in place of the vcm pin. An input-referred shift at inp moves out by twice as much,
-like the offset that it cancels, and the gain network is not touched.
+network from vtrim, a tap of a resistor string in strumdac_trim whose tap at code 0 is the vcm
+pin itself. An input-referred shift at inp moves out by twice as much, like the offset that it
+cancels, and the gain network is not touched. Each mode has its own 6-bit two's-complement code
+(trim[5:0]), loaded with the mode.
 
-The segment is a string of 56 equal res_high_po_0p35 units in strumdac_trim, fed from vddi
-through Rtop and returned to vss through Rbot, with about 0.3 uA. Two 8-to-1 transmission-gate
-trees pick its taps:
+The string has 56 equal res_high_po_0p35 units (Ru) between Rtop, fed from vddi, and Rbot,
+returned to vss. Rtop and Rbot are 38 and 42 segments of 20 Ru each, so
+(Rtop + 32 Ru) / (Rbot + 24 Ru) is 11 / 12, the ratio in which AR's divider sets vddi against
+vcm, and unit tap 24 sits at vcm with no current from the pin. The string is 1656 Ru in all, so
+the step is vddi / 1656, a ratio of like resistors times vcm that moves neither with the supply
+nor with process and temperature beyond the resistors' matching. Two 8-to-1 transmission-gate
+trees pick the taps:
 
-* the fine tree connects vtrim to one of 8 consecutive unit taps (units 24 to 31 above the
-  bottom of the segment), chosen by trim[2:0];
-* the coarse tree connects the vcm pin to one of 8 taps spaced 8 units apart (units 0 to 56),
-  chosen by trim[5:3] read as a signed number, so that the vcm connection moves down by 8
-  units for every step of trim[5:3].
+* the fine tree connects vtrim to one of unit taps 24 to 31, chosen by trim[2:0];
+* the coarse tree connects the vcm pin to one of taps 0, 8, ..., 56, chosen by trim[5:3] read
+  as a signed number (the tree takes tr5, tr_b4 and tr_b3 as its select lines), so that the vcm
+  connection moves down by 8 units for every step of trim[5:3].
 
-V(vtrim) - V(vcm) is then the string current times code x Ru for every two's-complement code
-from -32 to 31, and at code 0 both trees land on the same node (unit 24). The fine tree
-carries no DC current, because inp draws none. The coarse tree carries only the difference
-between the currents above and below the vcm tap. (Rtop + 32 Ru) / (Rbot + 24 Ru) is 11 / 12,
-the ratio in which AR's divider sets vddi against vcm. At other codes the vcm connection sits
-up to 32 units away from the string's own balance point, and the coarse tree then carries up
-to about 22 nA. Its resistance Rc divides each coarse step by 1 + Rc / Rth, where Rth, the
-string's resistance at the tap, is about 0.96 MOhm, so the coarse tree is built of
-pfet_01v8_lvt and nfet_01v8_lvt transmission gates of at least 30 um each, which keep the
-three gates in series under 24 kOhm at the slow corner and the step at a coarse boundary
-above 0.54 mV. The fine tree carries no current and takes 4 um gates.
+V(vtrim) - V(vcm) is then about code x vddi / 1656 for every code from -32 to 31, and at code 0
+both trees land on tap 24. The fine tree carries no DC current, because inp draws none. The
+coarse tree carries the difference between the currents above and below the vcm tap, up to
+about 22 nA at the end codes.
 
 .. list-table::
    :header-rows: 1
 
-   * - quantity
-     - design value
-   * - string current, from vddi
-     - about 0.3 uA, both modes
-   * - step, input-referred
-     - 0.7 mV = I x Ru, so Ru is about 2.3 kOhm
-   * - range
-     - -32 to +31 steps, -22.4 to +21.7 mV at the nominal step
+   * - device
+     - size
+     - reason
+   * - Ru
+     - res_high_po_0p35, 1.38 um (2.34 kOhm)
+     - 0.3 uA x Ru gives a step of 0.7 mV
    * - Rtop, Rbot
-     - about 1.76 and 1.94 MOhm of res_high_po_0p35
+     - 38 and 42 segments of 46 um (20 Ru, 46.7 kOhm each), 1.78 and 1.96 MOhm
+     - the 11 / 12 balance at code 0, and 0.3 uA from 1.15 V
+   * - fine tree
+     - nfet_01v8_lvt 4 / 0.15 and pfet_01v8_lvt 4 / 0.35, three gates in series
+     - no DC current
+   * - coarse tree
+     - nfet_01v8_lvt 36 / 0.15 and pfet_01v8_lvt 36 / 0.35, three gates in series
+     - about 6 kOhm a gate at 0.6 V, ss and 0 C, so the three stay near 18 kOhm, under 24 kOhm
+   * - top switch
+     - pfet_01v8_lvt 1 / 0.35 from vddi, gate on_b, n-well on vdd
+     - the well is never forward-biased while vddi is clamped low
+   * - bottom switch
+     - nfet_01v8 1 / 0.15 to vss, gate on
+     - about 1 kOhm against Rbot's 1.96 MOhm
 
-The step is I x Ru, about vcm x (11/12) x Ru / (Rtop + 32 Ru): a ratio of like resistors times vcm, since
-vddi follows vcm, so it moves neither with the supply nor with process and temperature
-beyond the resistors' matching. trim[5:3] and trim[2:0] are decoded by the trees' own
-wiring from the register's true and complement lines (the coarse tree takes trim5, the
-complement of trim4 and the complement of trim3). Power-down opens the string at both ends
-(a pfet_01v8_lvt to vddi, its n-well on vdd so that it is never forward-biased when vddi
-falls, and an nfet_01v8 to vss), so it then floats at vcm through the coarse tree and draws
+Power-down opens the string at both ends, so it floats at vcm through the coarse tree and draws
 nothing.
+
+Within one coarse setting the step is I x Ru, where I is the current of the part of the string
+between vtrim and the pinned vcm tap. Every coarse step moves 8 units from one part to the other,
+so that current falls by about 1 % a coarse step toward either end, and the single step across a
+coarse boundary loses the deficit of every code below it: about 0.50 mV across 23 to 24 and -25
+to -24 at typical, down to 0.43 mV at the slow corner and 0 C, where the coarse tree's resistance
+adds its share. The loss follows from pinning a tap of a string whose step is 1/800 of vddi - vcm,
+whatever the sizes. The mean step and the range are not affected, and the search keeps the better
+of the two codes at the sign change, so the residual stays within half of the local step.
+
+The search finds each mode's code per mismatch sample. It starts at code 0 and moves by the sign
+of the offset in halving steps (16, 8, 4, 2, 1), takes one more step where it stops at -31 with
+the offset still positive, so that -32 is reached, keeps the better of the two codes at the sign
+change, and prints the residual and the code. A sample whose offset does not change sign over
+the codes counts as 999 mV. The trim bench runs one ngspice session a sample and mode, so the
+sample's mismatch holds through every code. It measures the offset as the offset bench does
+(amplifier in its gain network, tap at vcm, offset = v(sum) - v(vcm)) with strumdac_trim driving
+vtrim, then the same code at 0 C, at 70 C and at 1.32 V, the offsets at codes -32 and 31 and on
+both sides of four coarse boundaries, and the supply current at code 0 with the string on and
+off. The current is taken from operating points, since the string is a resistive path. One run
+takes about 4.6 s of CPU time, and the 92 runs of the sign-off configuration about 7 CPU-minutes.
+
+Results with the amplifier and the trim block extracted (`signoff sim signoff/strumdac.toml trim`
+at each corner, 40 samples a mode at typical, the corners at 0 C and 70 C in both modes; run of
+commit ad6221e):
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - typical
+     - slow
+     - fast
+   * - trim_residual, 40 samples, both modes
+     - max 1 mV
+     - 0.340 mV
+     -
+     -
+   * - trim_drift (0 C, 70 C, 1.32 V), same samples
+     - max 2 mV
+     - 0.408 mV
+     -
+     -
+   * - trim_step, both modes, 0 and 70 C
+     - 0.5 to 0.95 mV
+     - 0.661 to 0.668 mV
+     - 0.658 to 0.661 mV
+     - 0.667 to 0.675 mV
+   * - trim_range, smaller direction
+     - min 15 mV
+     - 20.39 mV
+     - 20.43 mV
+     - 20.65 mV
+   * - trim_current
+     - max 1 uA
+     - 0.29 uA
+     - 0.27 uA
+     - 0.33 uA
+
+The untrimmed offsets of those samples lie between -5.05 and 7.33 mV in low-power mode and
+-3.53 and 4.97 mV in fast mode, and the codes found between -11 and 7. The smallest single step
+across a coarse boundary is 0.49 to 0.50 mV at typical, 0.43 mV at the slow corner and 0.51 mV
+at the fast corner, and 0.30 mV in the worst mismatch sample, where the units' own mismatch
+(about 4 % a unit) adds to the loss. The vcm pin carries up to 21 nA at typical and 26 nA at the
+fast corner at the end codes, and 2 nA at code 0.
 
 Hazards that the design answers:
 
-* The segment's current could flow through the vcm pin's source impedance. It is balanced by
-  the Rtop / Rbot ratio, and the pin current at every code is printed by the trim bench.
-* AR's offset and the segment's own mismatch must not enter the untrimmed offset. At code 0
-  vtrim and the vcm pin meet on one node, so neither can, except through the coarse tree's
-  resistance times the imbalance current.
-* The tap's own impedance adds to inp's network: up to 32 units of the string and both
-  trees, about 0.15 to 0.3 MOhm at the slow corner against the 400 kOhm of inp's resistor.
-  The mode bench is therefore also run at codes -32 and +31 at the slow corner.
-* A load that changes the mode changes the trim code with it. The offset changes at once,
-  but the new code reaches inp through its 0.4 us filter, so out moves for about a
-  microsecond by up to twice the difference of the two modes' trim voltages (up to about
-  20 mV for the worst samples, whose offsets in the two modes are nearly independent with
-  the first release's unit split). mode_glitch is judged at trim code 0.
+* The string's current could flow through the vcm pin's source impedance. It is balanced by
+  the Rtop / Rbot ratio, and the pin current is printed by the trim bench.
+* AR's offset and the string's own mismatch do not enter the untrimmed offset. At code 0 vtrim
+  and the vcm pin meet on one node, so neither can, except through the coarse tree's resistance
+  times the imbalance current.
+* The tap's own impedance adds to inp's network: up to 32 units of the string and both trees,
+  about 0.15 to 0.3 MOhm at the slow corner against the 400 kOhm of inp's resistor.
+* A load that changes the mode changes the trim code with it. The offset changes at once, but
+  the new code reaches inp through its 0.4 us filter, so out moves for about a microsecond by up
+  to twice the difference of the two modes' trim voltages. The block alone settles to 0.1 mV
+  within 0.62, 0.75 and 0.59 us at typical, slow and fast after a step from code 0 to -32, with
+  vtrim open (row trim_settling of the block's own configuration). mode_glitch is judged at trim
+  code 0.
 
-The search finds each mode's code per mismatch sample: it starts at code 0, moves by the sign
-of the offset in halving steps (16, 8, 4, 2, 1, then one more step to reach -32), keeps the better of the two codes at the sign change and
-prints the residual and the code. The trim bench lists strumdac_amp and strumdac_trim in
-cell and simulates them through the sign-off netlist.
+The block is drawn with the PMOS row and its channel at the bottom, the NMOS row with its channel
+above them, then the unit row with a dummy at each end and, on top, one array of the 80
+segments of Rtop and Rbot, also with a dummy at each end. The unit and segment taps reach the
+NMOS channel in met3 over the NMOS row, and the nets of both rows are joined in met3 between the
+channels. Ties stand beside the devices at most every 10 um, since the 36 um gates are taller
+than the latch-up reach of a row tap. The block is 71.2 x 195.2 um (13,904 um2), nearly three
+times the 5,000 um2 budget: the segment array alone takes about 3,600 um2, the two channels
+about 3,900 um2 and the two device rows about 5,000 um2, half of it empty beside the short fine
+gates. It ends with no DRC error and an LVS match.
 
 Low-power units
 ---------------
@@ -679,6 +752,10 @@ extraction can move) before the macro's benches simulate its extraction.
      - Rin and Rf segments alternating with a dummy at each end, trim units, the mode
        switch with its dummies and the power-down gates at the sum end, Cf over the bars
      - capacitance at sum, Cf excluded, 0.33 pF
+   * - strumdac_trim
+     - unit row with a dummy at each end under one array of Rtop and Rbot segments, PMOS and
+       NMOS rows each with its own channel below it, ties every 10 um
+     - settling of vtrim after a code step from 0 to -32, 1 us
 
 The selector's fingers are merged into one instance a leaf in the netlist that the benches
 simulate, which its script extracts with Magic, since ngspice ran the separate fingers about
