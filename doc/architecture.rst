@@ -635,8 +635,8 @@ NMOS channel in met3 over the NMOS row, and the nets of both rows are joined in 
 channels. Ties stand beside the devices at most every 10 um, since the 36 um gates are taller
 than the latch-up reach of a row tap. The block is 71.2 x 195.2 um (13,904 um2), nearly three
 times the 5,000 um2 budget: the segment array alone takes about 3,600 um2, the two channels
-about 3,900 um2 and the two device rows about 5,000 um2, half of it empty beside the short fine
-gates. It ends with no DRC error and an LVS match.
+of 45 tracks each about 4,000 um2 and the two device rows about 5,700 um2, half of it empty
+beside the short fine gates. It ends with no DRC error and an LVS match.
 
 Low-power units
 ---------------
