@@ -431,3 +431,63 @@ Planted fault on the Rf gate
 The Rin gate alone opens the only path from the references to out, so a missing Rf gate draws no
 reference current while off, and the powerdown bench cannot see it. The fault rf_switch_missing
 is judged by gain_error instead, since Rf then lacks the few kOhm that Rin keeps.
+
+Step across a coarse trim boundary
+----------------------------------
+
+The plan expected the single step across a coarse boundary to lose only the coarse tree's share
+and to stay above 0.54 mV. The built string gives 0.49 to 0.50 mV across 23 to 24 and -25 to -24
+at typical, 0.43 mV at the slow corner and 0 C, and 0.30 mV in the worst of 40 mismatch samples
+(trim bench, amplifier and trim extracted). Pinning the vcm tap moves 8 units between the two
+parts of the string at every coarse step, so the current in the part between vtrim and vcm falls
+by about 1 % a coarse step toward either end, and the boundary step carries the deficit of every
+code below it. The loss is set by the step's ratio to vddi - vcm, not by the sizes, so it is kept.
+The step row judges the mean step over the range (0.66 mV), and the search takes the better of
+the two codes at the sign change, so the residual stays within 0.34 mV.
+
+Trim current taken at the search's last code
+--------------------------------------------
+
+The first trim bench took the string's supply current with the string on and off at the code
+where the search ended, and read 0.43 to 0.59 uA at typical. Opening the string returned vtrim to
+vcm, and the amplifier's own current moved with its input. The bench now takes both operating
+points at code 0, where vtrim does not move, and reads 0.27 to 0.29 uA.
+
+Trim bench CPU time
+-------------------
+
+The first trim bench measured both sides of all seven coarse boundaries and two more operating
+points for the supply current, 25 in a run, and took 5.6 s of CPU time a run with the amplifier
+and the trim extracted, 8.6 CPU-minutes for the 92 runs of CI. Four boundaries (the two outer
+ones and the two next to code 0) and the supply current from the search's own operating point at
+code 0 bring it to 4.6 s a run and about 7 CPU-minutes.
+
+Trim settling with inp's network
+--------------------------------
+
+The block's settling row first loaded vtrim with inp's 400 kOhm and 1 pF and read 2.10 us on the
+schematic and 2.19 us extracted at typical, nearly all of it inp's own filter, which the trim
+cannot change. With vtrim open the row reads 0.41 us on the schematic and 0.62 us extracted, so
+the extraction moves it.
+
+Trim layout with one channel
+----------------------------
+
+The first layout placed the PMOS row below one met2 channel and the NMOS row above it, both with
+met1 stubs. Where a rising PMOS stub and a falling NMOS stub met at the same x they overlapped,
+and LVS found the register lines and vcm shorted. Each row now stubs down into a channel of its
+own, and the nets of both are joined in met3 at places clear of the risers from the resistors.
+Magic then found 28 PMOS and 28 NMOS diffusions beyond the 15 um latch-up reach of the row taps
+(LU.2, LU.3), since the 36 um gates stand 37 um tall, so ties now stand beside the devices at most
+every 10 um. The risers' via pads first stuck out below the resistor loops and left met1 notches
+(m1.2), and now sit inside the loop's bar and beyond it.
+
+Trim layout area
+----------------
+
+The drawn trim block is 71.2 x 195.2 um (13,904 um2) against a budget of about 5,000 um2. The
+80 segments of Rtop and Rbot take about 3,600 um2 at the kit's bar pitch of 0.83 um, the two
+channels of 45 tracks about 4,000 um2, and the two device rows about 5,700 um2, where the 36 um
+coarse gates set the height and the 4 um fine gates leave half of it empty. Reaching the budget
+would need folded multi-finger coarse gates and the tree wired within the rows; the block is
+kept as drawn for this release.
