@@ -22,10 +22,13 @@ COLD = 0.0
 HOT = 70.0
 HIGH_SUPPLY = 1.32
 
+# an operating point that ngspice finds only by a transient can leave the loops anywhere, so it
+# voids the run like an error
 FAILURE = re.compile(r"^\s*Error\b|\berror:|simulation\(s\) aborted|Timestep too small|singular matrix"
                      r"|no such vector|not available or has zero length|no such command|unknown subckt"
                      r"|could not find|iteration limit reached"
-                     r"|interrupted due to error|too few parameters|too many parameters", re.MULTILINE | re.IGNORECASE)
+                     r"|interrupted due to error|too few parameters|too many parameters"
+                     r"|stepping failed|transient op", re.MULTILINE | re.IGNORECASE)
 MARK = "@@done"
 
 
