@@ -1,7 +1,7 @@
 .subckt strumdac_trim vddi vcm vtrim on on_b tr0 tr1 tr2 tr3 tr4 tr5 tr_b0 tr_b1 tr_b2 tr_b3 tr_b4 tr_b5 vdd vss
 
-* power-down switches at both ends
-* the n-well is on vdd, so it stays reverse-biased while vddi is clamped low
+* power-down switches at both ends, 1 um gates of a few kohm against the string's 3.9 mohm
+* the top switch's n-well is on vdd, so it stays reverse-biased while vddi is clamped low
 xtop vddi on_b rt0 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbot rb42 on vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -182,8 +182,8 @@ xf3_1n f2_1 tr2 vtrim vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16
 xf3_1p f2_1 tr_b2 vtrim vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * coarse tree, vcm to taps 0, 8, ..., 56 by trim[5:3] read as signed (tr5, tr_b4, tr_b3)
-* it carries the tap's imbalance current, up to about 22 na at the end codes; 36 um gates hold
-* the three in series near 18 kohm at ss and 0 c, so a coarse boundary keeps 0.8 of a step
+* it carries the tap's imbalance current, up to about 22 na at the end codes, so 36 um gates
+* hold the three in series near 18 kohm at ss and 0 c, under the 24 kohm that the boundary step allows
 xc1_0n t0 tr3 c1_0 vss sky130_fd_pr__nfet_01v8_lvt w=36 l=0.15 ad=10.44 as=10.44 pd=72.58 ps=72.58
 xc1_0p t0 tr_b3 c1_0 vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=0.35 ad=10.44 as=10.44 pd=72.58 ps=72.58
 xc1_1n t8 tr_b3 c1_0 vss sky130_fd_pr__nfet_01v8_lvt w=36 l=0.15 ad=10.44 as=10.44 pd=72.58 ps=72.58

@@ -141,7 +141,7 @@ The tests of the measurement scripts:
 
     make test
 
-Both build the Python environment (build/venv, with numpy, scipy, matplotlib and pytest) where it is missing. `make layout` draws the amplifier, the string, the selector and the gain network into build/layout and writes their LVS netlists, `make picture` renders a picture of each into doc/img, and `make mismatch` runs the offset, linearity and transfer benches over 40 mismatch samples at the three corners, which is too long for CI.
+Both build the Python environment (build/venv, with numpy, scipy, matplotlib and pytest) where it is missing. `make layout` draws the amplifier, the string, the selector, the gain network and the offset trim into build/layout and writes their LVS netlists, `make picture` renders a picture of each into doc/img, and `make mismatch` runs the offset, linearity and transfer benches over 40 mismatch samples at the three corners, which is too long for CI. `make trim-sweep` runs the trim bench over two more seeds of 40 samples at the three corners (build/trim).
 
 The behavioural model (model/strumdac.va) is compiled by `make model` into build/model/strumdac.osdi. Its bench, `signoff sim signoff/strumdac.toml model --corner typical`, fits the model's parameters from block runs at that corner and compares its INL with the transistors'. `make model-settling` compares the model's full-scale settling with the transistor settling bench at the three corners (build/model/settling.txt), and `make model-yield` runs the model over 1000 string-mismatch draws a mode at the slow corner (build/model/yield.txt).
 
@@ -157,7 +157,7 @@ The project needs the machine's tools where they are installed: ngspice 45, xsch
 |---|---|
 | xschem/ | leaf cells: unit inverter, transmission gate, the three loop amplifiers |
 | spice/ | hand-written subcircuits of the levels above, and the string and selector typed out by scripts/gen_string_selector.py |
-| layout/ | the Magic scripts that draw strumdac_amp, strumdac_string, strumdac_selector and strumdac_gain |
+| layout/ | the Magic scripts that draw strumdac_amp, strumdac_string, strumdac_selector, strumdac_gain and strumdac_trim |
 | rtl/, synth/ | the control logic in SystemVerilog and its Yosys script |
 | tb/ | the logic's self-checking testbench and reset test for Icarus |
 | flow/ | the stock OpenROAD flow's configuration, constraints and run script for the logic |
