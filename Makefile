@@ -92,6 +92,11 @@ picture: build/layout/strumdac_amp.gds build/layout/strumdac_string.gds build/la
 # the offset trim reads its devices and unit lengths from its schematic
 layout: build/layout/strumdac_trim.gds
 
+picture: doc/img/strumdac_trim_layout.png
+
+doc/img/strumdac_trim_layout.png: build/layout/strumdac_trim.gds | venv
+	$(PYTHON_EXE) scripts/layout_png.py $< $@
+
 build/layout/strumdac_trim.gds: layout/strumdac_trim.tcl spice/strumdac_trim.spice
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/strumdac_trim.tcl > build/layout/magic_trim.log 2>&1
