@@ -491,3 +491,37 @@ channels of 45 tracks about 4,000 um2, and the two device rows about 5,700 um2, 
 coarse gates set the height and the 4 um fine gates leave half of it empty. Reaching the budget
 would need folded multi-finger coarse gates and the tree wired within the rows; the block is
 kept as drawn for this release.
+
+Trim sweep over more seeds
+--------------------------
+
+`make trim-sweep` on commit ad6221e ran the trim bench over seeds 2 and 3, 40 samples a mode at
+each corner, with the amplifier and the trim extracted (later commits change comments and the
+bench's failure patterns only). Every sample's offset changed sign within the codes, and every
+row was met:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - residual, seed 2
+     - residual, seed 3
+     - drift, seed 2
+     - drift, seed 3
+   * - typical
+     - 0.353 mV
+     - 0.320 mV
+     - 0.450 mV
+     - 0.390 mV
+   * - slow
+     - 0.337 mV
+     - 0.354 mV
+     - 0.816 mV
+     - 0.672 mV
+   * - fast
+     - 0.356 mV
+     - 0.355 mV
+     - 0.372 mV
+     - 0.489 mV
+
+The drift is largest at the slow corner, where the code found at 0 C is run again at 70 C.
