@@ -12,6 +12,7 @@ LOW_POWER_WINDOW = 6e-6
 BURST = 3
 SAMPLE = 0.2e-6
 IDLE = 2e-6
+WAKE = 10e-6
 # every load powers the macro up at trim code 0
 LOAD_EN = 1
 LOAD_TRIM = 0
@@ -23,8 +24,10 @@ def schedule():
     start = 4.5 * CLOCK
     for codes, fast, window in ((FAST_CODES, 1, FAST_WINDOW), (LOW_POWER_CODES, 0, LOW_POWER_WINDOW)):
         for code in codes:
-            loads.append((start, code, fast, window))
-            start += window
+            # the first load also wakes the macro from reset
+            held = window + (WAKE if not loads else 0)
+            loads.append((start, code, fast, held))
+            start += held
     return loads, start
 
 

@@ -31,7 +31,7 @@ Pins
        current
    * - vcm
      - analog in
-     - 0.6 V; drives gates only
+     - 0.6 V; drives gates and the trim string's balance point (a few nA)
    * - out
      - analog out
      - 0.2 V + code x 12.5 mV into 10 pF
@@ -40,16 +40,23 @@ Pins
      - register clock, 50 MHz at most
    * - rst_n
      - digital in
-     - asynchronous reset, active low: code 0, low-power mode; must rise while load is low
+     - asynchronous reset, active low: code 0, low-power mode, powered down, trim 0; must
+       rise while load is low
    * - load
      - digital in
-     - sampled on the rising clk edge; when high, code and fast are taken together
+     - sampled on the rising clk edge; when high, code, fast, en and trim are taken together
    * - code[5:0]
      - digital in
      - output code
    * - fast
      - digital in
      - 1 selects fast mode, 0 low-power mode, taken with load
+   * - en
+     - digital in
+     - 1 powers the macro up, 0 powers it down, taken with load
+   * - trim[5:0]
+     - digital in
+     - offset trim code, two's complement, taken with load; 0 adds no shift
 
 Operating conditions
 --------------------
