@@ -425,9 +425,14 @@ well of the Rin gate was forward-biased by 0.20 to 0.26 V at code 63 (powerdown 
 with the wells then on sum). sum is now held at vss by an nfet_01v8 of 0.42 / 1 um, and the wells
 moved to rin8 and rf0.
 
-Planted fault on the Rf gate
-----------------------------
+Gain-path gates replaced by the selector's root
+-----------------------------------------------
 
-The Rin gate alone opens the only path from the references to out, so a missing Rf gate draws no
-reference current while off, and the powerdown bench cannot see it. The fault rf_switch_missing
-is judged by gain_error instead, since Rf then lacks the few kOhm that Rin keeps.
+The review of the power-down plan showed that 4 um lvt gates at the sum ends of Rin and Rf
+mismatch by about 13.5 kOhm sigma at ss and 0 C (3.4 % of the gain per sample), and that gates
+wide enough to match would add about 0.27 pF at sum. Both gates, the nfet that held sum at vss
+and the fault that left out the Rf gate are gone. The register now gates the selector's root
+level with en (s[5] and s_b[5] both low, the root's PMOS on their own lines root_p and root_p_b,
+both high), so Rin floats behind the open root while off, and sum follows out through Rf. The
+gain network is back to its earlier layout with out's pull-down added, and its C(sum) is
+0.136 to 0.150 pF again (strumdac_gain configuration, extracted).
