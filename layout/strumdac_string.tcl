@@ -4,6 +4,12 @@ set strips_per_unit 3
 set units_per_column 8
 set columns 8
 
+# power-down switch, as in spice/strumdac_string.spice, in cells of switch_nf fingers
+set switch_fingers 48
+set switch_width 20
+set switch_length 0.35
+set switch_nf 12
+
 # strip geometry of the generated cell, strips across the column
 set strip_width 2.85
 set strip_pitch 3.33
@@ -15,6 +21,17 @@ set column_gap 0.3
 set track_pitch 0.42
 set track_width 0.2
 set channel_pitch 0.5
+
+# finger geometry of the generated switch cell, from its lower left corner
+set switch_cell_width 8.33
+set switch_cell_height 20.81
+set finger_pitch 0.64
+set first_contact 0.325
+set contact_bottom 0.37
+set contact_top 20.25
+set gate_y 20.63
+set switch_pitch 21.0
+set switch_bars 4
 
 proc ongrid {v} {return [expr {round($v * 200) / 200.0}]}
 
@@ -65,9 +82,7 @@ proc strip_y {j} {
 }
 
 proc tap_name {k} {
-    global taps
     if {$k == 0} {return vrefl}
-    if {$k == $taps} {return vrefh}
     return t$k
 }
 
@@ -161,19 +176,81 @@ for {set c 0} {$c < $columns} {incr c} {
         via via1 $xout $ytrack 0.32
         vwire metal2 $xout $ytrack $exit_bottom
         lappend pins [list [tap_name $k] $xout]
+        if {$k == $taps} {set top_exit [list $xout $ytrack]}
     }
 }
 
+# switch cells stacked beside the last column: t64 on a met2 trunk at their left,
+# vrefh on a met2 trunk over the last contact and on_b on a met3 trunk over the gates
+set right [expr {$left + $columns * $column_pitch - $column_gap}]
+set x_t64 [expr {$right + 0.35}]
+set switch_left [expr {$x_t64 + 0.1}]
+set x_vrefh [expr {$switch_left + $first_contact + $switch_nf * $finger_pitch}]
+set x_on [expr {$switch_left + $first_contact + ($switch_nf / 2 - 0.5) * $finger_pitch}]
+set top_bar [dict create]
+for {set d 0} {$d < $switch_fingers / $switch_nf} {incr d} {
+    set y [expr {$strip_bottom + $d * $switch_pitch}]
+    box 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt switch$d w $switch_width l $switch_length nf $switch_nf guard 0 topc 1 botc 0
+    select cell switch$d
+    move to [ongrid $switch_left]um [ongrid $y]um
+    lassign [box values] x1 y1 x2 y2
+    select clear
+    if {abs(($x2 - $x1) * 0.005 - $switch_cell_width) > 0.003 || abs(($y2 - $y1) * 0.005 - $switch_cell_height) > 0.003} {
+        puts "switch cell is [expr {($x2 - $x1) * 0.005}] x [expr {($y2 - $y1) * 0.005}] um, not $switch_cell_width x $switch_cell_height um"
+        quit -noprompt
+    }
+
+    set top_gate [expr {$y + $gate_y}]
+    set x_gate [expr {$switch_left + $first_contact + 0.5 * $finger_pitch}]
+    rect metal1 [expr {$x_gate - 0.155}] [expr {$top_gate - 0.115}] [expr {$x_gate + ($switch_nf - 1) * $finger_pitch + 0.155}] [expr {$top_gate + 0.115}]
+    via via1 $x_on $top_gate 0.32
+    via via2 $x_on $top_gate 0.4
+
+    # met2 bars across the contacts, vrefh on even ones and t64 on odd ones
+    for {set b 0} {$b < $switch_bars} {incr b} {
+        set yb [expr {$y + $contact_bottom + ($contact_top - $contact_bottom) * ($b + 0.5) / $switch_bars}]
+        set net [expr {$b % 2 ? "t64" : "vrefh"}]
+        for {set i [expr {$b % 2}]} {$i <= $switch_nf} {incr i 2} {
+            set xc [expr {$switch_left + $first_contact + $i * $finger_pitch}]
+            via via1 $xc $yb 0.32
+        }
+        hwire metal2 $yb [expr {$net eq "t64" ? $x_t64 : $switch_left + $first_contact}] $xc
+        dict set top_bar $net $yb
+    }
+}
+set switch_top [expr {$strip_bottom + ($switch_fingers / $switch_nf - 1) * $switch_pitch + $switch_cell_height}]
+
+lassign $top_exit xout ytrack
+hwire metal1 $ytrack $xout $x_t64
+via via1 $x_t64 $ytrack 0.32
+vwire metal2 $x_t64 $ytrack [dict get $top_bar t64]
+vwire metal2 $x_vrefh $exit_bottom [dict get $top_bar vrefh]
+rect metal3 [expr {$x_on - 0.2}] $exit_bottom [expr {$x_on + 0.2}] [expr {$top_gate + 0.2}]
+lappend pins [list vrefh $x_vrefh metal2] [list on_b $x_on metal3]
+
+# well tap down the right side of the switch
+set x_tap [expr {$switch_left + $switch_cell_width + 0.12}]
+set tap_bottom [expr {$strip_bottom + 0.2}]
+set tap_top [expr {$switch_top - 0.2}]
+rect nsubdiff $x_tap $tap_bottom [expr {$x_tap + 0.5}] $tap_top
+rect nsubdiffcont [expr {$x_tap + 0.165}] [expr {$tap_bottom + 0.2}] [expr {$x_tap + 0.335}] [expr {$tap_top - 0.2}]
+rect locali [expr {$x_tap + 0.085}] [expr {$tap_bottom + 0.1}] [expr {$x_tap + 0.415}] [expr {$tap_top - 0.1}]
+rect viali [expr {$x_tap + 0.165}] [expr {$tap_bottom + 0.2}] [expr {$x_tap + 0.335}] [expr {$tap_top - 0.2}]
+rect metal1 [expr {$x_tap + 0.1}] $exit_bottom [expr {$x_tap + 0.4}] [expr {$tap_top - 0.1}]
+rect nwell $switch_left $strip_bottom [expr {$x_tap + 0.68}] $switch_top
+lappend pins [list vdd [expr {$x_tap + 0.25}] metal1]
+
 # pins along the bottom edge, where the selector sits
 foreach pin $pins {
-    lassign $pin name xp
+    lassign $pin name xp layer
+    if {$layer eq ""} {set layer metal2}
     box [ongrid [expr {$xp - 0.1}]]um [ongrid $exit_bottom]um [ongrid [expr {$xp + 0.1}]]um [ongrid [expr {$exit_bottom + 0.5}]]um
-    label $name c metal2
+    label $name c $layer
     port make
 }
 
 # substrate tap along the top
-set right [expr {$left + $columns * $column_pitch - $column_gap}]
 set ytap [expr {$strip_top + 0.6}]
 rect psubdiff $left $ytap $right [expr {$ytap + 0.5}]
 rect psubdiffcont [expr {$left + 0.2}] [expr {$ytap + 0.165}] [expr {$right - 0.2}] [expr {$ytap + 0.335}]
