@@ -126,6 +126,29 @@ def model_plot():
     figure.savefig(OUT / "model_inl.png")
 
 
+def power_plot():
+    figure, (current, wakeup) = plt.subplots(1, 2, figsize=(8, 3.2), dpi=80)
+    for corner in CORNERS:
+        wave = np.loadtxt(RUN / "powerdown" / f"{corner}_code_32.0" / "powerdown.dat")
+        edge = one(read_records(RUN / "powerdown" / f"{corner}_code_32.0" / "powerdown.txt"), "edge")
+        current.semilogy((wave[:, 0] - edge) * 1e6, np.maximum(np.abs(wave[:, 1]), 1e-12) * 1e9, label=corner)
+        for suffix, style in (("fast_1.0", "-"), ("fast_0.0", "--")):
+            folder = RUN / "wake" / f"{corner}_{suffix}"
+            wave = np.loadtxt(folder / "wake.dat")
+            edge = one(read_records(folder / "wake.txt"), "edge")
+            mode = "fast" if suffix == "fast_1.0" else "low-power"
+            wakeup.plot((wave[:, 0] - edge) * 1e6, wave[:, 1], style, label=f"{corner}, {mode}")
+    current.set(xlabel="time from the load of en = 0 (us)", ylabel="vdd current (nA)",
+                title="power-down, code 32, fast mode", xlim=(-2, 200))
+    wakeup.set(xlabel="time from the load of en = 1 (us)", ylabel="out (V)", title="wake-up, code 63",
+               xlim=(-1, 20))
+    for panel in (current, wakeup):
+        panel.grid(True, alpha=0.3)
+        panel.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(OUT / "power.png")
+
+
 if __name__ == "__main__":
     OUT.mkdir(parents=True, exist_ok=True)
     inl_plot()
@@ -133,3 +156,4 @@ if __name__ == "__main__":
     transients_plot()
     offset_plot()
     model_plot()
+    power_plot()
