@@ -398,6 +398,10 @@ dict for {net xc} $columns {
     rect metal3 [expr {$xc - 0.3}] 0.3 [expr {$xc + 0.3}] $y_high
     if {$net in {vdd vss on}} {
         pin $net metal3 [expr {$xc - 0.3}] [expr {$y_high - 0.8}] [expr {$xc + 0.3}] $y_high
+    } elseif {$net in {vsn vsp}} {
+        # named but not a port, so that a bench can probe the wells in the extracted netlist
+        box [ongrid [expr {$xc - 0.3}]]um [ongrid [expr {$y_high - 0.8}]]um [ongrid [expr {$xc + 0.3}]]um [ongrid $y_high]um
+        label $net c metal3
     }
 }
 
