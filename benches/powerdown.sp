@@ -61,9 +61,9 @@ cload out 0 10p
 .control
 set num_threads=1
 * supply, reference pins, out, and each well beside the nodes that it could forward-bias
-save i(vsup) i(vrefh_src) i(vrefl_src) v(out) v(xdut.xcore.vddi) v(xdut.xcore.xamp.vbn) v(xdut.xcore.xamp.vbp) v(xdut.xcore.xselector.vsn) v(xdut.xcore.xselector.vsp) v(xdut.xcore.xamp.xota.o1) v(xdut.xcore.xamp.xota.o2) v(xdut.xcore.xamp.xota.c) v(xdut.xcore.t64) v(xdut.xcore.tap) v(vrefl) v(xdut.xcore.sum)
+save i(vsup) i(vrefh_src) i(vrefl_src) v(out) v(xdut.xcore.vddi) v(xdut.xcore.xamp.vbn) v(xdut.xcore.xamp.vbp) v(xdut.xcore.xselector.vsn) v(xdut.xcore.xselector.vsp) v(xdut.xcore.t64) v(xdut.xcore.tap) v(vrefl) v(xdut.xcore.sum)
 tran 50n 212u 0 2u
-wrdata powerdown.dat i(vsup) i(vrefh_src) i(vrefl_src) v(out) v(xdut.xcore.vddi) v(xdut.xcore.xamp.vbn) v(xdut.xcore.xamp.vbp) v(xdut.xcore.xselector.vsn) v(xdut.xcore.xselector.vsp) v(xdut.xcore.xamp.xota.o1) v(xdut.xcore.xamp.xota.o2) v(xdut.xcore.xamp.xota.c) v(xdut.xcore.t64) v(xdut.xcore.tap) v(vrefl) v(xdut.xcore.sum)
+wrdata powerdown.dat i(vsup) i(vrefh_src) i(vrefl_src) v(out) v(xdut.xcore.vddi) v(xdut.xcore.xamp.vbn) v(xdut.xcore.xamp.vbp) v(xdut.xcore.xselector.vsn) v(xdut.xcore.xselector.vsp) v(xdut.xcore.t64) v(xdut.xcore.tap) v(vrefl) v(xdut.xcore.sum)
 echo "edge 12e-6" > powerdown.txt
 echo "window 162e-6 212e-6" >> powerdown.txt
 .endc

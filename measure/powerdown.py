@@ -8,7 +8,7 @@ import numpy as np
 from .records import MeasureError, one, read_records, run_main, table
 from .waves import read_wrdata
 
-COLUMNS = ("isup", "irefh", "irefl", "out", "vddi", "vbn", "vbp", "vsn", "vsp", "o1", "o2", "c", "t64", "tap", "vrefl", "sum")
+COLUMNS = ("isup", "irefh", "irefl", "out", "vddi", "vbn", "vbp", "vsn", "vsp", "t64", "tap", "vrefl", "sum")
 
 # below this the macro was not running before the edge, so the edge or the bench is wrong
 RUNNING_CURRENT = 1e-6
@@ -37,9 +37,10 @@ def powerdown(path):
         return float(np.max(values[window]))
 
     # the p-well (vbn, vsn) forward-biases the lowest n+ node in it, the n-well (vbp, vsp) is
-    # forward-biased by the highest p+ node
-    cell_low = np.minimum.reduce([np.zeros_like(time), wave["out"], wave["o1"], wave["o2"], wave["c"]])
-    cell_high = np.maximum.reduce([wave["vddi"], wave["out"], wave["o1"], wave["o2"], wave["c"]])
+    # forward-biased by the highest p+ node. The OTA's inner nodes are not named in the extracted
+    # amplifier, so its cells are judged by their rails, out and sum
+    cell_low = np.minimum.reduce([np.zeros_like(time), wave["out"], wave["sum"]])
+    cell_high = np.maximum.reduce([wave["vddi"], wave["out"], wave["sum"]])
     tree_low = np.minimum.reduce([wave["vrefl"], wave["t64"], wave["tap"]])
     tree_high = np.maximum.reduce([wave["vrefl"], wave["t64"], wave["tap"]])
     forward = {

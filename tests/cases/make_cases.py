@@ -143,10 +143,10 @@ def powerdown_wave(time, edge, idd_off, irefh, irefl, out, wells):
     """Columns of the powerdown bench: every quantity steps at the edge to its off value."""
     after = time >= edge
     on = {"isup": -20e-6, "irefh": -62.5e-6, "irefl": 62.5e-6, "out": 0.6, "vddi": 1.15, "vbn": 0.25,
-          "vbp": 0.9, "vsn": 0.4, "vsp": 0.8, "o1": 0.6, "o2": 0.6, "c": 0.6, "t64": 1.0, "tap": 0.6,
+          "vbp": 0.9, "vsn": 0.4, "vsp": 0.8, "t64": 1.0, "tap": 0.6,
           "vrefl": 0.2, "sum": 0.6}
     off = {"isup": -idd_off, "irefh": -irefh, "irefl": irefl, "out": out, "vddi": 0.0, "vbn": 0.0,
-           "vbp": 0.0, "vsn": 0.0, "vsp": 1.2, "o1": 0.0, "o2": 0.0, "c": 0.0, "t64": 0.2, "tap": 0.2,
+           "vbp": 0.0, "vsn": 0.0, "vsp": 1.2, "t64": 0.2, "tap": 0.2,
            "vrefl": 0.2, "sum": 0.0}
     off.update(wells)
     columns = []
