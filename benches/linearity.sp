@@ -5,6 +5,7 @@ strumdac linearity: dc sweep of the 64 codes with a small-step check of the ampl
 .include spice/strumdac_ota.spice
 .include spice/strumdac_bias.spice
 .include spice/strumdac_amp.spice
+.include spice/strumdac_trim.spice
 .include spice/strumdac_core.spice
 * each code's operating point goes straight to gmin stepping, which it needs in the kit's
 * compatibility mode anyway; the failed plain newton run first cost about a quarter of the time

@@ -5,6 +5,7 @@ strumdac mode: output shift and glitch when the mode changes with the code held
 .include spice/strumdac_ota.spice
 .include spice/strumdac_bias.spice
 .include spice/strumdac_amp.spice
+.include spice/strumdac_trim.spice
 .include spice/strumdac_core.spice
 .options reltol=1e-5 vntol=1e-8 abstol=1e-13
 .param code=63

@@ -5,6 +5,7 @@ strumdac settling: full-scale steps, code 0 to 63 and back, into 10 pf
 .include spice/strumdac_ota.spice
 .include spice/strumdac_bias.spice
 .include spice/strumdac_amp.spice
+.include spice/strumdac_trim.spice
 .include spice/strumdac_core.spice
 .options reltol=1e-5
 vsup vsup 0 {vdd}

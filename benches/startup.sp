@@ -6,6 +6,7 @@ strumdac startup: 10 us supply ramp, reset, code 42 loaded in the mode of fast w
 .include spice/strumdac_ota.spice
 .include spice/strumdac_bias.spice
 .include spice/strumdac_amp.spice
+.include spice/strumdac_trim.spice
 .include spice/strumdac_core.spice
 .include spice/strumdac_strumdac.spice
 .options reltol=1e-4

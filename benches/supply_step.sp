@@ -5,6 +5,7 @@ strumdac supply step: output while vdd steps between 1.2 and 1.32 v with the cod
 .include spice/strumdac_ota.spice
 .include spice/strumdac_bias.spice
 .include spice/strumdac_amp.spice
+.include spice/strumdac_trim.spice
 .include spice/strumdac_core.spice
 .options reltol=1e-5 vntol=1e-8 abstol=1e-13
 .param code=63 fast=1

@@ -5,6 +5,7 @@ strumdac transfer: zero-scale and end-point gain errors, and the power-down swit
 .include spice/strumdac_ota.spice
 .include spice/strumdac_bias.spice
 .include spice/strumdac_amp.spice
+.include spice/strumdac_trim.spice
 .include spice/strumdac_core.spice
 .options reltol=1e-6 vntol=1e-8 abstol=1e-13
 
