@@ -22,7 +22,9 @@ def schedule():
     """(load edge time, code, fast, window) for every load, clocked on rising edges."""
     loads = []
     start = 4.5 * CLOCK
-    for codes, fast, window in ((FAST_CODES, 1, FAST_WINDOW), (LOW_POWER_CODES, 0, LOW_POWER_WINDOW)):
+    # low-power mode first: the bias loops settle their current over some 30 us after the wake
+    # at the slow corner, and the fast-mode idle current is then taken long after it
+    for codes, fast, window in ((LOW_POWER_CODES, 0, LOW_POWER_WINDOW), (FAST_CODES, 1, FAST_WINDOW)):
         for code in codes:
             # the first load also wakes the macro from reset
             held = window + (WAKE if not loads else 0)

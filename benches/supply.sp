@@ -1,4 +1,4 @@
-strumdac supply: idle current from vdd with clk at 50 mhz and load low
+strumdac supply: idle current from vdd with clk at 50 mhz and load low, after the load that wakes the macro
 .include build/ctrl/strumdac_ctrl.spice
 .include spice/strumdac_string.spice
 .include spice/strumdac_selector.spice
@@ -20,12 +20,15 @@ rrefl drefl vrefl 100
 vcm_src dcm 0 0.6
 rcm dcm vcm 100
 
-* clk at 50 mhz from the start, one load at 110 ns in the mode of fast, code 42, en high, trim 0
-vclk dclk 0 pulse(0 {vdd} 9n 1n 1n 9n 20n)
+* one load at 100 ns in the mode of fast, code 42, en high, trim 0
+* one clock edge takes the load; the macro then settles with clk still, and clk runs at
+* 50 mhz over the last microsecond, where the current is averaged. The two sources add.
+vclk_load dclk dclk_run pwl(0 0 99n 0 100n {vdd} 110n {vdd} 111n 0)
+vclk_run dclk_run 0 pulse(0 {vdd} 45u 1n 1n 9n 20n)
 rclk dclk clk 1k
 vrst drst 0 pwl(0 0 50n 0 51n {vdd})
 rrst drst rst_n 1k
-vload dload 0 pwl(0 0 100n 0 101n {vdd} 120n {vdd} 121n 0)
+vload dload 0 pwl(0 0 60n 0 61n {vdd} 120n {vdd} 121n 0)
 rload dload load 1k
 vhigh dhigh 0 {vdd}
 vfast dfast 0 {fast * vdd}
@@ -49,9 +52,9 @@ cload out 0 10p
 
 .control
 set num_threads=1
-tran 1n 4u 0 5n
-meas tran idd_avg avg i(vsup) from=3u to=4u
-meas tran out_end find v(out) at=4u
+tran 1n 46u 0 20n
+meas tran idd_avg avg i(vsup) from=45.2u to=46u
+meas tran out_end find v(out) at=45.99u
 let idd_ua = -idd_avg * 1e6
 echo "idd_ua = $&idd_ua"
 echo "out_v = $&out_end"

@@ -208,7 +208,7 @@ Power-up and mode change
 ------------------------
 
 After power-up, rst_n must be held low until vdd has settled, which leaves code 0 in
-low-power mode. The bias loops and the amplifier need no start-up help. The startup bench
+low-power mode, trim code 0 and the macro powered down. The first load must set en = 1. The bias loops and the amplifier need no start-up help. The startup bench
 ramps vdd in 10 us, loads code 42 in either mode and finds the output within 0.5 LSB of its
 settled value 3.5 us (typical), 4.3 us (slow) and 3.3 us (fast) after the end of the ramp at
 most. The settled output agrees with the same core's DC output at that code and mode within
@@ -223,6 +223,69 @@ extracted). A supply step between 1.2 and 1.32 V in 1 us moves out by 6.9 mV at 
 (supply_step bench). The fast-mode idle current is 1.57 to 1.59 times the low-power one over
 the three corners (function bench). After any load the output settles within the times of
 the rows settle_fast and settle_lp below.
+
+Power-down
+----------
+
+A load with en = 0 turns the macro off. The pass device, every loop amplifier and its bias,
+the OTA, the selector's well divider, the trim string and the string's top switch are off,
+the selector's root is open, so Rin floats, and out is pulled to vss through about 25 kOhm.
+clk should be held still while the macro is off, since a running clock draws current in the
+register's clock gate. A load with en = 1 wakes the macro with the code, mode and trim loaded
+with it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Row
+     - Limit
+   * - vdd current while off
+     - pd_current_typical, pd_current_fast
+     - 0.1 uA typical, 1 uA fast corner
+   * - current from vrefh and from vrefl while off, codes 0, 32 and 63
+     - pd_reference_current
+     - 0.01 uA
+   * - out while off
+     - pd_out
+     - 10 mV
+   * - forward bias of any well while off
+     - pd_wells
+     - 0.1 V
+   * - from the load of en = 1 to out within 0.5 LSB
+     - wake_fast, wake_lp
+     - 10 us fast mode, 25 us low-power mode
+   * - the string switch's share of the end-point LSB, at codes 0 and 63
+     - pd_switch_share
+     - 0.5 %
+
+The figures at the three corners are in README.md; the curves are under Curves.
+
+Offset trim
+-----------
+
+trim[5:0] adds a two's-complement code times about 0.67 mV to the amplifier's
+input-referred offset, so out moves by twice that. Code 0 adds nothing. The range is -32 to
++31 steps, 20 mV or more each way. Each mode has its own code, because the units that
+switch with the mode carry their own mismatch, and the code is loaded with the mode. The
+trim string draws about 0.3 uA from the internal rail.
+
+The code of each mode is found at test with the macro at the customer's supply and
+temperature:
+
+1. Load the mode with code 32 and trim 0, and compare out with the ideal 0.6 V (or compare
+   the offset at sum where it can be reached).
+2. Move the trim code by the sign of the error in halving steps (16, 8, 4, 2, 1, and one
+   more step to reach -32), loading the mode and the candidate code each time.
+3. Of the two codes on either side of the sign change, keep the one with the smaller error.
+4. Store the code with the mode, and load both together from then on.
+
+The trim bench runs this search on 40 mismatch samples in each mode at the typical corner and
+judges the residual, its drift with the same code at 0 C, 70 C and 1.32 V, the step at every
+corner, mode and temperature, the range and the current (rows trim_residual, trim_drift,
+trim_step, trim_range and trim_current). A load that changes the mode also changes the trim
+code, and the new code reaches the amplifier's input through its 0.4 us filter, so out moves
+for about a microsecond by up to twice the difference of the two modes' trim voltages.
 
 Characteristics
 ---------------
@@ -1074,6 +1137,17 @@ mode_glitch and supply_step. Every block extracted.
 
 Input-referred offset before trim over the 40 mismatch samples of the offset row at the
 typical corner, both modes, every block extracted.
+
+.. image:: img/power.png
+
+Supply current after the load of en = 0 at code 32 in fast mode (left) and out after the load
+of en = 1 at code 63 (right), at the three corners, every block extracted.
+
+.. image:: img/trim.png
+
+Offset at sum against the trim code at the typical corner without mismatch, at 0 C and 70 C
+(left), and the offset of the 40 mismatch samples of the trim bench before trim and after the
+search (right), both modes, every block extracted.
 
 .. image:: img/model_inl.png
 

@@ -277,9 +277,11 @@ contains it, and the crossings on the schematic), unless a row says otherwise.
      - The note on the low-power offset blames AN's gain without a run.
      - Minor
      - The note now says that the cause has not been isolated and names both candidates.
-       Keeping every input unit on in low-power mode is planned with the offset trim.
-     - design notes
-     - Note corrected; the stretch row offset_sigma stays printed, 3.06 mV low-power.
+       Keeping every input unit on in low-power mode was reviewed with the trim (T8) and not
+       built, since each way of making it breaks a row or is untried; each mode has its own
+       trim code instead.
+     - design notes, review row T8, offset rows in both modes
+     - Not built. The stretch row offset_sigma is printed for both modes.
    * - G5
      - The loop measurement scores a loop that never reaches unity as 180 deg, so a dead
        amplifier passes phase_margin.
@@ -299,28 +301,34 @@ contains it, and the crossings on the schematic), unless a row says otherwise.
      - A 5-bit trim pins its step at exactly 1 mV.
      - Major
      - Plan: 6-bit trim, 0.7 mV nominal step, better of the two codes at the sign change.
-     - trim rows of the next release
-     - Not built yet (listed in the plan).
+     - trim bench, rows trim_step, trim_range and trim_residual
+     - 6-bit trim, step 0.66 to 0.68 mV on average at every corner, mode and temperature, range
+       20.4 mV or more each way, residual 0.34 mV at most over 40 samples in each mode (trim
+       bench, extracted, run of the trim branch).
    * - P2
      - One trim code cannot hold both modes.
      - Major
      - Plan: one code per mode, loaded with the mode.
-     - trim rows of the next release
-     - Not built yet.
+     - trim bench, rows trim_residual and trim_drift in both modes
+     - Built: a load takes code, fast, en and trim together; each mode is searched and judged
+       with its own code.
    * - P3
      - In power-down vrefh drives about 1.1 uA into out's pull-down.
      - Major
-     - Plan: break the gain path at the sum end of Rin with a like switch in Rf; cut the
-       string on the pin side of t64. Room is left at the sum end of the drawn gain network.
-     - power-down rows of the next release
-     - Not built yet; the room is in the drawn gain network.
+     - The register gates the selector's root level with en (T4), and the string is opened
+       between the vrefh pin and t64 by 48 pfet_01v8_lvt fingers of 20 um.
+     - powerdown bench, row pd_reference_current at codes 0, 32 and 63
+     - 6.7 nA at the fast corner (the string switch leaking), under 1.1 nA at typical, against
+       10 nA.
    * - P4
      - The selector's well divider stays on, and opening it at one end forward-biases a
        well.
      - Major
-     - Plan: open it between vsn and vsp. Room is left beside the drawn divider.
-     - power-down rows of the next release
-     - Not built yet; the room is in the drawn selector.
+     - An nfet_01v8_lvt of 4 um opens the divider one segment above vsn; vsn rests at vss and
+       vsp at vdd.
+     - powerdown bench, rows pd_current_typical and pd_wells; fault divider_switch_shorted
+     - The planted fault that shorts the switch draws 943 nA at typical against 100 nA and is
+       caught.
    * - P5
      - The CI budget cannot take the plan as written.
      - Major
@@ -361,14 +369,20 @@ contains it, and the crossings on the schematic), unless a row says otherwise.
      - Coarse tree of lvt gates of at least 30 um, under 24 kOhm at the slow corner, which
        keeps the boundary step above 0.54 mV.
      - trim bench, rows trim_step and trim_range at the three corners
-     - Not built yet.
+     - Partly closed. The mean step and the range hold (0.66 to 0.68 mV, 20.4 mV). The single
+       step across a coarse boundary is 0.49 to 0.50 mV at typical, 0.43 mV at the slow corner
+       and 0 C and 0.30 mV in the worst sample, because pinning the vcm tap moves the string
+       current by about 1 % a coarse step; wider gates do not change it. The residual after the
+       search is unaffected.
    * - T2
      - vtrim adds up to 32 string units and both trees (0.15 to 0.3 MOhm at the slow corner)
        to inp's 400 kOhm, and the added resistance moves with the code.
      - Minor
      - None in the plan; the mode bench is also run at codes -32 and +31 at the slow corner.
-     - mode bench at trim codes -32 and +31
-     - Not built yet.
+     - mode bench at the slow corner, code 32, trim codes -32 and +31 (copies of the bench deck
+       with the trim lines changed)
+     - mode_glitch 4.37 mV at -32 and 4.67 mV at +31, against 3.81 mV at trim code 0 and 12.5
+       mV.
    * - T3
      - A load that changes the mode also changes the trim code. The offset changes at once
        but the new code reaches inp through its 0.4 us filter, so out moves by up to about
@@ -386,27 +400,27 @@ contains it, and the crossings on the schematic), unless a row says otherwise.
      - Major
      - No switch at sum. The register gates the selector's root level with on, so Rin
        floats and Rf holds sum at out's level; the string is opened at its vrefl end.
-     - power-down bench, row pd_reference_current at codes 0, 32 and 63
-     - Not built yet.
+     - powerdown bench, row pd_reference_current; gain configuration, C(sum)
+     - Built. C(sum) of the network is 0.136 to 0.150 pF, as before the power-down.
    * - T5
      - The pass device leaks 0.22 uA at ff, 1.32 V and 70 C with its gate at vdd, which
        holds vddi near 0.5 V through its divider and can lift out above 10 mV.
      - Major
      - An nfet clamps vddi to vss while off.
-     - power-down bench, rows pd_current and pd_out at the fast corner
-     - Not built yet.
+     - powerdown bench, rows pd_current_fast and pd_out at the fast corner
+     - Built: 320 nA and 0.04 mV at the fast corner, code 0 (extracted, single run).
    * - T6
      - The trim string's top switch forward-biases its n-well if the well sits on vddi.
      - Minor
      - Its n-well is on vdd.
-     - power-down bench, row pd_wells
-     - Not built yet.
+     - powerdown bench, row pd_wells
+     - Built; the wells stay reverse-biased at every corner run.
    * - T7
      - A search in halving steps from code 0 reaches -31 to +31 only.
      - Minor
      - One more step reaches -32.
-     - tests of the search script
-     - Not built yet.
+     - tests of measure/trim.py (a curve that needs -32)
+     - Built; the test passes.
    * - T8
      - Of the ways to keep every input unit on in low-power mode, all units on with eight
        output units exceeds supply_lp (about 27 uA), and split load units do not fit the
@@ -425,4 +439,4 @@ contains it, and the crossings on the schematic), unless a row says otherwise.
      - Minor
      - None in the plan; the wake bench measures it.
      - wake bench, rows wake_fast and wake_lp at the three corners
-     - Not built yet.
+     - wake_fast 8.0 us at the slow corner (extracted), against 10 us.

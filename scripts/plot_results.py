@@ -126,14 +126,24 @@ def model_plot():
     figure.savefig(OUT / "model_inl.png")
 
 
+def run_folder(bench, *names):
+    """The first of the named run folders that exists; a sign-off run writes 1 or 1.0 as it read it."""
+    for name in names:
+        for spelling in (name, name.replace(".0", "")):
+            if (RUN / bench / spelling).is_dir():
+                return RUN / bench / spelling
+    raise SystemExit(f"no run folder {names[0]} of {bench} in {RUN}")
+
+
 def power_plot():
     figure, (current, wakeup) = plt.subplots(1, 2, figsize=(8, 3.2), dpi=80)
     for corner in CORNERS:
-        wave = np.loadtxt(RUN / "powerdown" / f"{corner}_code_32.0" / "powerdown.dat")
-        edge = one(read_records(RUN / "powerdown" / f"{corner}_code_32.0" / "powerdown.txt"), "edge")
+        folder = run_folder("powerdown", f"{corner}_code_32.0")
+        wave = np.loadtxt(folder / "powerdown.dat")
+        edge = one(read_records(folder / "powerdown.txt"), "edge")
         current.semilogy((wave[:, 0] - edge) * 1e6, np.maximum(np.abs(wave[:, 1]), 1e-12) * 1e9, label=corner)
         for suffix, style in (("fast_1.0", "-"), ("fast_0.0", "--")):
-            folder = RUN / "wake" / f"{corner}_{suffix}"
+            folder = run_folder("wake", f"{corner}_{suffix}")
             wave = np.loadtxt(folder / "wake.dat")
             edge = one(read_records(folder / "wake.txt"), "edge")
             mode = "fast" if suffix == "fast_1.0" else "low-power"
@@ -149,6 +159,40 @@ def power_plot():
     figure.savefig(OUT / "power.png")
 
 
+def trim_figures(folder):
+    figures = {}
+    for line in (folder / "command.log").read_text().splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals:
+            figures[name.strip()] = float(value)
+    return figures
+
+
+def trim_plot():
+    figure, (curve, spread) = plt.subplots(1, 2, figsize=(8, 3.2), dpi=80)
+    for suffix, label in MODES.items():
+        for temp, style in (("0", "-"), ("70", "--")):
+            folder = run_folder("trim", f"typical_{suffix}_temp_{temp}")
+            rows = table(read_records(folder / "trim.txt"), "offset", 3, folder)
+            codes, offsets = zip(*sorted((row[0], row[1] * 1e3) for row in rows))
+            curve.plot(codes, offsets, style, marker=".", label=f"{label}, {temp} C")
+        folders = sorted((RUN / "trim").glob(f"typical_{suffix}_sample_*"))
+        if not folders:
+            raise SystemExit(f"no trim samples for typical_{suffix} in {RUN}")
+        figures = [trim_figures(folder) for folder in folders]
+        spread.hist([f["untrimmed_mv"] for f in figures], bins=np.arange(-10, 10.5, 1), alpha=0.4,
+                    label=f"{label}, before trim")
+        spread.hist([f["residual_signed_mv"] for f in figures], bins=np.arange(-1, 1.05, 0.1), alpha=0.7,
+                    label=f"{label}, trimmed, {len(figures)} samples")
+    curve.set(xlabel="trim code", ylabel="offset at sum (mV)", title="offset against trim code, typical, no mismatch")
+    spread.set(xlabel="input-referred offset (mV)", ylabel="samples", title="offset before and after trim, typical")
+    for panel in (curve, spread):
+        panel.grid(True, alpha=0.3)
+        panel.legend(fontsize=6)
+    figure.tight_layout()
+    figure.savefig(OUT / "trim.png")
+
+
 if __name__ == "__main__":
     OUT.mkdir(parents=True, exist_ok=True)
     inl_plot()
@@ -157,3 +201,4 @@ if __name__ == "__main__":
     offset_plot()
     model_plot()
     power_plot()
+    trim_plot()
