@@ -530,3 +530,31 @@ row was met:
      - 0.489 mV
 
 The drift is largest at the slow corner, where the code found at 0 C is run again at 70 C.
+
+Idle current read before the loops settled
+------------------------------------------
+
+Once the macro came out of reset powered down, the supply bench read 26.9 uA in low-power mode
+at typical (against 25 uA) and the function bench a mode ratio of 1.44 at the slow corner
+(against 1.5), both on the schematic. Both read the current a few microseconds after the load
+that woke the macro, while the bias loops were still charging vbn and vbp, which takes some
+30 us at the slow corner. The supply bench now averages the current 45 us after the wake, with
+clk still until the last microsecond (21.8 uA low-power, 34.1 uA fast at typical), and the
+function bench runs its low-power codes first, so that the fast-mode current is read long
+after the wake.
+
+Wells probed in the extractions
+-------------------------------
+
+The first power-down bench probed vsn and vsp in the selector and o1, o2 and c inside the OTA,
+which exist only in the schematics; on the extracted blocks ngspice stopped on the missing
+vectors. The selector's layout now names vsn and vsp (labels that are not ports), and the OTA's
+cells are judged by vss, vddi, out and sum, the nets that the extracted amplifier names.
+
+Mode change at the ends of the trim range
+-----------------------------------------
+
+The trim tap adds up to 32 string units and both trees to the impedance in front of inp. The
+mode bench at the slow corner and code 32, run from copies of its deck with the trim lines
+set, read a mode glitch of 4.37 mV at trim code -32 and 4.67 mV at +31, against 3.81 mV at
+code 0 and the 12.5 mV row.
