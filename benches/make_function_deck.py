@@ -99,7 +99,7 @@ def main():
 .include spice/strumdac_trim.spice
 .include spice/strumdac_core.spice
 .include spice/strumdac_strumdac.spice
-.options reltol=1e-5
+.options reltol=1e-4
 
 * supply and references through their source impedances
 vsup vsup 0 {{vdd}}

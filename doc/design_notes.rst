@@ -558,3 +558,10 @@ The trim tap adds up to 32 string units and both trees to the impedance in front
 mode bench at the slow corner and code 32, run from copies of its deck with the trim lines
 set, read a mode glitch of 4.37 mV at trim code -32 and 4.67 mV at +31, against 3.81 mV at
 code 0 and the 12.5 mV row.
+
+Function bench tolerance
+------------------------
+
+The function bench ran with reltol 1e-5. At the typical corner on the schematic it read 0.16593
+LSB and a mode ratio of 1.57279 in 458 s; with reltol 1e-4 it read 0.16590 LSB and 1.57275 in
+263 s. It now runs with 1e-4, which saves about 10 CPU-minutes of a CI run.
