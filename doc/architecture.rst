@@ -653,9 +653,12 @@ and each is expected to break a row:
 * diode and cross-coupled loads split into two units each, half of them switched: four more
   units in an amplifier of 49,531 um2 against its 50,000 um2 row.
 
-The first release's unit split therefore stays unless the review finds a way that keeps
-supply_lp, mode_shift, mode_glitch, the phase margin and the amplifier's area. The trim
-removes each mode's offset with its own code in either case.
+The review (design review, T8) confirmed the first and third and found the second's rejection
+unshown, since the first cut's figure predates the gain network's mode unit, and it named a
+fourth way (every input unit on, the low-power cell current lowered by about 12 % through the
+mode resistor), untried and close to AN's floor at the fast corner. None is shown to keep every
+row, so the first release's unit split stays, and the trim removes each mode's offset with its
+own code.
 
 Power-down
 ----------
@@ -742,7 +745,8 @@ extraction can move) before the macro's benches simulate its extraction.
      - out within 25 mV of vcm, area at most 50,000 um2
    * - strumdac_string
      - eight columns of eight units running up and down in turn, a shorted dummy strip at
-       each column end, taps in code order toward the selector
+       each column end, taps in code order toward the selector, the power-down switch
+       (four cells of 12 fingers) in its own n-well beside the top of the string
      - tap INL over 40 samples at the slow corner, 0.1 LSB
    * - strumdac_selector
      - one band a tree level, NMOS in one p-well at vsn in deep n-well, PMOS in one n-well at
@@ -750,12 +754,19 @@ extraction can move) before the macro's benches simulate its extraction.
      - selector_share at the three corners, 0.15 LSB
    * - strumdac_gain
      - Rin and Rf segments alternating with a dummy at each end, trim units, the mode
-       switch with its dummies and the power-down gates at the sum end, Cf over the bars
+       switch with its dummies and out's power-down pull-down at the sum end, Cf over the
+       bars
      - capacitance at sum, Cf excluded, 0.33 pF
    * - strumdac_trim
      - unit row with a dummy at each end under one array of Rtop and Rbot segments, PMOS and
        NMOS rows each with its own channel below it, ties every 10 um
      - settling of vtrim after a code step from 0 to -32, 1 us
+
+The drawn areas are 49,807 um2 (amplifier), 26,348 um2 (selector), 7,170 um2 (string),
+3,506 um2 (gain network) and 13,904 um2 (trim), by each block's own configuration. The
+string is over its 6,000 um2 budget by its power-down switch and the trim nearly three times
+over its 5,000 um2 budget (see the design notes); the blocks and the logic's 3,600 um2 die stay
+within the macro's 0.12 mm2.
 
 The selector's fingers are merged into one instance a leaf in the netlist that the benches
 simulate, which its script extracts with Magic, since ngspice ran the separate fingers about
