@@ -764,9 +764,9 @@ extraction can move) before the macro's benches simulate its extraction.
 
 The drawn areas are 49,807 um2 (amplifier), 26,348 um2 (selector), 7,170 um2 (string),
 3,506 um2 (gain network) and 13,904 um2 (trim), by each block's own configuration. The
-string is over its 6,000 um2 budget by its power-down switch and the trim nearly three times
-over its 5,000 um2 budget (see the design notes); the blocks and the logic's 3,600 um2 die stay
-within the macro's 0.12 mm2.
+string is over its 6,000 um2 budget by its power-down switch, and the trim is nearly three
+times the 5,000 um2 first estimate (see the design notes); the blocks and the logic's
+3,600 um2 die stay within the macro's 0.12 mm2.
 
 The selector's fingers are merged into one instance a leaf in the netlist that the benches
 simulate, which its script extracts with Magic, since ngspice ran the separate fingers about

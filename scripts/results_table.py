@@ -23,6 +23,7 @@ COMMAND_VIEWS = {
     "model": "model, extracted",
     "logic": "RTL, gate-level",
     "flow": "routed",
+    "trim": "extracted",
 }
 
 
@@ -50,10 +51,14 @@ def table(config, values):
     view_of = views(config)
     bounds = {}
     for spec in config.get("spec", []):
-        bound = f"max {spec['max']}" if "max" in spec else f"min {spec['min']}"
+        if "max" in spec and "min" in spec:
+            bound = f"{spec['min']} to {spec['max']}"
+        else:
+            bound = f"max {spec['max']}" if "max" in spec else f"min {spec['min']}"
         bounds[spec["name"]] = (bound, spec.get("unit", ""), "max" in spec, spec.get("stretch", False),
                                 spec["figure"].split(".")[0])
     worst = defaultdict(dict)
+    spread = defaultdict(dict)
     with open(values) as handle:
         for record in csv.DictReader(handle):
             name, where = record["row"], record["where"]
@@ -65,10 +70,16 @@ def table(config, values):
             previous = worst[name].get(corner)
             if previous is None or (value > previous if is_max else value < previous):
                 worst[name][corner] = value
+            low, high = spread[name].get(corner, (value, value))
+            spread[name][corner] = (min(low, value), max(high, value))
     header = ["row", "limit", *corners, "unit", "netlist"]
     rows = []
     for name, (bound, unit, _, stretch, bench) in bounds.items():
-        cells = [f"{worst[name][c]:.3g}" if c in worst[name] else "" for c in corners]
+        if " to " in bound:
+            cells = [f"{spread[name][c][0]:.3g} to {spread[name][c][1]:.3g}" if c in spread[name] else ""
+                     for c in corners]
+        else:
+            cells = [f"{worst[name][c]:.3g}" if c in worst[name] else "" for c in corners]
         view = view_of.get(bench, "layout" if bench == "strumdac_amp" else "")
         if not any(cells):
             cells = ["not built"] + [""] * (len(corners) - 1)
