@@ -60,13 +60,13 @@ build/layout/strumdac_amp.gds: layout/strumdac_amp.tcl
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/strumdac_amp.tcl > build/layout/magic.log 2>&1
 	@grep "strumdac_amp:" build/layout/magic.log
-	@test -s $@
+	@test -s $@ && test -s build/layout/strumdac_amp.spice
 
 build/layout/strumdac_string.gds: layout/strumdac_string.tcl
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/strumdac_string.tcl > build/layout/strumdac_string.log 2>&1
 	@grep "strumdac_string:" build/layout/strumdac_string.log
-	@test -s $@
+	@test -s $@ && test -s build/layout/strumdac_string.spice
 
 # the gain network reads its unit lengths from its schematic
 build/layout/strumdac_gain.gds: layout/strumdac_gain.tcl spice/strumdac_gain.spice
@@ -101,7 +101,7 @@ build/layout/strumdac_trim.gds: layout/strumdac_trim.tcl spice/strumdac_trim.spi
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/strumdac_trim.tcl > build/layout/magic_trim.log 2>&1
 	@grep "strumdac_trim:" build/layout/magic_trim.log
-	@test -s $@
+	@test -s $@ && test -s build/layout/strumdac_trim.spice
 
 # the selector: its layout with the extracted netlist that the benches simulate, its LVS
 # netlist and its picture

@@ -565,3 +565,17 @@ Function bench tolerance
 The function bench ran with reltol 1e-5. At the typical corner on the schematic it read 0.16593
 LSB and a mode ratio of 1.57279 in 458 s; with reltol 1e-4 it read 0.16590 LSB and 1.57275 in
 263 s. It now runs with 1e-4, which saves about 10 CPU-minutes of a CI run.
+
+CI time with the trim and the power-down
+----------------------------------------
+
+The first clean-clone CI run with the trim block, the power-down switches and their benches
+(commit 02dec1f) passed but took 40.4 minutes wall and 268 CPU-minutes on 8 cores, against 30
+minutes and 200. The new benches took about 27 CPU-minutes of it; the rest came from every
+simulation of the core growing heavier, since signoff's extractions of the trim block (198
+devices, 1,331 capacitors) and of the string with its 48 switch fingers joined the amplifier's
+(404 devices, 1,654 capacitors). A linearity run at typical took 51.8 s, against 35.8 s before.
+The amplifier, the string and the trim are now simulated, like the selector, from netlists that
+their layout scripts extract with Magic, with parallel fingers merged and couplings under 0.2 fF
+left out (layout/merged_extraction.tcl): 349 devices and 905 capacitors in the amplifier. The
+same linearity run takes 31.9 s and gives every code's output within 1 uV.

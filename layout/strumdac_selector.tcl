@@ -418,23 +418,9 @@ lassign [box values] x1 y1 x2 y2
 puts [format "strumdac_selector: %.1f x %.1f um, %.0f um2" [expr {($x2 - $x1) * 0.005}] [expr {($y2 - $y1) * 0.005}] [expr {($x2 - $x1) * ($y2 - $y1) * 0.000025}]]
 gds write $out/strumdac_selector.gds
 
-# the netlist that the benches simulate: C only, as signoff extracts it, but with the
-# fingers of parallel leaves merged into one instance (M=), since ngspice's run time grows
-# far faster than the device count (1536 fingers ran 15 times slower than 336 devices).
-# Couplings under 0.2 fF are left out too: they are 60 % of the capacitors, 2 % of the
-# capacitance and a third of a linearity run's time.
-cd $out
-cellname rename strumdac_selector strumdac_selector_cells
-flatten strumdac_selector
-load strumdac_selector
-extract do local
-ext2spice lvs
-ext2spice hierarchy off
-ext2spice subcircuit top on
-ext2spice cthresh 0.2
-ext2spice merge aggressive
-extract no resistance
-extract do aliases
-extract all
-ext2spice -o strumdac_selector.spice
+# the netlist that the benches simulate, with the fingers of parallel leaves merged: 1536
+# separate fingers ran ngspice 15 times slower than 336 devices, and the couplings under
+# 0.2 fF are 60 % of the capacitors, 2 % of the capacitance and a third of a linearity run
+source layout/merged_extraction.tcl
+merged_extraction strumdac_selector $out
 quit -noprompt

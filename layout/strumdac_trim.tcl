@@ -434,4 +434,7 @@ select top cell
 lassign [box values] x1 y1 x2 y2
 puts [format "strumdac_trim: %.1f x %.1f um, %.0f um2" [expr {($x2 - $x1) * 0.005}] [expr {($y2 - $y1) * 0.005}] [expr {($x2 - $x1) * ($y2 - $y1) * 0.000025}]]
 gds write $out/strumdac_trim.gds
+
+source layout/merged_extraction.tcl
+merged_extraction strumdac_trim $out
 quit -noprompt

@@ -1,0 +1,19 @@
+# the netlist that the macro's benches simulate: capacitance only, as signoff extracts it, but
+# with parallel fingers merged into one instance and couplings under 0.2 fF left out, since
+# ngspice's run time grows far faster than the element count
+proc merged_extraction {cell folder} {
+    cd $folder
+    cellname rename $cell ${cell}_cells
+    flatten $cell
+    load $cell
+    extract do local
+    ext2spice lvs
+    ext2spice hierarchy off
+    ext2spice subcircuit top on
+    ext2spice cthresh 0.2
+    ext2spice merge aggressive
+    extract no resistance
+    extract do aliases
+    extract all
+    ext2spice -o $cell.spice
+}
