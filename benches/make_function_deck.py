@@ -127,7 +127,7 @@ cload out 0 10p
 .control
 set num_threads=1
 echo "# function" > function.txt
-tran 5n {stop:.4e} 0 20n
+tran 5n {stop:.4e} 0 50n
 {"".join(records)}{"".join(idle)}.endc
 .end
 """

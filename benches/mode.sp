@@ -46,9 +46,9 @@ rsb4 dsb4 s_b4 1k
 rsb5 dsb5 s_b5 1k
 
 * low-power mode, fast from 15 us, low-power again from 25 us
-vmode dmode 0 pwl(0 0 15u 0 15.001u {vdd} 25u {vdd} 25.001u 0)
+vmode dmode 0 pwl(0 0 5u 0 5.001u {vdd} 15u {vdd} 15.001u 0)
 rmode dmode mode 1k
-vmode_b dmode_b 0 pwl(0 {vdd} 15u {vdd} 15.001u 0 25u 0 25.001u {vdd})
+vmode_b dmode_b 0 pwl(0 {vdd} 5u {vdd} 5.001u 0 15u 0 15.001u {vdd})
 rmode_b dmode_b mode_b 1k
 
 * powered up, trim code 0
@@ -64,11 +64,11 @@ cload out 0 10p
 
 .control
 set num_threads=1
-tran 20n 35u 12u
-meas tran out_lp avg v(out) from=13u to=15u
-meas tran out_fast avg v(out) from=23u to=25u
-echo "edge 15e-6 1" > glitch.txt
-echo "edge 25e-6 0" >> glitch.txt
+tran 20n 25u 2u
+meas tran out_lp avg v(out) from=3u to=5u
+meas tran out_fast avg v(out) from=13u to=15u
+echo "edge 5e-6 1" > glitch.txt
+echo "edge 15e-6 0" >> glitch.txt
 wrdata glitch.dat v(out)
 let shift_mv = (out_fast - out_lp) * 1e3
 let mode_shift_lsb = abs(shift_mv) / 12.5

@@ -82,7 +82,7 @@ crload outref 0 10p
 
 .control
 set num_threads=1
-tran 5n 60u 0 20n
+tran 5n 60u 0 50n
 wrdata startup.dat v(out) i(vsup)
 meas tran expected find v(outref) at=60u
 meas tran idd_ref_avg avg i(vrsup) from=50u to=60u

@@ -1128,7 +1128,7 @@ extracted.
 
 .. image:: img/transients.png
 
-Output while the mode changes (upper, low-power to fast at 15 us and back at 25 us) and while
+Output while the mode changes (upper, low-power to fast at 5 us and back at 15 us) and while
 vdd steps between 1.2 and 1.32 V in 1 us (lower, fast mode), code 0, at the three corners,
 measured from the level before each edge. The grey band is the 12.5 mV limit of the rows
 mode_glitch and supply_step. Every block extracted.

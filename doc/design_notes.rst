@@ -579,3 +579,15 @@ The amplifier, the string and the trim are now simulated, like the selector, fro
 their layout scripts extract with Magic, with parallel fingers merged and couplings under 0.2 fF
 left out (layout/merged_extraction.tcl): 349 devices and 905 capacitors in the amplifier. The
 same linearity run takes 31.9 s and gives every code's output within 1 uV.
+
+Shorter transients
+------------------
+
+The second clean-clone run (commit fd354dc, 32.6 minutes wall and 215.5 CPU-minutes) was still
+over both budgets. Three benches spent most of their time where nothing moves: the mode bench
+waited 15 us from an operating point that is already the steady state, and the startup and
+function benches held their largest time step at 20 ns through long settled windows. The mode
+bench now changes the mode at 5 us and back at 15 us, and the startup and function benches
+allow steps of 50 ns. At the slow corner and code 63 the mode bench reads the same mode_shift
+(0.25828 LSB) and mode_glitch (3.70355 mV); at typical the startup bench reads 8.0126 us
+against 8.0130 us and the function bench 0.164602 LSB against 0.164708 LSB, in 124 s a run.

@@ -483,6 +483,10 @@ dict for {net xr} $risers {
         box [ongrid [expr {$xr - 0.2}]]um [ongrid [expr {$y2 - 0.8}]]um [ongrid [expr {$xr + 0.2}]]um [ongrid $y2]um
         label $net c metal3
         port make
+    } elseif {$net in {vbn vbp}} {
+        # named but not a port, so that a bench can probe the wells in the extracted netlist
+        box [ongrid [expr {$xr - 0.2}]]um [ongrid [expr {$y2 - 0.8}]]um [ongrid [expr {$xr + 0.2}]]um [ongrid $y2]um
+        label $net c metal3
     }
 }
 
