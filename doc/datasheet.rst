@@ -950,7 +950,7 @@ Mismatch
 
 ``make mismatch`` runs the offset and linearity benches over 40 fixed-seed mismatch samples
 in each mode at the three corners, with the amplifier from its extracted layout (`signoff
-sim`, run on 2026-12-24 on the circuit of this release). Every sample of both benches also passed
+sim`, run on 2026-12-24 on the circuit of the release before the offset trim and the power-down, and not run again since). The trim bench's 40 samples a mode at typical are under Offset trim and in the curves. Every sample of both benches also passed
 its small-step check, so none latched.
 
 .. list-table::

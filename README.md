@@ -67,7 +67,7 @@ Every figure below comes from the sign-off run made on 2026-12-25 of commit 53b8
 | supply_step | max 12.5 | 5.39 | 6.93 | 6.1 | mV | extracted |
 | model_linearity | max 1 | 0.171 | 0.187 | 0.181 | LSB | model, extracted |
 
-The table is typed out by `scripts/results_table.py` from that run's values.csv. The netlist column says what each row's bench simulated: extracted where the bench runs the drawn blocks from their extracted layouts (amplifier, string, selector and gain network, each with capacitance only; the logic is its mapped netlist), amplifier schematic where the bias and loop benches take the OTA and bias network apart from their schematics with the gain network extracted, the Verilog-A model against the transistors, the logic's RTL and gate-level netlist in Icarus, or the routed logic in the stock flow. Every row of signoff/strumdac.toml is met, and that configuration ends SIGNOFF PASS. In the same run every planted fault was caught: cross_pair_strong (the OTA's cross-coupled pair doubled, in the netlist and the layout script) made the offset row fail, string_unit_long (one string unit typed ten times its length) made model_linearity fail, load_gate_bypassed (the load gate's enable tied high) made logic_bench fail, and pmos_in_deep_nwell (a replica PMOS moved into the deep n-well), string_dummy_open (a string dummy left unshorted) and pmos_well_on_deep_nwell (the selector's PMOS well drawn onto the deep n-well ring) made LVS of their blocks fail.
+The table is typed out by `scripts/results_table.py` from that run's values.csv. The netlist column says what each row's bench simulated: extracted where the bench runs the drawn blocks from their extracted layouts (amplifier, string, selector, gain network and trim, each with capacitance only, all but the gain network from the merged netlists that their layout scripts extract; the logic is its mapped netlist), amplifier schematic where the bias and loop benches take the OTA and bias network apart from their schematics with the gain network extracted, the Verilog-A model against the transistors, the logic's RTL and gate-level netlist in Icarus, or the routed logic in the stock flow. Every row of signoff/strumdac.toml is met, and that configuration ends SIGNOFF PASS. In the same run every planted fault was caught: cross_pair_strong (the OTA's cross-coupled pair doubled, in the netlist and the layout script) made the offset row fail, string_unit_long (one string unit typed ten times its length) made model_linearity fail, load_gate_bypassed (the load gate's enable tied high) and en_reset_high (en's register reset to 1) made logic_bench fail, divider_switch_shorted (the selector's well divider drawn closed over its power-down switch) made pd_current_typical fail, and pmos_in_deep_nwell (a replica PMOS moved into the deep n-well), string_dummy_open (a string dummy left unshorted) and pmos_well_on_deep_nwell (the selector's PMOS well drawn onto the deep n-well ring) made LVS of their blocks fail.
 
 Each drawn block has a configuration of its own of kind analog, and each ends SIGNOFF PASS with no DRC error, an LVS match, a capacitance-only extraction and one row that the extraction can move:
 
@@ -82,7 +82,7 @@ The string is 5 % over its area budget, since its strips alone take about 5,990 
 
 The short benches also run at thirteen crossings of the supply, temperature and process ranges (signoff/strumdac_crossings.toml, schematic). Their results are in the datasheet. The amplifier's rows (INL, DNL, phase margin, mode shift and mode glitch) are met at every crossing, the glitch at 11.3 mV at most (fs, 70 C). At the skew corners sf and fs, and at ff with 1.2 V and 70 C, a well loop leaves its range, and at fs the NMOS well exceeds its forward-bias window; those rows are listed in `signoff/pending` with their figures and the three attempts recorded in doc/design_notes.rst.
 
-The rows that are not met are listed in `signoff/pending`, which CI prints; all of them are crossing rows. The datasheet (doc/datasheet.rst) gives the pins, operating conditions, digital timing, power-up and mode change, characteristics, the model's agreement, crossings, mismatch results and curves, doc/architecture.rst the design, doc/design_review.rst the reviews, and doc/design_notes.rst the failures met on the way.
+The rows that are not met are listed in `signoff/pending`, which CI prints; all of them are crossing rows. The datasheet (doc/datasheet.rst) gives the pins, operating conditions, digital timing, power-up and mode change, power-down, the offset trim and its procedure, characteristics, the model's agreement, crossings, mismatch results and curves, doc/architecture.rst the design, doc/design_review.rst the reviews, and doc/design_notes.rst the failures met on the way.
 
 ### CI time
 
