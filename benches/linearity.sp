@@ -76,7 +76,7 @@ end
 
 * small step on vcm at mid-scale: the output must follow it and come back
 alter vcode dc = 32
-tran 20n 10u
+tran 20n 10u 0 50n
 meas tran v_dc find v(out) at=0.9u
 meas tran v_during find v(out) at=4.9u
 meas tran v_end find v(out) at=10u

@@ -52,7 +52,7 @@ cload out 0 10p
 
 .control
 set num_threads=1
-tran 1n 46u 0 20n
+tran 1n 46u 0 100n
 meas tran idd_avg avg i(vsup) from=45.2u to=46u
 meas tran out_end find v(out) at=45.99u
 let idd_ua = -idd_avg * 1e6

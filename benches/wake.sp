@@ -62,7 +62,7 @@ bexpected expected 0 v = {0.2 + code * 0.0125}
 .control
 set num_threads=1
 save v(out) v(expected)
-tran 20n 30u 0 20n
+tran 20n 30u 0 50n
 wrdata wake.dat v(out)
 meas tran expected_v find v(expected) at=1u
 echo "edge 2e-6" > wake.txt

@@ -208,21 +208,24 @@ Power-up and mode change
 ------------------------
 
 After power-up, rst_n must be held low until vdd has settled, which leaves code 0 in
-low-power mode, trim code 0 and the macro powered down. The first load must set en = 1. The bias loops and the amplifier need no start-up help. The startup bench
-ramps vdd in 10 us, loads code 42 in either mode and finds the output within 0.5 LSB of its
-settled value 3.5 us (typical), 4.3 us (slow) and 3.3 us (fast) after the end of the ramp at
-most. The settled output agrees with the same core's DC output at that code and mode within
-0.001 LSB (sign-off run, every block extracted).
+low-power mode, trim code 0 and the macro powered down. The first load must set en = 1. The
+bias loops and the amplifier need no start-up help. The startup bench ramps vdd in 10 us,
+loads code 42 with en = 1 in either mode 2.35 us after the end of the ramp and finds the
+output within 0.5 LSB of its settled value 8.0 us (typical), 11.0 us (slow)
+and 5.6 us (fast) after the end of the ramp at most, the wake-up included. The
+settled output agrees with the same core's DC output at that code and mode within
+0.026 LSB (sign-off run, every block extracted). The bias loops settle their
+current over some 30 us after the wake at the slow corner.
 
 The mode is loaded together with the code. A change of mode with the code held moves the
 settled output by 0.10 LSB (typical), 0.26 LSB (slow) and 0.16 LSB (fast) at most, at codes 0
-and 63. While the mode changes, out stays within 6.5 mV (typical), 7.8 mV (slow) and 10.0 mV
-(fast) of its level before the edge, in either direction, at codes 0, 32 and 63, and returns
-within 0.5 LSB of its new level within 0.2 us (mode bench, sign-off run, every block
-extracted). A supply step between 1.2 and 1.32 V in 1 us moves out by 6.9 mV at most
-(supply_step bench). The fast-mode idle current is 1.57 to 1.59 times the low-power one over
-the three corners (function bench). After any load the output settles within the times of
-the rows settle_fast and settle_lp below.
+and 63. While the mode changes, out stays within 7.9 mV (typical), 9.9 mV (slow) and 11.3 mV
+(fast) of its level before the edge, in either direction, at codes 0, 32 and 63 (mode bench,
+sign-off run, every block extracted). A supply step between 1.2 and 1.32 V in 1 us moves out by
+7.5 mV at most (supply_step bench). The fast-mode idle current is
+1.56 to 1.59 times the low-power one over the three corners (function bench).
+After any load the output settles within the times of the rows settle_fast and settle_lp
+below.
 
 Power-down
 ----------
@@ -232,7 +235,8 @@ the OTA, the selector's well divider, the trim string and the string's top switc
 the selector's root is open, so Rin floats, and out is pulled to vss through about 25 kOhm.
 clk should be held still while the macro is off, since a running clock draws current in the
 register's clock gate. A load with en = 1 wakes the macro with the code, mode and trim loaded
-with it.
+with it. While it wakes, out rises from vss and overshoots the final level by up to about
+0.1 V at code 63 before it settles (power-down curves).
 
 .. list-table::
    :header-rows: 1
@@ -315,16 +319,16 @@ before a mode change or a 1 us supply step between 1.2 and 1.32 V, in both direc
      - netlist
    * - function_typical
      - max 1
-     - 0.174
+     - 0.165
      -
      -
      - LSB
      - extracted
    * - function
      - max 1
-     - 0.174
-     - 0.239
-     - 0.172
+     - 0.165
+     - 0.246
+     - 0.173
      - LSB
      - extracted
    * - inl
@@ -337,8 +341,8 @@ before a mode change or a 1 us supply step between 1.2 and 1.32 V, in both direc
    * - dnl
      - max 0.5
      - 0.0189
-     - 0.0227
-     - 0.0336
+     - 0.0229
+     - 0.0338
      - LSB
      - extracted
    * - inl_yield
@@ -350,49 +354,49 @@ before a mode change or a 1 us supply step between 1.2 and 1.32 V, in both direc
      - extracted
    * - offset
      - max 25
-     - 7.16
+     - 9.17
      -
      -
      - mV
      - extracted
    * - offset_sigma (stretch)
      - max 3
-     - 3.06
+     - 3.36
      -
      -
      - mV
      - extracted
    * - phase_margin
      - min 55
-     - 75.1
+     - 75.2
      - 75.9
-     - 71.1
+     - 71.3
      - deg
      - extracted
    * - settle_fast
      - max 2
-     - 0.693
+     - 0.696
      - 1.09
-     - 0.476
+     - 0.48
      - us
      - extracted
    * - settle_lp
      - max 20
-     - 1.2
-     - 1.74
+     - 0.992
+     - 1.77
      - 1.03
      - us
      - extracted
    * - supply_fast
      - max 60
-     - 33.3
+     - 34.1
      -
      -
      - uA
      - extracted
    * - supply_lp
      - max 25
-     - 21.7
+     - 21.8
      -
      -
      - uA
@@ -406,16 +410,16 @@ before a mode change or a 1 us supply step between 1.2 and 1.32 V, in both direc
      - amplifier schematic, gain network extracted
    * - startup
      - max 100
-     - 3.47
-     - 4.27
-     - 3.3
+     - 8.01
+     - 11
+     - 5.64
      - us
      - extracted
    * - model_inl
      - max 0.25
-     - 0.00299
-     - 0.00976
-     - 0.0121
+     - 0.0507
+     - 0.0573
+     - 0.0529
      - LSB
      - model, extracted
    * - logic_bench
@@ -434,14 +438,14 @@ before a mode change or a 1 us supply step between 1.2 and 1.32 V, in both direc
      - RTL, gate-level
    * - logic_setup_slack
      - min 0
-     - 4.46
+     - 4.47
      -
      -
      - ns
      - routed
    * - logic_hold_slack
      - min 0
-     - 0.267
+     - 0.247
      -
      -
      - ns
@@ -456,7 +460,7 @@ before a mode change or a 1 us supply step between 1.2 and 1.32 V, in both direc
    * - selector_share
      - max 0.15
      - 0.0455
-     - 0.089
+     - 0.0895
      - 0.0244
      - LSB
      - extracted
@@ -464,7 +468,7 @@ before a mode change or a 1 us supply step between 1.2 and 1.32 V, in both direc
      - max 20
      - 0.0731
      - 0.0746
-     - 0.0457
+     - 0.0462
      - mV
      - amplifier schematic, gain network extracted
    * - rail_ripple
@@ -476,58 +480,58 @@ before a mode change or a 1 us supply step between 1.2 and 1.32 V, in both direc
      - amplifier schematic, gain network extracted
    * - junction_current
      - max 1
-     - 0.000239
-     - 0.000907
-     - 0.0179
+     - 0.000241
+     - 0.000913
+     - 0.0178
      - %
      - amplifier schematic, gain network extracted
    * - zero_error
      - max 0.25
-     - 0.154
-     - 0.0777
-     - 0.124
+     - 0.104
+     - 0.126
+     - 0.0866
      - LSB
      - extracted
    * - gain_error
      - max 0.5
-     - 0.275
-     - 0.325
-     - 0.302
+     - 0.194
+     - 0.398
+     - 0.386
      - %
      - extracted
    * - mode_ratio
      - min 1.5
-     - 1.58
      - 1.57
+     - 1.56
      - 1.59
      -
      - extracted
    * - an_range
      - min 30
      - 89.6
-     - 69.1
-     - 129
+     - 69.2
+     - 128
      - mV
      - amplifier schematic, gain network extracted
    * - ap_range
      - min 30
-     - 170
-     - 323
-     - 59.6
+     - 174
+     - 326
+     - 64.8
      - mV
      - amplifier schematic, gain network extracted
    * - ar_range
      - min 30
      - 258
-     - 297
+     - 296
      - 106
      - mV
      - amplifier schematic, gain network extracted
    * - startup_state
      - max 1
-     - 0.000147
-     - 0.000455
-     - 4.72e-05
+     - 0.000352
+     - 0.0262
+     - 0.000674
      - LSB
      - extracted
    * - forward_bias_hot
@@ -546,32 +550,123 @@ before a mode change or a 1 us supply step between 1.2 and 1.32 V, in both direc
      - amplifier schematic, gain network extracted
    * - mode_shift
      - max 0.5
-     - 0.0959
-     - 0.263
-     - 0.158
+     - 0.0961
+     - 0.258
+     - 0.157
      - LSB
      - extracted
    * - mode_glitch
      - max 12.5
-     - 6.46
-     - 7.81
-     - 10
+     - 7.94
+     - 9.94
+     - 11.3
      - mV
      - extracted
    * - supply_step
      - max 12.5
-     - 5.39
-     - 6.93
-     - 6.1
+     - 4.95
+     - 7.55
+     - 6.15
      - mV
      - extracted
    * - model_linearity
      - max 1
-     - 0.171
-     - 0.187
-     - 0.181
+     - 0.207
+     - 0.224
+     - 0.219
      - LSB
      - model, extracted
+   * - pd_current_typical
+     - max 100
+     - 4.45
+     -
+     -
+     - nA
+     - extracted
+   * - pd_current_fast
+     - max 1000
+     -
+     -
+     - 320
+     - nA
+     - extracted
+   * - pd_reference_current
+     - max 10
+     - 1.58
+     - 1.17
+     - 6.72
+     - nA
+     - extracted
+   * - pd_out
+     - max 10
+     - 0.00459
+     - 0.00307
+     - 0.0375
+     - mV
+     - extracted
+   * - pd_wells
+     - max 0.1
+     - -6.87e-09
+     - 2.15e-05
+     - -3.64e-09
+     - V
+     - extracted
+   * - wake_fast
+     - max 10
+     - 5.57
+     - 8.81
+     - 3.08
+     - us
+     - extracted
+   * - wake_lp
+     - max 25
+     - 5.75
+     - 9.08
+     - 3.25
+     - us
+     - extracted
+   * - pd_switch_share
+     - max 0.5
+     - 0.0808
+     - 0.0875
+     - 0.084
+     - %
+     - extracted
+   * - trim_residual
+     - max 1
+     - 0.335
+     -
+     -
+     - mV
+     - extracted
+   * - trim_drift
+     - max 2
+     - 0.421
+     -
+     -
+     - mV
+     - extracted
+   * - trim_step
+     - 0.5 to 0.95
+     - 0.661 to 0.668
+     - 0.658 to 0.661
+     - 0.667 to 0.675
+     - mV
+     - extracted
+   * - trim_range
+     - min 15
+     - 20.4
+     - 20.4
+     - 20.6
+     - mV
+     - extracted
+   * - trim_current
+     - max 1
+     - 0.293
+     - 0.266
+     - 0.335
+     - uA
+     - extracted
 
 Behavioural model
 -----------------
@@ -687,34 +782,34 @@ rows above.
      - max 1
      - 0.175
      - 0.193
-     - 0.171
+     - 0.17
      - 0.167
      - 0.212
      - 0.164
-     - 0.182
+     - 0.181
      - 0.192
      - 0.159
-     - 0.207
+     - 0.206
      - 0.172
      - 0.179
-     - 0.197
+     - 0.199
      - LSB
      - schematic
    * - dnl
      - max 0.5
      - 0.0202
-     - 0.0576
+     - 0.0565
      - 0.0189
-     - 0.0236
-     - 0.0271
-     - 0.0245
+     - 0.0237
+     - 0.0274
+     - 0.0247
      - 0.0199
-     - 0.0275
+     - 0.0267
      - 0.0187
-     - 0.0244
-     - 0.0191
-     - 0.0193
-     - 0.206
+     - 0.0245
+     - 0.0192
+     - 0.0194
+     - 0.201
      - LSB
      - schematic
    * - phase_margin
@@ -724,19 +819,19 @@ rows above.
      - 78.4
      - 83.2
      - 73.6
-     - 65.7
+     - 65.8
      - 78
      - 83.1
      - 77.4
      - 76.4
      - 80.2
      - 86
-     - 85.2
+     - 85.3
      - deg
      - schematic
    * - bias_loop_margin
      - min 55
-     - 78
+     - 78.1
      - 0
      - 81.9
      - 80.5
@@ -754,45 +849,45 @@ rows above.
    * - trip_error
      - max 20
      - 0.0873
-     - 0.0507
+     - 0.0513
      - 0.0733
      - 0.0671
-     - 0.0682
-     - 0.0697
+     - 0.0681
+     - 0.0701
      - 12.2
-     - 0.631
+     - 0.63
      - 0.0782
      - 12.6
      - 11.5
-     - 0.0157
-     - 18.2
+     - 0.0158
+     - 18
      - mV
      - schematic
    * - junction_current
      - max 1
      - 0.000761
-     - 0.0147
-     - 7.93e-05
-     - 0.00838
+     - 0.0145
+     - 7.84e-05
+     - 0.00837
      - 0.00166
-     - 0.00814
-     - 0.012
+     - 0.00804
+     - 0.0121
      - 0.229
-     - 8.5e-05
-     - 0.00508
+     - 8.42e-05
+     - 0.0051
      - 0.0298
-     - 0.0245
+     - 0.0246
      - 1.04
      - %
      - schematic
    * - an_range
      - min 30
      - 54.3
-     - 134
+     - 133
      - 131
      - 92.3
-     - 96.4
-     - 93.6
+     - 96.5
+     - 93.1
      - -134
      - 234
      - 138
@@ -804,36 +899,36 @@ rows above.
      - schematic
    * - ap_range
      - min 30
-     - 432
-     - -46.1
-     - 141
-     - 165
-     - 347
-     - -1.64
-     - 332
-     - -39.8
-     - 246
-     - 377
+     - 430
+     - -46.2
+     - 140
+     - 164
+     - 350
+     - -1.48
+     - 330
+     - -40.7
      - 245
-     - 32.5
-     - -107
+     - 381
+     - 244
+     - 36.5
+     - -108
      - mV
      - schematic
    * - ar_range
      - min 30
      - 351
-     - 221
-     - 322
+     - 220
+     - 323
      - 178
-     - 232
+     - 231
      - 112
      - 205
      - 222
      - 253
-     - 219
+     - 218
      - 171
      - 277
-     - 186
+     - 184
      - mV
      - schematic
    * - rail_ripple
@@ -850,7 +945,7 @@ rows above.
      - 0
      - 0
      - 0.008
-     - 0.011
+     - 0.01
      - mV
      - schematic
    * - forward_bias_hot
@@ -907,35 +1002,35 @@ rows above.
    * - mode_shift
      - max 0.5
      - 0.185
-     - 0.146
+     - 0.145
      - 0.119
-     - 0.146
-     - 0.439
+     - 0.145
+     - 0.437
      - 0.2
-     - 0.194
-     - 0.168
+     - 0.193
+     - 0.167
      - 0.136
      - 0.374
      - 0.078
      - 0.162
-     - 0.153
+     - 0.152
      - LSB
      - schematic
    * - mode_glitch
      - max 12.5
-     - 8.23
-     - 9.2
-     - 6.25
-     - 9.99
-     - 8.03
-     - 9.21
-     - 7.27
-     - 7.83
-     - 9.41
-     - 7.5
-     - 7.7
-     - 6.17
-     - 11.4
+     - 8.34
+     - 9.15
+     - 6.26
+     - 10
+     - 8.42
+     - 9.22
+     - 7.31
+     - 7.79
+     - 9.45
+     - 7.55
+     - 7.72
+     - 6.13
+     - 11.3
      - mV
      - schematic
 

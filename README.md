@@ -25,47 +25,60 @@ strumdac is a 6-bit voltage-output DAC macro for SKY130 that sets the comparator
 
 ## Results
 
-Every figure below comes from the sign-off run made on 2026-12-25 of commit 53b8909 in a clean clone with an empty HOME, as CI runs it (later commits change documents and the scripts that type them out) (`.ci/run` on 8 cores: 26.8 minutes wall and 192.3 CPU-minutes, user plus system, under `/usr/bin/time -v`). Corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.2 V, 0 C, resistors and capacitors high) and fast (ff, 1.32 V, 70 C, low). Where a row is judged in both modes, the worst mode is given.
+Every figure below comes from the sign-off run made on 2026-12-25 of commit 99aa67f in a clean clone with an empty HOME, as CI runs it (later commits change documents and the scripts that type them out) (`.ci/run` on 8 cores: 31.2 minutes wall and 207.7 CPU-minutes, user plus system, under `/usr/bin/time -v`). Corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.2 V, 0 C, resistors and capacitors high) and fast (ff, 1.32 V, 70 C, low). Where a row is judged in both modes, the worst mode is given.
 
 | row | limit | typical | slow | fast | unit | netlist |
 |---|---|---|---|---|---|---|
-| function_typical | max 1 | 0.174 |  |  | LSB | extracted |
-| function | max 1 | 0.174 | 0.239 | 0.172 | LSB | extracted |
+| function_typical | max 1 | 0.165 |  |  | LSB | extracted |
+| function | max 1 | 0.165 | 0.246 | 0.173 | LSB | extracted |
 | inl | max 1 | 0.168 | 0.182 | 0.176 | LSB | extracted |
-| dnl | max 0.5 | 0.0189 | 0.0227 | 0.0336 | LSB | extracted |
+| dnl | max 0.5 | 0.0189 | 0.0229 | 0.0338 | LSB | extracted |
 | inl_yield | min 0.95 |  | 1 |  |  | extracted |
-| offset | max 25 | 7.16 |  |  | mV | extracted |
-| offset_sigma (stretch) | max 3 | 3.06 |  |  | mV | extracted |
-| phase_margin | min 55 | 75.1 | 75.9 | 71.1 | deg | extracted |
-| settle_fast | max 2 | 0.693 | 1.09 | 0.476 | us | extracted |
-| settle_lp | max 20 | 1.2 | 1.74 | 1.03 | us | extracted |
-| supply_fast | max 60 | 33.3 |  |  | uA | extracted |
-| supply_lp | max 25 | 21.7 |  |  | uA | extracted |
+| offset | max 25 | 9.17 |  |  | mV | extracted |
+| offset_sigma (stretch) | max 3 | 3.36 |  |  | mV | extracted |
+| phase_margin | min 55 | 75.2 | 75.9 | 71.3 | deg | extracted |
+| settle_fast | max 2 | 0.696 | 1.09 | 0.48 | us | extracted |
+| settle_lp | max 20 | 0.992 | 1.77 | 1.03 | us | extracted |
+| supply_fast | max 60 | 34.1 |  |  | uA | extracted |
+| supply_lp | max 25 | 21.8 |  |  | uA | extracted |
 | bias_loop_margin | min 55 | 82.4 | 79.5 | 84.1 | deg | amplifier schematic, gain network extracted |
-| startup | max 100 | 3.47 | 4.27 | 3.3 | us | extracted |
-| model_inl | max 0.25 | 0.00299 | 0.00976 | 0.0121 | LSB | model, extracted |
+| startup | max 100 | 8.01 | 11 | 5.64 | us | extracted |
+| model_inl | max 0.25 | 0.0507 | 0.0573 | 0.0529 | LSB | model, extracted |
 | logic_bench | max 0 | 0 |  |  |  | RTL, gate-level |
 | logic_reset | max 0 | 0 |  |  |  | RTL, gate-level |
-| logic_setup_slack | min 0 | 4.46 |  |  | ns | routed |
-| logic_hold_slack | min 0 | 0.267 |  |  | ns | routed |
+| logic_setup_slack | min 0 | 4.47 |  |  | ns | routed |
+| logic_hold_slack | min 0 | 0.247 |  |  | ns | routed |
 | logic_route | max 0 | 0 |  |  |  | routed |
-| selector_share | max 0.15 | 0.0455 | 0.089 | 0.0244 | LSB | extracted |
-| trip_error | max 20 | 0.0731 | 0.0746 | 0.0457 | mV | amplifier schematic, gain network extracted |
+| selector_share | max 0.15 | 0.0455 | 0.0895 | 0.0244 | LSB | extracted |
+| trip_error | max 20 | 0.0731 | 0.0746 | 0.0462 | mV | amplifier schematic, gain network extracted |
 | rail_ripple | max 1 | 0 | 0 | 0 | mV | amplifier schematic, gain network extracted |
-| junction_current | max 1 | 0.000239 | 0.000907 | 0.0179 | % | amplifier schematic, gain network extracted |
-| zero_error | max 0.25 | 0.154 | 0.0777 | 0.124 | LSB | extracted |
-| gain_error | max 0.5 | 0.275 | 0.325 | 0.302 | % | extracted |
-| mode_ratio | min 1.5 | 1.58 | 1.57 | 1.59 |  | extracted |
-| an_range | min 30 | 89.6 | 69.1 | 129 | mV | amplifier schematic, gain network extracted |
-| ap_range | min 30 | 170 | 323 | 59.6 | mV | amplifier schematic, gain network extracted |
-| ar_range | min 30 | 258 | 297 | 106 | mV | amplifier schematic, gain network extracted |
-| startup_state | max 1 | 0.000147 | 0.000455 | 4.72e-05 | LSB | extracted |
+| junction_current | max 1 | 0.000241 | 0.000913 | 0.0178 | % | amplifier schematic, gain network extracted |
+| zero_error | max 0.25 | 0.104 | 0.126 | 0.0866 | LSB | extracted |
+| gain_error | max 0.5 | 0.194 | 0.398 | 0.386 | % | extracted |
+| mode_ratio | min 1.5 | 1.57 | 1.56 | 1.59 |  | extracted |
+| an_range | min 30 | 89.6 | 69.2 | 128 | mV | amplifier schematic, gain network extracted |
+| ap_range | min 30 | 174 | 326 | 64.8 | mV | amplifier schematic, gain network extracted |
+| ar_range | min 30 | 258 | 296 | 106 | mV | amplifier schematic, gain network extracted |
+| startup_state | max 1 | 0.000352 | 0.0262 | 0.000674 | LSB | extracted |
 | forward_bias_hot | max 0.35 |  |  | 0.283 | V | amplifier schematic, gain network extracted |
 | forward_bias_cold | max 0.5 |  | 0.415 |  | V | amplifier schematic, gain network extracted |
-| mode_shift | max 0.5 | 0.0959 | 0.263 | 0.158 | LSB | extracted |
-| mode_glitch | max 12.5 | 6.46 | 7.81 | 10 | mV | extracted |
-| supply_step | max 12.5 | 5.39 | 6.93 | 6.1 | mV | extracted |
-| model_linearity | max 1 | 0.171 | 0.187 | 0.181 | LSB | model, extracted |
+| mode_shift | max 0.5 | 0.0961 | 0.258 | 0.157 | LSB | extracted |
+| mode_glitch | max 12.5 | 7.94 | 9.94 | 11.3 | mV | extracted |
+| supply_step | max 12.5 | 4.95 | 7.55 | 6.15 | mV | extracted |
+| model_linearity | max 1 | 0.207 | 0.224 | 0.219 | LSB | model, extracted |
+| pd_current_typical | max 100 | 4.45 |  |  | nA | extracted |
+| pd_current_fast | max 1000 |  |  | 320 | nA | extracted |
+| pd_reference_current | max 10 | 1.58 | 1.17 | 6.72 | nA | extracted |
+| pd_out | max 10 | 0.00459 | 0.00307 | 0.0375 | mV | extracted |
+| pd_wells | max 0.1 | -6.87e-09 | 2.15e-05 | -3.64e-09 | V | extracted |
+| wake_fast | max 10 | 5.57 | 8.81 | 3.08 | us | extracted |
+| wake_lp | max 25 | 5.75 | 9.08 | 3.25 | us | extracted |
+| pd_switch_share | max 0.5 | 0.0808 | 0.0875 | 0.084 | % | extracted |
+| trim_residual | max 1 | 0.335 |  |  | mV | extracted |
+| trim_drift | max 2 | 0.421 |  |  | mV | extracted |
+| trim_step | 0.5 to 0.95 | 0.661 to 0.668 | 0.658 to 0.661 | 0.667 to 0.675 | mV | extracted |
+| trim_range | min 15 | 20.4 | 20.4 | 20.6 | mV | extracted |
+| trim_current | max 1 | 0.293 | 0.266 | 0.335 | uA | extracted |
 
 The table is typed out by `scripts/results_table.py` from that run's values.csv. The netlist column says what each row's bench simulated: extracted where the bench runs the drawn blocks from their extracted layouts (amplifier, string, selector, gain network and trim, each with capacitance only, all but the gain network from the merged netlists that their layout scripts extract; the logic is its mapped netlist), amplifier schematic where the bias and loop benches take the OTA and bias network apart from their schematics with the gain network extracted, the Verilog-A model against the transistors, the logic's RTL and gate-level netlist in Icarus, or the routed logic in the stock flow. Every row of signoff/strumdac.toml is met, and that configuration ends SIGNOFF PASS. In the same run every planted fault was caught: cross_pair_strong (the OTA's cross-coupled pair doubled, in the netlist and the layout script) made the offset row fail, string_unit_long (one string unit typed ten times its length) made model_linearity fail, load_gate_bypassed (the load gate's enable tied high) and en_reset_high (en's register reset to 1) made logic_bench fail, divider_switch_shorted (the selector's well divider drawn closed over its power-down switch) made pd_current_typical fail, and pmos_in_deep_nwell (a replica PMOS moved into the deep n-well), string_dummy_open (a string dummy left unshorted) and pmos_well_on_deep_nwell (the selector's PMOS well drawn onto the deep n-well ring) made LVS of their blocks fail.
 
@@ -73,12 +86,13 @@ Each drawn block has a configuration of its own of kind analog, and each ends SI
 
 | block | configuration | size | area, against its budget | row |
 |---|---|---|---|---|
-| strumdac_amp | signoff/strumdac_amp.toml | 257.6 x 192.2 um | 49,531 um2, against the row's 50,000 um2 | out within 25 mV of vcm on the extracted layout |
-| strumdac_string | signoff/strumdac_string.toml | 67.9 x 92.8 um | 6,299 um2, against 6,000 um2 | tap INL over 40 samples at the slow corner, 0.070 LSB at most against 0.1 LSB |
-| strumdac_selector | signoff/strumdac_selector.toml | 191.5 x 135.4 um | 25,941 um2, against 35,000 um2 | selector_share 0.046, 0.089 and 0.024 LSB against 0.15 LSB |
-| strumdac_gain | signoff/strumdac_gain.toml | 57.5 x 57.6 um | 3,314 um2, against 6,000 um2 | capacitance at sum, Cf excluded, 0.15 pF at most against 0.33 pF |
+| strumdac_amp | signoff/strumdac_amp.toml | 254.4 x 195.8 um | 49,807 um2, against the row's 50,000 um2 | out within 25 mV of vcm on the extracted layout, 0.22 mV at most |
+| strumdac_string | signoff/strumdac_string.toml | 77.0 x 92.7 um | 7,170 um2, against 6,000 um2 | tap INL over 40 samples at the slow corner, 0.051 LSB at most against 0.1 LSB |
+| strumdac_selector | signoff/strumdac_selector.toml | 194.5 x 135.4 um | 26,348 um2, against 35,000 um2 | selector_share 0.090 LSB at most against 0.15 LSB |
+| strumdac_gain | signoff/strumdac_gain.toml | 60.1 x 58.3 um | 3,506 um2, against 6,000 um2 | capacitance at sum, Cf excluded, 0.15 pF at most against 0.33 pF |
+| strumdac_trim | signoff/strumdac_trim.toml | 71.2 x 195.2 um | 13,904 um2, against a first estimate of 5,000 um2 | vtrim within 0.1 mV 0.75 us at most after a code step, against 1 us |
 
-The string is 5 % over its area budget, since its strips alone take about 5,990 um2. The selector is simulated from the netlist that its layout script extracts with Magic, with parallel fingers merged, because 1,536 separate fingers made ngspice about 15 times slower (datasheet, Layout).
+The string is 19 % over its area budget, since its strips alone take about 5,990 um2 and its power-down switch about 870 um2; the trim is nearly three times its first estimate (doc/design_notes.rst). The blocks together take about 0.1 mm2 of the macro's 0.12 mm2. The selector is simulated from the netlist that its layout script extracts with Magic, with parallel fingers merged, because 1,536 separate fingers made ngspice about 15 times slower (datasheet, Layout).
 
 The short benches also run at thirteen crossings of the supply, temperature and process ranges (signoff/strumdac_crossings.toml, schematic). Their results are in the datasheet. The amplifier's rows (INL, DNL, phase margin, mode shift and mode glitch) are met at every crossing, the glitch at 11.3 mV at most (fs, 70 C). At the skew corners sf and fs, and at ff with 1.2 V and 70 C, a well loop leaves its range, and at fs the NMOS well exceeds its forward-bias window; those rows are listed in `signoff/pending` with their figures and the three attempts recorded in doc/design_notes.rst.
 
@@ -91,42 +105,49 @@ CI runs the six configurations side by side, each under GNU time, and prints thi
 | configuration | bench or fault | runs | CPU-minutes |
 |---|---|---|---|
 | strumdac | bias | 6 | 0.2 |
-| strumdac | bias_loop | 6 | 3.2 |
-| strumdac | flow | 1 | 0.8 |
-| strumdac | function | 3 | 32.5 |
-| strumdac | linearity | 86 | 104.2 |
+| strumdac | bias_loop | 6 | 3.4 |
+| strumdac | flow | 1 | 1.0 |
+| strumdac | function | 3 | 25.3 |
+| strumdac | linearity | 86 | 111.1 |
 | strumdac | logic | 1 | 0.0 |
-| strumdac | mode | 9 | 1.6 |
-| strumdac | model | 6 | 7.3 |
-| strumdac | offset | 80 | 2.2 |
-| strumdac | selector | 3 | 0.4 |
-| strumdac | settling | 6 | 2.4 |
-| strumdac | stability | 6 | 0.7 |
-| strumdac | startup | 6 | 12.4 |
-| strumdac | supply | 2 | 5.7 |
-| strumdac | supply_step | 12 | 2.0 |
-| strumdac | transfer | 6 | 0.7 |
-| strumdac | fault cross_pair_strong | 81 | 9.1 |
+| strumdac | mode | 9 | 2.2 |
+| strumdac | model | 6 | 7.9 |
+| strumdac | offset | 80 | 1.3 |
+| strumdac | powerdown | 9 | 7.4 |
+| strumdac | selector | 3 | 0.5 |
+| strumdac | settling | 6 | 2.7 |
+| strumdac | stability | 6 | 0.5 |
+| strumdac | startup | 6 | 8.9 |
+| strumdac | supply | 2 | 3.9 |
+| strumdac | supply_step | 12 | 3.0 |
+| strumdac | transfer | 6 | 1.1 |
+| strumdac | trim | 92 | 4.7 |
+| strumdac | wake | 6 | 7.0 |
+| strumdac | fault cross_pair_strong | 81 | 11.0 |
+| strumdac | fault divider_switch_shorted | 4 | 5.1 |
+| strumdac | fault en_reset_high | 1 | 0.0 |
 | strumdac | fault load_gate_bypassed | 1 | 0.0 |
-| strumdac | fault string_unit_long | 1 | 3.6 |
+| strumdac | fault string_unit_long | 1 | 5.9 |
 | strumdac_amp | amp_drawn | 3 | 0.4 |
 | strumdac_amp | fault pmos_in_deep_nwell | 1 | 0.2 |
-| strumdac_crossings | bias | 26 | 1.6 |
-| strumdac_crossings | bias_loop | 26 | 26.9 |
-| strumdac_crossings | linearity | 26 | 26.7 |
-| strumdac_crossings | mode | 39 | 14.4 |
-| strumdac_crossings | stability | 26 | 5.4 |
-| strumdac_gain | gain_sum | 6 | 0.0 |
-| strumdac_selector | selector | 3 | 1.2 |
+| strumdac_crossings | bias | 26 | 1.5 |
+| strumdac_crossings | bias_loop | 26 | 25.0 |
+| strumdac_crossings | linearity | 26 | 33.4 |
+| strumdac_crossings | mode | 39 | 14.1 |
+| strumdac_crossings | stability | 26 | 6.2 |
+| strumdac_gain | gain_sum | 6 | 0.1 |
+| strumdac_selector | selector | 3 | 1.1 |
 | strumdac_selector | fault pmos_well_on_deep_nwell | 1 | 0.7 |
-| strumdac_string | string | 40 | 0.6 |
+| strumdac_string | string | 40 | 0.8 |
 | strumdac_string | fault string_dummy_open | 1 | 0.1 |
-| strumdac | whole configuration, measured | | 152.4 (26.2 wall) |
-| strumdac_amp | whole configuration, measured | | 0.6 (0.8 wall) |
-| strumdac_crossings | whole configuration, measured | | 36.8 (9.5 wall) |
+| strumdac_trim | trim_settle | 3 | 0.7 |
+| strumdac | whole configuration, measured | | 164.6 (30.6 wall) |
+| strumdac_amp | whole configuration, measured | | 0.6 (0.7 wall) |
+| strumdac_crossings | whole configuration, measured | | 39.5 (10.2 wall) |
 | strumdac_gain | whole configuration, measured | | 0.1 (0.2 wall) |
 | strumdac_selector | whole configuration, measured | | 1.3 (1.5 wall) |
-| strumdac_string | whole configuration, measured | | 0.3 (0.3 wall) |
+| strumdac_string | whole configuration, measured | | 0.4 (0.4 wall) |
+| strumdac_trim | whole configuration, measured | | 0.4 (0.3 wall) |
 
 ## Use
 
@@ -147,7 +168,7 @@ Both build the Python environment (build/venv, with numpy, scipy, matplotlib and
 
 The behavioural model (model/strumdac.va) is compiled by `make model` into build/model/strumdac.osdi. Its bench, `signoff sim signoff/strumdac.toml model --corner typical`, fits the model's parameters from block runs at that corner and compares its INL with the transistors'. `make model-settling` compares the model's full-scale settling with the transistor settling bench at the three corners (build/model/settling.txt), and `make model-yield` runs the model over 1000 string-mismatch draws a mode at the slow corner (build/model/yield.txt).
 
-CI (`.ci/run`) runs `make all`, `make test` and `make signoff`, which calls `signoff run` on every configuration in signoff/ side by side. The whole CI run took 26.8 minutes wall on 8 cores and 192.3 CPU-minutes (`/usr/bin/time -v bash .ci/run` in a clean clone with an empty HOME).
+CI (`.ci/run`) runs `make all`, `make test` and `make signoff`, which calls `signoff run` on every configuration in signoff/ side by side. The whole CI run took 31.2 minutes wall on 8 cores and 207.7 CPU-minutes (`/usr/bin/time -v bash .ci/run` in a clean clone with an empty HOME).
 
 ## Tools
 
