@@ -591,3 +591,9 @@ bench now changes the mode at 5 us and back at 15 us, and the startup and functi
 allow steps of 50 ns. At the slow corner and code 63 the mode bench reads the same mode_shift
 (0.25828 LSB) and mode_glitch (3.70355 mV); at typical the startup bench reads 8.0126 us
 against 8.0130 us and the function bench 0.164602 LSB against 0.164708 LSB, in 124 s a run.
+
+The third clean-clone run (commit 99aa67f) passed in 31.2 minutes wall and 207.7 CPU-minutes,
+still just over both budgets. The wake, supply and linearity benches then took larger steps
+through their settled spans too (50 ns, 100 ns and 50 ns at most). Wake at the slow corner in
+low-power mode (9.08 us), the supply current at typical (34.13 and 21.77 uA) and INL and DNL
+at the slow corner in low-power mode (0.181673 and 0.021708 LSB) read the same as in that run.

@@ -294,9 +294,11 @@ contains it, and the crossings on the schematic), unless a row says otherwise.
      - CI had no room for the next blocks: 25 to 29 minutes and about 140 CPU-minutes.
      - Major
      - Configurations run side by side, each under GNU time; a CPU table per bench from the
-       run folders; the selector simulated with merged fingers.
+       run folders; the selector, and since the trim release the amplifier, string and trim,
+       simulated from merged extractions.
      - README's CPU table and the clean-clone run under /usr/bin/time -v
-     - 26.8 minutes wall and 192.3 CPU-minutes on 8 cores (budget 30 minutes and 200).
+     - 31.2 minutes wall and 207.7 CPU-minutes on 8 cores with the trim and power-down
+       benches (budget 30 minutes and 200).
    * - P1
      - A 5-bit trim pins its step at exactly 1 mV.
      - Major
@@ -334,7 +336,8 @@ contains it, and the crossings on the schematic), unless a row says otherwise.
      - Major
      - As G6; longer sweeps stay make targets (mismatch, model-settling, model-yield).
      - README's CPU table
-     - As G6. Trim, power-down and whole-macro benches are not in it yet.
+     - As G6, with the trim and power-down benches in it; the whole-macro bench is not built
+       yet. make trim-sweep holds the trim's longer sweeps.
    * - M1
      - inp's network (400 kOhm, 1 pF) does not match sum's (200 kOhm, about 0.43 pF), so by a
        linear model with ideal common-mode rejection it cancels only about 55 % of a common
