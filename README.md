@@ -168,7 +168,7 @@ Both build the Python environment (build/venv, with numpy, scipy, matplotlib and
 
 The behavioural model (model/strumdac.va) is compiled by `make model` into build/model/strumdac.osdi. Its bench, `signoff sim signoff/strumdac.toml model --corner typical`, fits the model's parameters from block runs at that corner and compares its INL with the transistors'. `make model-settling` compares the model's full-scale settling with the transistor settling bench at the three corners (build/model/settling.txt), and `make model-yield` runs the model over 1000 string-mismatch draws a mode at the slow corner (build/model/yield.txt).
 
-CI (`.ci/run`) runs `make all`, `make test` and `make signoff`, which calls `signoff run` on every configuration in signoff/ side by side. The whole CI run took 31.2 minutes wall on 8 cores and 207.7 CPU-minutes (`/usr/bin/time -v bash .ci/run` in a clean clone with an empty HOME).
+CI (`.ci/run`) runs `make all`, `make test` and `make signoff`, which calls `signoff run` on every configuration in signoff/ side by side. The whole CI run took 31.2 minutes wall on 8 cores and 207.7 CPU-minutes (`/usr/bin/time -v bash .ci/run` in a clean clone with an empty HOME). This is over the budget of 30 minutes and 200 CPU-minutes. A later run of the code of the current commit took 37.6 minutes and 241.8 CPU-minutes.
 
 ## Tools
 
