@@ -638,6 +638,61 @@ times the 5,000 um2 budget: the segment array alone takes about 3,600 um2, the t
 of 45 tracks each about 4,000 um2 and the two device rows about 5,700 um2, half of it empty
 beside the short fine gates. It ends with no DRC error and an LVS match.
 
+Trimmed mode change
+-------------------
+
+A trimmed part must keep out within 1 LSB (12.5 mV) when a load changes the mode, and each
+mode carries its own trim code from the first time it is entered after reset. With one trim
+node the offset changes at the mode edge while the new code reaches inp through its 0.4 us
+filter, so out moves by twice the difference of the two modes' trim voltages for about a
+microsecond. Switching inp between two settled trim nodes leaves the charge that inp's own
+0.28 pF shares with the node, and needs nodes of about 5 pF each.
+
+The inp side of the input stage is split instead. The always-on pair (i1a, i1b) and the
+common-mode sense unit i3 stay on inp, fed from vtrim through 400 kOhm and 1 pF as before. The
+fast-only pair (i1c, i1d) takes its gates from a node of its own, inpf, fed from a second trim
+output, vtrimf, through a network of the same kind. Neither node is switched: each holds its DC
+level through every mode change, and the fast-only pair joins with its gates already at the
+level that trims the fast mode. No charge is shared at the edge and no switch kicks either
+input.
+
+* In low-power mode only inp acts, and the offset is that of the low-power stage plus
+  V(vtrim) - V(vcm), as today.
+* In fast mode the first stage sees the transconductance-weighted mean of inp and inpf, about
+  half each, so the fast-mode offset is V_os,fast + (T_lp + T_f) / 2, where T_lp and T_f are
+  the two nodes' trim voltages. The fast code is searched after the low-power code, with inp
+  at the low-power trim, exactly as a user trims the part.
+* inpf's trim step is twice that of vtrim (about 1.38 mV), so that the fast-mode step stays
+  about 0.69 mV and every trim row keeps its limit. Its code reaches +-44 mV at inpf, which
+  holds 2 x T_fast - T_lp for offsets within the +-15 mV range and a difference between the
+  modes of a few mV.
+* inpf's network is sized by the kick balance: the joining pair's channel charge lands on inpf
+  with half the weight of inp, against the joining inn-side pair's on sum. It starts at
+  400 kOhm and 0.5 pF and is set by the mode bench on the extracted blocks at the corners and
+  crossings.
+
+vtrimf comes from strumdac_trim_fast, the trim block drawn again with units of twice the
+length (Ru = 2.76 um) and Rtop and Rbot reset for the 11 / 12 balance, so that its string
+takes the same 0.3 uA. Both strings are opened by power-down. Each coarse tree ties its string
+to the vcm pin, so the pin carries up to about twice the single block's current.
+
+The logic holds two trim registers, trim_lp and trim_fast, both reset to 0. A load writes trim
+into the register that fast selects, together with code, fast and en, as before. A load with
+en = 0 writes without waking the macro, so both codes can be written before the first wake:
+load (en = 0, fast = 0, trim = low-power code), load (en = 0, fast = 1, trim = fast code), then
+loads with en = 1 that carry the code of their own mode. tr[5:0] and tr_b[5:0] drive the
+low-power trim block and trf[5:0] and trf_b[5:0] the fast one.
+
+Row mode_glitch_trimmed judges it. For each of 40 mismatch samples at typical, and at the slow
+and fast corners on the samples with the largest code differences, the bench searches the
+low-power code and then the fast code on the trim bench's reduced netlist (amplifier, gain
+network, both trim blocks and the logic, with a tap source of the selector's impedance), then
+from reset loads both codes with en = 0, wakes the part in low-power mode, changes to fast and
+back, and prints the peak excursion in each direction, the first entry into each mode
+included, and the recovery to 0.5 LSB. The untrimmed mode_glitch keeps its row at trim code 0,
+and the crossings configuration simulates the drawn blocks from their extractions, so that
+mode_glitch and mode_shift hold at every crossing on the drawn core.
+
 Low-power units
 ---------------
 
