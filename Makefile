@@ -89,8 +89,8 @@ picture: build/layout/strumdac_amp.gds build/layout/strumdac_string.gds build/la
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/strumdac_string.gds doc/img/strumdac_string_layout.png
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/strumdac_gain.gds doc/img/strumdac_gain_layout.png
 
-# the offset trim reads its devices and unit lengths from its schematic
-layout: build/layout/strumdac_trim.gds
+# the offset trims read their devices and unit lengths from their schematics
+layout: build/layout/strumdac_trim.gds build/layout/strumdac_trim_fast.gds
 
 picture: doc/img/strumdac_trim_layout.png
 
@@ -102,6 +102,12 @@ build/layout/strumdac_trim.gds: layout/strumdac_trim.tcl spice/strumdac_trim.spi
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/strumdac_trim.tcl > build/layout/magic_trim.log 2>&1
 	@grep "strumdac_trim:" build/layout/magic_trim.log
 	@test -s $@ && test -s build/layout/strumdac_trim.spice
+
+build/layout/strumdac_trim_fast.gds: layout/strumdac_trim_fast.tcl layout/strumdac_trim.tcl spice/strumdac_trim_fast.spice
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/strumdac_trim_fast.tcl > build/layout/magic_trim_fast.log 2>&1
+	@grep "strumdac_trim_fast:" build/layout/magic_trim_fast.log
+	@test -s $@ && test -s build/layout/strumdac_trim_fast.spice
 
 # the selector: its layout with the extracted netlist that the benches simulate, its LVS
 # netlist and its picture

@@ -13,7 +13,7 @@ rmode_b dmode_b mode_b 1k
 ron vdd on 1k
 ron_b 0 on_b 1k
 
-xamp vcm sum out vdd 0 mode mode_b on on_b vcm vddi strumdac_amp
+xamp vcm sum out vdd 0 mode mode_b on on_b vcm vcm vddi strumdac_amp
 
 * rin and rf as in the dac, with the tap at vcm, so the output sits at vcm too
 vtap_src dtap 0 0.6

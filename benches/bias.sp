@@ -20,7 +20,7 @@ ron_b 0 on_b 1k
 xbias vdd 0 vcm vddi vbn vbp mode mode_b on on_b an_out ap_out drive drive strumdac_bias
 vwell_n an_out vbn 0
 vwell_p ap_out vbp 0
-xota vcm sum out vdd vddi 0 vbn vbp mode mode_b strumdac_ota
+xota vcm vcm sum out vdd vddi 0 vbn vbp mode mode_b strumdac_ota
 cw_vddi vddi 0 20f
 cw_vbn vbn 0 20f
 cw_vbp vbp 0 20f

@@ -24,7 +24,7 @@ vinj_ap vbp ap_out dc 0 ac 0
 iinj_ap 0 vbp dc 0 ac 0
 vinj_ar drive ar_out dc 0 ac 0
 iinj_ar 0 drive dc 0 ac 0
-xota vcm sum out vdd vddi 0 vbn vbp mode mode_b strumdac_ota
+xota vcm vcm sum out vdd vddi 0 vbn vbp mode mode_b strumdac_ota
 cw_vddi vddi 0 20f
 cw_vbn vbn 0 20f
 cw_vbp vbp 0 20f

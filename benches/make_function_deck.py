@@ -97,6 +97,7 @@ def main():
 .include spice/strumdac_bias.spice
 .include spice/strumdac_amp.spice
 .include spice/strumdac_trim.spice
+.include spice/strumdac_trim_fast.spice
 .include spice/strumdac_core.spice
 .include spice/strumdac_strumdac.spice
 .options reltol=1e-4

@@ -6,6 +6,7 @@ strumdac mode: output shift and glitch when the mode changes with the code held
 .include spice/strumdac_bias.spice
 .include spice/strumdac_amp.spice
 .include spice/strumdac_trim.spice
+.include spice/strumdac_trim_fast.spice
 .include spice/strumdac_core.spice
 .options reltol=1e-5 vntol=1e-8 abstol=1e-13
 .param code=63
@@ -59,7 +60,7 @@ ron_b don_b on_b 1k
 vtz tz 0 0
 vtzb tzb 0 {vdd}
 
-xcore vrefh vrefl vcm out s0 s1 s2 s3 s4 s5 s_b0 s_b1 s_b2 s_b3 s_b4 s_b5 mode mode_b on on_b tz tz tz tz tz tz tzb tzb tzb tzb tzb tzb s_b5 s5 vdd 0 strumdac_core
+xcore vrefh vrefl vcm out s0 s1 s2 s3 s4 s5 s_b0 s_b1 s_b2 s_b3 s_b4 s_b5 mode mode_b on on_b tz tz tz tz tz tz tzb tzb tzb tzb tzb tzb tz tz tz tz tz tz tzb tzb tzb tzb tzb tzb s_b5 s5 vdd 0 strumdac_core
 cload out 0 10p
 
 .control

@@ -24,7 +24,7 @@ ron vdd on 1k
 ron_b 0 on_b 1k
 
 xgain tap sum out mode mode_b on_b vdd 0 strumdac_gain
-xamp vcm sum out vdd 0 mode mode_b on on_b vcm vddi strumdac_amp
+xamp vcm sum out vdd 0 mode mode_b on on_b vcm vcm vddi strumdac_amp
 cload out 0 10p
 
 .control

@@ -7,6 +7,7 @@ strumdac powerdown: supply, reference and well levels after the load that turns 
 .include spice/strumdac_bias.spice
 .include spice/strumdac_amp.spice
 .include spice/strumdac_trim.spice
+.include spice/strumdac_trim_fast.spice
 .include spice/strumdac_core.spice
 .include spice/strumdac_strumdac.spice
 * gear, since trapezoidal integration rings on the 1 ohm supply once every node is still

@@ -7,6 +7,7 @@ strumdac startup: 10 us supply ramp, reset, code 42 loaded in the mode of fast w
 .include spice/strumdac_bias.spice
 .include spice/strumdac_amp.spice
 .include spice/strumdac_trim.spice
+.include spice/strumdac_trim_fast.spice
 .include spice/strumdac_core.spice
 .include spice/strumdac_strumdac.spice
 .options reltol=1e-4
@@ -77,7 +78,7 @@ vron dron 0 {vdd}
 rron dron ron 1k
 rron_b 0 ron_b 1k
 vrtzb drtzb 0 {vdd}
-xref rvrefh rvrefl vcm outref rs0 rs1 rs2 rs3 rs4 rs5 rs_b0 rs_b1 rs_b2 rs_b3 rs_b4 rs_b5 rmode rmode_b ron ron_b 0 0 0 0 0 0 drtzb drtzb drtzb drtzb drtzb drtzb rs_b5 rs5 rvdd 0 strumdac_core
+xref rvrefh rvrefl vcm outref rs0 rs1 rs2 rs3 rs4 rs5 rs_b0 rs_b1 rs_b2 rs_b3 rs_b4 rs_b5 rmode rmode_b ron ron_b 0 0 0 0 0 0 drtzb drtzb drtzb drtzb drtzb drtzb 0 0 0 0 0 0 drtzb drtzb drtzb drtzb drtzb drtzb rs_b5 rs5 rvdd 0 strumdac_core
 crload outref 0 10p
 
 .control

@@ -1,4 +1,4 @@
-strumdac trim settling: the block alone with vtrim open, a code step from 0 to -32
+strumdac trim settling: both blocks alone with their outputs open, a code step from 0 to -32
 .options reltol=1e-5
 
 vsup vdd 0 {vdd}
@@ -24,6 +24,7 @@ vtr_b4 tr_b4 0 {vdd}
 vtr_b5 tr_b5 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
 
 xtrim vddi vcm vtrim on on_b tr0 tr1 tr2 tr3 tr4 tr5 tr_b0 tr_b1 tr_b2 tr_b3 tr_b4 tr_b5 vdd 0 strumdac_trim
+xtrimf vddi vcm vtrimf on on_b tr0 tr1 tr2 tr3 tr4 tr5 tr_b0 tr_b1 tr_b2 tr_b3 tr_b4 tr_b5 vdd 0 strumdac_trim_fast
 
 .control
 set num_threads=1
@@ -32,8 +33,13 @@ let trim = v(vtrim) - v(vcm)
 meas tran final find trim at=4u
 let error = abs(trim - final)
 meas tran last_out when error=1e-4 fall=last
-let settle_us = (last_out - 1u) * 1e6
-print settle_us
-echo "settle_us = $&settle_us"
+let trim_fast = v(vtrimf) - v(vcm)
+meas tran final_fast find trim_fast at=4u
+let error_fast = abs(trim_fast - final_fast)
+meas tran last_out_fast when error_fast=1e-4 fall=last
+let settle_lp_us = (last_out - 1u) * 1e6
+let settle_fast_us = (last_out_fast - 1u) * 1e6
+echo "settle_us = $&settle_lp_us"
+echo "settle_fast_us = $&settle_fast_us"
 .endc
 .end

@@ -7,6 +7,7 @@ strumdac wake: output after the load that turns the macro on, from reset
 .include spice/strumdac_bias.spice
 .include spice/strumdac_amp.spice
 .include spice/strumdac_trim.spice
+.include spice/strumdac_trim_fast.spice
 .include spice/strumdac_core.spice
 .include spice/strumdac_strumdac.spice
 .options reltol=1e-4

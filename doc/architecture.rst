@@ -667,9 +667,9 @@ input.
   holds 2 x T_fast - T_lp for offsets within the +-15 mV range and a difference between the
   modes of a few mV.
 * inpf's network is sized by the kick balance: the joining pair's channel charge lands on inpf
-  with half the weight of inp, against the joining inn-side pair's on sum. It starts at
-  400 kOhm and 0.5 pF and is set by the mode bench on the extracted blocks at the corners and
-  crossings.
+  with half the weight of inp, against the joining inn-side pair's on sum. It is 400 kOhm
+  and 1 pF, like inp's: on the mode bench at the fast corner (schematic, code 0) the glitch is
+  8.52 mV with one node, and 9.33, 8.61 and 8.10 mV with inpf at 0.24, 0.5 and 1 pF.
 
 vtrimf comes from strumdac_trim_fast, the trim block drawn again with units of twice the
 length (Ru = 2.76 um) and Rtop and Rbot reset for the 11 / 12 balance, so that its string

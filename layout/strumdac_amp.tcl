@@ -54,27 +54,29 @@ set replica_p {
     pfet_01v8_lvt 2.5 2.5  drain3 vcm vddi
 }
 
-# resistor chains: unit length, then nets with the units between them
+# resistor chains: poly, unit length, then nets with the units between them
 set resistors {
-    107  {vddi 11 sense_rail 12 vss}
-    258  {vddi 3 sense 2 vss}
-    258  {top2 3 sense 2 bottom2}
-    258  {top3 3 sense 2 bottom3}
-    2000 {vbp 1 tap_well 3 vss}
-    1500 {vb 1 vb_low}
-    1500 {vbt_high 1 vbt}
-    800  {o1 1 o2}
-    400  {vtrim 1 inp}
-    320  {an_tail 1 an_s1}
-    320  {an_tail 1 an_s2}
-    30   {comp 1 o1}
+    high  107  {vddi 11 sense_rail 12 vss}
+    high  258  {vddi 3 sense 2 vss}
+    high  258  {top2 3 sense 2 bottom2}
+    high  258  {top3 3 sense 2 bottom3}
+    xhigh 270  {vbp 1 tap_well 3 vss}
+    high  1500 {vb 1 vb_low}
+    high  1500 {vbt_high 1 vbt}
+    high  800  {o1 1 o2}
+    high  400  {vtrim 1 inp}
+    high  400  {vtrimf 1 inpf}
+    high  320  {an_tail 1 an_s1}
+    high  320  {an_tail 1 an_s2}
+    high  30   {comp 1 o1}
 }
 set bar_max 100
 
 # capacitors: top plate, bottom plate, w, l, copies
 set capacitors {
     {vddi  vss 30 166 1}
-    {comp  out 30 50 1 inp vss 30 16.7 1}
+    {comp  out 30 50 1 inp vss 30 8.35 1 inpf vss 30 8.35 1}
+    {inp   inpf 30 33.4 1}
     {vbn   vss 30 125 3}
     {vbp   vss 30 66  1 drive vdd 30 33 1}
 }
@@ -82,7 +84,7 @@ set capacitors {
 # inverter units: input, output, upper and lower rail
 set units {
     i1a {inp o1 vddi vss}   i1b {inp o1 vddi vss}
-    i1c {inp o1 vddf1 vssf1} i1d {inp o1 vddf1 vssf1}
+    i1c {inpf o1 vddf1 vssf1} i1d {inpf o1 vddf1 vssf1}
     i2a {sum o2 vddi vss}   i2b {sum o2 vddi vss}
     i2c {sum o2 vddf2 vssf2} i2d {sum o2 vddf2 vssf2}
     i3 {inp c vddi vss} i4 {sum c vddi vss} i5 {c c vddi vss}
@@ -102,7 +104,7 @@ set array {
     i5 out4 out5 out6 out12 out13 out14 out15 out16 dummy
 }
 
-set ports {vcm sum out vdd vss mode mode_b on on_b vtrim vddi}
+set ports {vcm sum out vdd vss mode mode_b on on_b vtrim vtrimf vddi}
 set pitch 0.7
 
 proc ongrid {v} {return [expr {round($v * 200) / 200.0}]}
@@ -278,27 +280,27 @@ load strumdac_amp
 # resistor chains: even bar counts keep every net at the bottom ends
 set chains {}
 set nets_r {}
-foreach {length nets} $resistors {
+foreach {poly length nets} $resistors {
     set odd 0
     foreach {net count} [lrange $nets 0 end-1] {if {$count % 2} {set odd 1}}
     set bars [expr {int(ceil($length / double($bar_max) - 1e-9))}]
     if {$odd && $bars % 2} {incr bars}
-    lappend chains [list [expr {$length / double($bars)}] $bars $nets]
+    lappend chains [list [expr {$length / double($bars)}] $bars $nets res_${poly}_po_0p35]
     foreach {net count} $nets {lappend nets_r $net}
 }
 set y [channel r $nets_r 0]
 set field $y
 set x 2
 foreach chain $chains {
-    lassign $chain bar bars nets
+    lassign $chain bar bars nets device
     set total 0
     foreach {net count} [lrange $nets 0 end-1] {incr total [expr {$count * $bars}]}
     set params [list w 0.35 l [ongrid $bar] nx $total guard 0]
-    set info [generate res_high_po_0p35 $params]
+    set info [generate $device $params]
     lassign [dict get $info bbox] bx1 by1 bx2 by2
     set ox [expr {$x - $bx1}]
     set oy [expr {$field - $by1}]
-    place res_high_po_0p35 $params $ox $oy
+    place $device $params $ox $oy
     set bottom {}
     set top {}
     foreach r [dict get $info shapes viali] {
@@ -435,6 +437,7 @@ foreach band $capacitors {
         lappend bars [list $upper [expr {$ox + $mx1}] [expr {$lift - 0.3}]]
         lappend bars [list $lower [expr {$ox + $mx1}] [expr {$drop + 0.3}]]
         set x [expr {$ox + $bx2 + 2}]
+        set right [expr {max($right, $x)}]
         incr k
     }
     set band_top [expr {$band_top + $levels * 1.0}]

@@ -1,6 +1,7 @@
-# devices and unit lengths are read from the schematic, so the drawing follows the netlist
-set netlist spice/strumdac_trim.spice
-set ports {vddi vcm vtrim on on_b tr0 tr1 tr2 tr3 tr4 tr5 tr_b0 tr_b1 tr_b2 tr_b3 tr_b4 tr_b5 vdd vss}
+# devices, ports and unit lengths are read from the schematic, so the drawing follows the
+# netlist; layout/strumdac_trim_fast.tcl sets cell to draw the fast mode's block
+if {![info exists cell]} {set cell strumdac_trim}
+set netlist spice/$cell.spice
 set pitch 0.6
 
 proc ongrid {v} {return [expr {round($v * 200) / 200.0}]}
@@ -63,7 +64,7 @@ proc generate {gen params} {
     dict for {layer rects} $s {lappend all {*}$rects}
     set info [dict create def $def bbox [bounds $all] shapes $s]
     dict set defs $key $info
-    load strumdac_trim
+    load $::cell
     return $info
 }
 
@@ -253,13 +254,14 @@ file mkdir $cells
 set defs [dict create]
 set tracks [dict create]
 set serial 0
-load strumdac_trim
+load $cell
 
 # devices and resistors from the schematic
 set devices {}
 set units [dict create]
 set f [open $netlist]
 foreach line [split [read $f] "\n"] {
+    if {[regexp {^\.subckt \w+ (.*)$} $line -> ports]} {set ports [split [string trim $ports]]}
     if {[regexp {^x(\w+) (\w+) (\w+) (\w+) (\w+) sky130_fd_pr__(\w+fet\w*) w=([0-9.]+) l=([0-9.]+)} $line -> name d g s b gen w l]} {
         lappend devices [list $name $gen $w $l $d $g $s $b]
     }
@@ -268,16 +270,48 @@ foreach line [split [read $f] "\n"] {
     }
 }
 close $f
-set unit_length [lindex [dict get $units ru1] 2]
+
+# segments rb1, rb2, ... and rt1, rt2, ... go in the array; every shorter unit goes in the row
 set segment_length [lindex [dict get $units rb1] 2]
 set bottom_count 0
 set top_count 0
+set row_units {}
 dict for {name unit} $units {
-    if {[string match rb* $name]} {incr bottom_count}
-    if {[string match rt* $name]} {incr top_count}
-    if {[string match ru* $name] && [lindex $unit 2] != $unit_length} {error "unit $name is not $unit_length um long"}
-    if {[regexp {^r[bt]} $name] && [lindex $unit 2] != $segment_length} {error "segment $name is not $segment_length um long"}
+    if {[regexp {^rb\d+$} $name]} {incr bottom_count} elseif {[regexp {^rt\d+$} $name]} {incr top_count} else {
+        lappend row_units $unit
+        continue
+    }
+    if {[lindex $unit 2] != $segment_length} {error "segment $name is not $segment_length um long"}
 }
+set unit_length [lindex $row_units 0 2]
+set count [llength $row_units]
+set touches [dict create]
+foreach unit $row_units {
+    lassign $unit a b l
+    if {$l != $unit_length} {error "unit $a-$b is not $unit_length um long"}
+    dict incr touches $a
+    dict incr touches $b
+}
+
+# the row's chain of nets from its rbot end to its rtop end
+set left [lindex [dict get $units rb1] 0]
+if {![dict exists $touches $left] || [dict get $touches $left] != 1} {error "rbot does not end on the unit row at $left"}
+set joints [list $left]
+set rest $row_units
+while {[llength $rest]} {
+    set here [lindex $joints end]
+    set next -1
+    for {set k 0} {$k < [llength $rest]} {incr k} {
+        lassign [lindex $rest $k] a b
+        if {$a eq $here} {set next $k; set far $b; break}
+        if {$b eq $here} {set next $k; set far $a; break}
+    }
+    if {$next < 0} {error "the unit row breaks at $here"}
+    lappend joints $far
+    set rest [lreplace $rest $next $next]
+}
+set right [lindex $joints end]
+if {$right ne [lindex [dict get $units rt$top_count] 1]} {error "rtop does not end on the unit row at $right"}
 
 # each row stubs down into a channel of its own; nets of both are joined in met3
 set nets_p {}
@@ -289,7 +323,7 @@ foreach device $devices {
     }
 }
 set nets_p [lsort -unique [concat $nets_p vdd]]
-set nets_n [lsort -unique [concat $nets_n vss rt0 rb$bottom_count]]
+set nets_n [lsort -unique [concat $nets_n vss rt0 rb$bottom_count $left $right]]
 set channel_p_top [channel p $nets_p 0]
 
 # pmos in one n-well on vdd, so the top switch is never forward-biased
@@ -325,9 +359,9 @@ set needed $nets_n
 
 # unit string in a row with a dummy at each end; even taps below, odd taps above
 set row_bottom [expr {$base + 1.0 + $tallest + 2.5}]
-set count [expr {[dict size $units] - $bottom_count - $top_count}]
-# the row starts five bars in, so that its risers pass clear of those from the array above
-lassign [place_corner res_high_po_0p35 [list w 0.35 l $unit_length nx [expr {$count + 2}] guard 0] 5.65 $row_bottom] ux uy uinfo
+# the row starts a few bars in, so that its risers pass clear of those from the array above
+if {![info exists row_start]} {set row_start 5.65}
+lassign [place_corner res_high_po_0p35 [list w 0.35 l $unit_length nx [expr {$count + 2}] guard 0] $row_start $row_bottom] ux uy uinfo
 lassign [pads $uinfo $ux $uy] ubottom utop
 set ulow [lindex $ubottom 0 1]
 set uhigh [lindex $utop 0 1]
@@ -352,7 +386,8 @@ for {set k 0} {$k <= $count} {incr k} {
         set y [loop $xa $xb $ulow -1]
         set xm [expr {($xa + $xb) / 2.0}]
     }
-    if {"t$k" in $needed} {lappend risers [list t$k $xm $y]}
+    set net [lindex $joints $k]
+    if {$net in $needed} {lappend risers [list $net $xm $y]}
 }
 
 # rbot and rtop in one array above, a dummy at each end; their far ends all at the bottom
@@ -374,7 +409,7 @@ foreach {first last} [list 1 $bottom_count [expr {$bottom_count + 1}] [expr {$bo
         if {($k - $first) % 2} {loop $xa $xb $alow -1} else {loop $xa $xb $ahigh 1}
     }
 }
-foreach {index net} [list 1 rb$bottom_count $bottom_count t0 [expr {$bottom_count + 1}] t$count [expr {$bottom_count + $top_count}] rt0] {
+foreach {index net} [list 1 rb$bottom_count $bottom_count $left [expr {$bottom_count + 1}] $right [expr {$bottom_count + $top_count}] rt0] {
     set xa [lindex $abottom $index 0]
     lappend risers [list $net $xa [lead $xa $alow -1]]
 }
@@ -432,9 +467,9 @@ foreach net $ports {
 
 select top cell
 lassign [box values] x1 y1 x2 y2
-puts [format "strumdac_trim: %.1f x %.1f um, %.0f um2" [expr {($x2 - $x1) * 0.005}] [expr {($y2 - $y1) * 0.005}] [expr {($x2 - $x1) * ($y2 - $y1) * 0.000025}]]
-gds write $out/strumdac_trim.gds
+puts [format "$cell: %.1f x %.1f um, %.0f um2" [expr {($x2 - $x1) * 0.005}] [expr {($y2 - $y1) * 0.005}] [expr {($x2 - $x1) * ($y2 - $y1) * 0.000025}]]
+gds write $out/$cell.gds
 
 source layout/merged_extraction.tcl
-merged_extraction strumdac_trim $out
+merged_extraction $cell $out
 quit -noprompt

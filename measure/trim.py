@@ -111,7 +111,8 @@ def figures(path):
     steps = [(recorded(high) - recorded(low)) * 1e3 for low, high in BOUNDARIES]
     on, off = table(records, "supply", 2, path)[0]
     result.update(
-        untrimmed_mv=recorded(0) * 1e3,
+        untrimmed_mv=single(records, "untrimmed", path) * 1e3,
+        low_power_code=single(records, "low_power_code", path),
         step_mv=(recorded(HIGHEST) - recorded(LOWEST)) * 1e3 / (HIGHEST - LOWEST),
         step_min_mv=min(steps),
         step_max_mv=max(steps),
@@ -127,11 +128,12 @@ def figures(path):
 class Session:
     """One ngspice process in pipe mode; the sample's mismatch holds for every command."""
 
-    def __init__(self, folder, deck):
+    def __init__(self, folder, deck, name="trim"):
         self.folder = folder
-        (folder / "trim.sp").write_text(deck)
-        self.log = open(folder / "trim.log", "w")
-        self.process = subprocess.Popen(["ngspice", "-p", "trim.sp"], cwd=folder, text=True, bufsize=1,
+        self.name = name
+        (folder / f"{name}.sp").write_text(deck)
+        self.log = open(folder / f"{name}.log", "w")
+        self.process = subprocess.Popen(["ngspice", "-p", f"{name}.sp"], cwd=folder, text=True, bufsize=1,
                                         stdin=subprocess.PIPE, stdout=subprocess.PIPE,
                                         stderr=subprocess.STDOUT)
         self.send([])
@@ -148,11 +150,11 @@ class Session:
                 break
             lines.append(line)
         else:
-            raise SimulationError(f"ngspice ended early, see {self.folder / 'trim.log'}")
+            raise SimulationError(f"ngspice ended early, see {self.folder / (self.name + '.log')}")
         text = "".join(lines)
         failure = FAILURE.search(text)
         if failure:
-            raise SimulationError(f"{failure.group(0).strip()!r}, see {self.folder / 'trim.log'}")
+            raise SimulationError(f"{failure.group(0).strip()!r}, see {self.folder / (self.name + '.log')}")
         return lines
 
     def values(self, commands, count):
@@ -166,7 +168,7 @@ class Session:
                     return [float(word) for word in words]
                 except ValueError:
                     break
-        raise SimulationError(f"no value printed, see {self.folder / 'trim.log'}")
+        raise SimulationError(f"no value printed, see {self.folder / (self.name + '.log')}")
 
     def close(self):
         if self.process.poll() is None:
@@ -177,42 +179,53 @@ class Session:
 
 
 class Bench:
-    """The amplifier in its gain network with the trim block on inp, driven by alter."""
+    """The amplifier in its gain network with both trim blocks, driven by alter.
+
+    The low-power block's lines are tr and tr_b, the fast block's trf and trf_b. The fast mode
+    sees the mean of both blocks' trims, so its code is searched with the low-power code held.
+    """
 
     def __init__(self, session, vdd, fast):
         self.session = session
         self.vdd = vdd
         self.fast = fast
-        self.code = None
+        self.codes = {"tr": 0, "trf": 0}
+        self.lines = "trf" if fast else "tr"
 
-    def levels(self, code):
-        bits = two_complement(code)
+    def levels(self):
         high = self.vdd
-        lines = [f"alter vtr{bit} dc = {high * value}" for bit, value in enumerate(bits)]
-        lines += [f"alter vtr_b{bit} dc = {high * (1 - value)}" for bit, value in enumerate(bits)]
+        lines = []
+        for prefix, code in self.codes.items():
+            bits = two_complement(code)
+            lines += [f"alter v{prefix}{bit} dc = {high * value}" for bit, value in enumerate(bits)]
+            lines += [f"alter v{prefix}_b{bit} dc = {high * (1 - value)}" for bit, value in enumerate(bits)]
         return lines
+
+    def mode(self, fast):
+        self.fast = fast
+        return [f"alter vmode dc = {self.vdd * fast}", f"alter vmode_b dc = {self.vdd * (1 - fast)}"]
 
     def supply(self, vdd):
         self.vdd = vdd
-        lines = [f"alter vsup dc = {vdd}", f"alter von dc = {vdd}", f"alter vtrim_on dc = {vdd}",
-                 f"alter vmode dc = {vdd * self.fast}", f"alter vmode_b dc = {vdd * (1 - self.fast)}"]
-        return lines + (self.levels(self.code) if self.code is not None else [])
+        lines = [f"alter vsup dc = {vdd}", f"alter von dc = {vdd}", f"alter vtrim_on dc = {vdd}"]
+        return lines + self.mode(self.fast) + self.levels()
 
     def offset(self, code):
-        """Offset v(sum) - v(vcm), the vcm pin's current and the supply current at a code."""
-        self.code = code
-        return self.session.values(self.levels(code) + [
+        """Offset v(sum) - v(vcm), the vcm pin's current and the supply current at a code of the
+        block that the mode uses."""
+        self.codes[self.lines] = code
+        return self.session.values(self.levels() + [
             "op", "let offset = v(sum) - v(vcm)", "let pin = i(vcm_src)", "let supply = i(vsup)",
             "echo @@value $&offset $&pin $&supply"], 3)
 
     def string_off(self):
-        """Supply current at code 0 with the trim string switched off; it is switched back on.
+        """Supply current with both trim strings switched off; they are switched back on.
 
-        Only at code 0 does vtrim stay where it was when the string opens, so only there does the
-        difference from the string on leave the amplifier's own current out.
+        Only at code 0, where the bench calls it, does each trim output stay where it was when
+        its string opens, so only there does the difference from the strings on leave the
+        amplifier's own current out.
         """
-        self.code = 0
-        supply = self.session.values(self.levels(0) + [
+        supply = self.session.values(self.levels() + [
             "alter vtrim_on dc = 0", f"alter vtrim_on_b dc = {self.vdd}", "op",
             "let supply = i(vsup)", "echo @@value $&supply"], 1)[0]
         self.session.send([f"alter vtrim_on dc = {self.vdd}", "alter vtrim_on_b dc = 0"])
@@ -231,6 +244,36 @@ def environment():
             float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]), fast)
 
 
+def search_codes(bench, session, fast):
+    """Search the low-power code, then in fast mode the fast code with the low-power code held.
+
+    Returns the low-power code, the code of the run's own mode (None without a sign change) and
+    the offsets {code: (volts, amps, supply)} that its own search recorded.
+    """
+    def searched():
+        curve = {}
+
+        def offset_at(code):
+            if code not in curve:
+                curve[code] = bench.offset(code)
+            return curve[code][0]
+
+        return search(offset_at), curve, offset_at
+
+    if not fast:
+        code, curve, offset_at = searched()
+        return code, code, curve, offset_at
+
+    session.send(bench.mode(0))
+    bench.lines = "tr"
+    low_power, _, _ = searched()
+    bench.codes["tr"] = 0 if low_power is None else low_power
+    session.send(bench.mode(1))
+    bench.lines = "trf"
+    code, curve, offset_at = searched()
+    return low_power, code, curve, offset_at
+
+
 def measure_run(folder, header, netlist, vdd, temp, fast):
     """Simulate one sample and mode, writing the record that figures() reads."""
     deck = DECK.read_text()
@@ -240,21 +283,15 @@ def measure_run(folder, header, netlist, vdd, temp, fast):
     session = Session(folder, deck)
     try:
         bench = Bench(session, vdd, fast)
-        curve = {}
-
-        def offset_at(code):
-            if code not in curve:
-                curve[code] = bench.offset(code)
-            return curve[code][0]
-
-        code = search(offset_at)
+        untrimmed, _, on = bench.offset(0)
+        off = bench.string_off()
+        low_power, code, curve, offset_at = search_codes(bench, session, fast)
         for low, high in [(LOWEST, HIGHEST)] + BOUNDARIES:
             offset_at(low)
             offset_at(high)
         lines = [f"offset {key} {volts:.9e} {amps:.6e}" for key, (volts, amps, _) in sorted(curve.items())]
-
-        on = curve[0][2]
-        off = bench.string_off()
+        lines.append(f"low_power_code {FAILED if low_power is None else low_power:g}")
+        lines.append(f"untrimmed {untrimmed:.9e}")
         lines.append(f"supply {on:.9e} {off:.9e}")
 
         if code is not None:

@@ -14,6 +14,8 @@ module strumdac_ctrl (
   output logic       on_b,
   output logic [5:0] tr,
   output logic [5:0] tr_b,
+  output logic [5:0] trf,
+  output logic [5:0] trf_b,
   output logic       root_p,
   output logic       root_p_b
 );
@@ -22,7 +24,8 @@ module strumdac_ctrl (
   logic [5:0] code_q;
   logic       fast_q;
   logic       en_q;
-  logic [5:0] trim_q;
+  logic [5:0] trim_lp_q;
+  logic [5:0] trim_fast_q;
 
   // the latch holds load while clk is high, so load needs only meet setup to the rising edge
   sky130_fd_sc_hd__dlclkp_1 load_gate (
@@ -36,12 +39,14 @@ module strumdac_ctrl (
       code_q <= 6'd0;
       fast_q <= 1'b0;
       en_q   <= 1'b0;
-      trim_q <= 6'd0;
+      trim_lp_q   <= 6'd0;
+      trim_fast_q <= 6'd0;
     end else begin
       code_q <= code;
       fast_q <= fast;
       en_q   <= en;
-      trim_q <= trim;
+      if (fast) trim_fast_q <= trim;
+      else trim_lp_q <= trim;
     end
   end
 
@@ -105,15 +110,23 @@ module strumdac_ctrl (
     .Y (on_b)
   );
 
-  // trim drivers, a few gates of the two 8-to-1 trim trees per line
+  // trim drivers, a few gates of one block's two 8-to-1 trees per line
   for (genvar index = 0; index < 6; index++) begin : trim_drive
     sky130_fd_sc_hd__buf_1 true_drive (
-      .A (trim_q[index]),
+      .A (trim_lp_q[index]),
       .X (tr[index])
     );
     sky130_fd_sc_hd__inv_1 complement_drive (
-      .A (trim_q[index]),
+      .A (trim_lp_q[index]),
       .Y (tr_b[index])
+    );
+    sky130_fd_sc_hd__buf_1 fast_true_drive (
+      .A (trim_fast_q[index]),
+      .X (trf[index])
+    );
+    sky130_fd_sc_hd__inv_1 fast_complement_drive (
+      .A (trim_fast_q[index]),
+      .Y (trf_b[index])
     );
   end
 

@@ -23,6 +23,8 @@ PORTS = (["clk", "rst_n", "load", "fast"]
          + ["mode", "mode_b", "on", "on_b"]
          + [f"tr{k}" for k in range(6)]
          + [f"tr_b{k}" for k in range(6)]
+         + [f"trf{k}" for k in range(6)]
+         + [f"trf_b{k}" for k in range(6)]
          + ["root_p", "root_p_b"]
          + ["vdd", "vss"])
 SUPPLIES = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss"}

@@ -1,4 +1,4 @@
-.subckt strumdac_ota inp inn out vdd vddi vss vbn vbp mode mode_b
+.subckt strumdac_ota inp inpf inn out vdd vddi vss vbn vbp mode mode_b
 
 * fast-mode rails
 * one switch pair per output node, because a shared floating rail leaks between o1, o2 and out in low-power mode
@@ -14,8 +14,8 @@ xsno vssfo mode vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16
 * four units a side for first-stage gain and offset, half of them fast only
 xi1a inp o1 vddi vss vbp vbn strumdac_inv
 xi1b inp o1 vddi vss vbp vbn strumdac_inv
-xi1c inp o1 vddf1 vssf1 vbp vbn strumdac_inv
-xi1d inp o1 vddf1 vssf1 vbp vbn strumdac_inv
+xi1c inpf o1 vddf1 vssf1 vbp vbn strumdac_inv
+xi1d inpf o1 vddf1 vssf1 vbp vbn strumdac_inv
 xi2a inn o2 vddi vss vbp vbn strumdac_inv
 xi2b inn o2 vddi vss vbp vbn strumdac_inv
 xi2c inn o2 vddf2 vssf2 vbp vbn strumdac_inv

@@ -20,17 +20,19 @@ module strumdac_ctrl_reset_tb;
   logic       on_b;
   logic [5:0] tr;
   logic [5:0] tr_b;
+  logic [5:0] trf;
+  logic [5:0] trf_b;
   logic       root_p;
   logic       root_p_b;
 
   strumdac_ctrl dut (.*);
 
-  logic [29:0] unknown = '0;
+  logic [41:0] unknown = '0;
   int          samples;
 
   task automatic sample();
-    logic [29:0] outputs;
-    outputs = {s, s_b, mode, mode_b, on, on_b, tr, tr_b, root_p, root_p_b};
+    logic [41:0] outputs;
+    outputs = {s, s_b, mode, mode_b, on, on_b, tr, tr_b, trf, trf_b, root_p, root_p_b};
     for (int index = 0; index < 30; index++)
       if ($isunknown(outputs[index])) begin
         if (!unknown[index])

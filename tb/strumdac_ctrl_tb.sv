@@ -29,6 +29,8 @@ module strumdac_ctrl_tb;
   logic       on_b;
   logic [5:0] tr;
   logic [5:0] tr_b;
+  logic [5:0] trf;
+  logic [5:0] trf_b;
   logic       root_p;
   logic       root_p_b;
 
@@ -38,6 +40,8 @@ module strumdac_ctrl_tb;
 
   // expectation
   setting_t expected;
+  logic [5:0] expected_trim_lp;
+  logic [5:0] expected_trim_fast;
   int       expected_edges;
   int       gated_edges;
   int       checks;
@@ -64,8 +68,10 @@ module strumdac_ctrl_tb;
     compare("mode_b", {5'b0, mode_b}, {5'b0, ~expected.fast}, step);
     compare("on", {5'b0, on}, {5'b0, expected.en}, step);
     compare("on_b", {5'b0, on_b}, {5'b0, ~expected.en}, step);
-    compare("tr", tr, expected.trim, step);
-    compare("tr_b", tr_b, ~expected.trim, step);
+    compare("tr", tr, expected_trim_lp, step);
+    compare("tr_b", tr_b, ~expected_trim_lp, step);
+    compare("trf", trf, expected_trim_fast, step);
+    compare("trf_b", trf_b, ~expected_trim_fast, step);
     compare("gated clock edges", 6'(gated_edges), 6'(expected_edges), step);
   endtask
 
@@ -83,6 +89,8 @@ module strumdac_ctrl_tb;
     @(posedge clk);
     if (next_load) begin
       expected = next;
+      if (next.fast) expected_trim_fast = next.trim;
+      else expected_trim_lp = next.trim;
       expected_edges++;
     end
     @(negedge clk);
@@ -124,6 +132,8 @@ module strumdac_ctrl_tb;
     load = 1'b1;
     apply('1);
     expected = RESET_SETTING;
+    expected_trim_lp = '0;
+    expected_trim_fast = '0;
     repeat (3) @(negedge clk);
     // the gate passes the edge, and the registers must ignore it
     gated_edges = 0;
@@ -176,6 +186,16 @@ module strumdac_ctrl_tb;
     held.en = 1'b1;
     cycle(1'b1, held, "power-up");
 
+    // both trim codes written while powered down, then a wake in each mode and mode changes
+    // that carry the codes already held
+    cycle(1'b1, setting(6'd9, 1'b0, 1'b0, 6'd53), "low-power trim while off");
+    cycle(1'b1, setting(6'd9, 1'b1, 1'b0, 6'd6), "fast trim while off");
+    cycle(1'b1, setting(6'd9, 1'b1, 1'b1, 6'd6), "wake in fast mode");
+    cycle(1'b1, setting(6'd9, 1'b0, 1'b1, 6'd53), "first low-power entry");
+    cycle(1'b1, setting(6'd9, 1'b1, 1'b1, 6'd6), "back to fast mode");
+    cycle(1'b1, setting(6'd9, 1'b0, 1'b0, 6'd17), "low-power trim while off");
+    cycle(1'b1, setting(6'd9, 1'b0, 1'b1, 6'd17), "wake in low-power mode");
+
     // load pulses that miss the rising edge
     for (int step = 0; step < 16; step++)
       pulse_between_edges(random_setting());
@@ -190,6 +210,8 @@ module strumdac_ctrl_tb;
     @(posedge clk);
     #(PERIOD / 8) rst_n = 1'b0;
     expected = RESET_SETTING;
+    expected_trim_lp = '0;
+    expected_trim_fast = '0;
     #(PERIOD / 8) check_outputs("asynchronous reset");
     @(negedge clk);
     #(PERIOD / 4) rst_n = 1'b1;

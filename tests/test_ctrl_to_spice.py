@@ -36,10 +36,11 @@ def test_subcircuit_ports_take_enable_and_trim():
     assert ports[10:17] == ["en", "trim0", "trim1", "trim2", "trim3", "trim4", "trim5"]
     assert ports[29:33] == ["mode", "mode_b", "on", "on_b"]
     assert ports[33:] == ([f"tr{k}" for k in range(6)] + [f"tr_b{k}" for k in range(6)]
+                          + [f"trf{k}" for k in range(6)] + [f"trf_b{k}" for k in range(6)]
                           + ["root_p", "root_p_b", "vdd", "vss"])
 
 
-@pytest.mark.parametrize("port", ["en", "trim", "on_b", "tr_b"])
+@pytest.mark.parametrize("port", ["en", "trim", "on_b", "tr_b", "trf", "trf_b"])
 def test_netlist_without_a_new_port_fails(port):
     design = load("ctrl_tie.json")
     del design["modules"]["strumdac_ctrl"]["ports"][port]

@@ -63,12 +63,13 @@ def test_step_range_and_current():
     assert result["range_down_mv"] == pytest.approx(22.4)
     assert result["range_up_mv"] == pytest.approx(0.7 * 31 - 0.2)
     assert result["range_mv"] == pytest.approx(0.7 * 31 - 0.2)
-    assert result["untrimmed_mv"] == pytest.approx(-1.6)
+    assert result["untrimmed_mv"] == pytest.approx(-1.9)
+    assert result["low_power_code"] == 5
     assert result["current_ua"] == pytest.approx(0.3)
     assert result["pin_na"] == pytest.approx(64.0)
 
 
-@pytest.mark.parametrize("name", ["trim_code_missing", "trim_garbled", "trim_no_supply", "trim_no_drift",
+@pytest.mark.parametrize("name", ["trim_code_missing", "trim_garbled", "trim_no_supply", "trim_no_drift", "trim_no_untrimmed",
                                   "trim_code_twice", "record_empty", "no_such_record"])
 def test_incomplete_records_fail(name):
     with pytest.raises(MeasureError):

@@ -17,7 +17,7 @@ rf out fb @RF_LP@
 lf fb sum 1e12
 cload out 0 10p
 iout 0 out dc 0 ac 0
-xamp vcm sum out vdd 0 mode mode_b on on_b vcm vddi strumdac_amp
+xamp vcm sum out vdd 0 mode mode_b on on_b vcm vcm vddi strumdac_amp
 
 .control
 set num_threads=1

@@ -104,6 +104,20 @@ def glitch_cases():
     write("glitch_no_wave.txt", ["edge 2e-6 1", "edge 7e-6 0"])
 
 
+def trim_glitch_cases():
+    """Searched codes in front of the glitch cases' edges; the waves are theirs."""
+    edges = ["edge 2e-6 1", "edge 7e-6 0"]
+    for name, codes, wave in (("trim_glitch_rise_worse", "codes 11 2", "glitch_rise_worse"),
+                              ("trim_glitch_fall_worse", "codes -3 4", "glitch_fall_worse"),
+                              ("trim_glitch_code_range", "codes 32 2", "glitch_rise_worse"),
+                              ("trim_glitch_code_fraction", "codes 1.5 2", "glitch_rise_worse"),
+                              ("trim_glitch_no_codes", None, "glitch_rise_worse")):
+        write(f"{name}.txt", ([codes] if codes else []) + edges)
+        np.savetxt(HERE / f"{name}.dat", np.loadtxt(HERE / f"{wave}.dat"), fmt="%.9e")
+    write("trim_glitch_no_sign_change.txt", ["codes 999 4"])
+    write("trim_glitch_codes_twice.txt", ["codes 1 2", "codes 1 2"] + edges)
+
+
 def loop_cases():
     freq, exact = loop_case("loop_two_pole", gm=1e-4, r_out=1e7, c_load=10e-12, c_out=0.1e-12, beta=0.5, r_beta=4e5)
     np.savetxt(HERE / "loop_two_pole" / "exact.dat", np.column_stack([freq, exact.real, exact.imag]), fmt="%.12e")
@@ -299,9 +313,16 @@ def model_cases():
     write("blocks_tap_missing.txt", ["string -6.25e-05 6.25e-05"] + taps[:40] + taps[41:])
 
 
-def trim_record(offset_mv, codes=range(-32, 32), drift=True, supply=True, extra=()):
-    """A trim bench record: the offset of each code, the drift rows and the supply currents."""
+def trim_record(offset_mv, codes=range(-32, 32), drift=True, supply=True, untrimmed=True, extra=()):
+    """A trim bench record: the offset of each code, the drift rows and the supply currents.
+
+    The untrimmed offset (both blocks at code 0) differs from the offset at code 0, as in a fast
+    run whose low-power code is held.
+    """
     lines = [f"offset {code} {offset_mv(code) * 1e-3:.9e} {2e-9 * code:.6e}" for code in codes]
+    lines.append("low_power_code 5")
+    if untrimmed:
+        lines.append(f"untrimmed {(offset_mv(0) - 0.3) * 1e-3:.9e}")
     if drift:
         lines += ["cold 4.0e-04", "hot -1.2e-03", "high_supply 2.0e-04"]
     if supply:
@@ -321,6 +342,7 @@ def trim_cases():
     write("trim_garbled.txt", trim_record(lambda code: -2.0 + 0.7 * code)[:-1] + ["supply -2.0650e-05 x"])
     write("trim_no_supply.txt", trim_record(lambda code: -2.0 + 0.7 * code, supply=False))
     write("trim_no_drift.txt", trim_record(lambda code: -2.0 + 0.7 * code, drift=False))
+    write("trim_no_untrimmed.txt", trim_record(lambda code: -2.0 + 0.7 * code, untrimmed=False))
     write("trim_code_twice.txt", trim_record(lambda code: -2.0 + 0.7 * code, extra=["offset 3 1.0e-04 0"]))
 
 
@@ -333,6 +355,7 @@ if __name__ == "__main__":
     settling_cases()
     loop_cases()
     glitch_cases()
+    trim_glitch_cases()
     startup_cases()
     selector_cases()
     powerdown_cases()
