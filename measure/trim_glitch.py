@@ -4,9 +4,10 @@ import os
 import sys
 from pathlib import Path
 
-from .glitch import excursions
+from .glitch import BEFORE, excursions
 from .records import MeasureError, print_figures, read_records, table
 from .trim import FAILED, HIGHEST, LOWEST, SimulationError, Session, search, two_complement
+from .waves import read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "trim_glitch.sp"
@@ -14,6 +15,7 @@ CTRL = ROOT / "build" / "ctrl" / "strumdac_ctrl.spice"
 # the logic's kit cells, which a command bench's netlist does not carry
 LOGIC_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 RECORD = "trim_glitch.txt"
+LSB_MV = 12.5
 
 # the deck's loads: first entry into low-power mode, then fast mode again
 EDGES = ((12e-6, 0), (20e-6, 1))
@@ -75,14 +77,30 @@ def figures(path):
     result = {"code_lp": low_power, "code_fast": fast}
     if FAILED in (low_power, fast):
         result.update({name: FAILED for name in ("code_difference", "peak_mv", "recover_us", "peak_rise_mv",
-                                                 "recover_rise_us", "peak_fall_mv", "recover_fall_us")})
+                                                 "recover_rise_us", "peak_fall_mv", "recover_fall_us",
+                                                 "shift_mv", "shift_lsb")})
         return result
     for code in (low_power, fast):
         if code != int(code) or not LOWEST <= code <= HIGHEST:
             raise MeasureError(f"{path}: {code:g} is no trim code")
     result["code_difference"] = abs(fast - low_power)
     result.update(excursions(path))
+    result.update(shift(path))
     return result
+
+
+def shift(path):
+    """Settled out in fast mode less that in low-power mode, each from the second before its edge."""
+    levels = {}
+    wave = read_wrdata(Path(path).with_suffix(".dat"), 2)
+    for t_edge, direction in table(read_records(path), "edge", 2, path):
+        # an edge into fast mode (1) leaves low-power mode, and the other way round
+        before = wave[(wave[:, 0] >= t_edge - BEFORE) & (wave[:, 0] < t_edge), 1]
+        if before.size < 2:
+            raise MeasureError(f"{path}: too few samples before the edge at {t_edge}")
+        levels["lp" if direction == 1 else "fast"] = float(before.mean())
+    millivolts = (levels["fast"] - levels["lp"]) * 1e3
+    return {"shift_mv": millivolts, "shift_lsb": abs(millivolts) / LSB_MV}
 
 
 def environment():

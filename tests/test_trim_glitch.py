@@ -22,12 +22,16 @@ def test_codes_and_each_direction(name, codes, difference, rise, fall):
     assert result["peak_fall_mv"] == pytest.approx(fall, rel=0.01)
     assert result["peak_mv"] == pytest.approx(21.0, rel=0.01)
     assert result["recover_us"] == pytest.approx(RECOVER_BIG, rel=0.02)
+    # the wave settles 1 mV higher after its edge into fast mode
+    assert result["shift_mv"] == pytest.approx(1.0, abs=0.01)
+    assert result["shift_lsb"] == pytest.approx(0.08, abs=0.001)
 
 
 def test_no_sign_change_counts_as_999():
     result = figures(str(CASES / "trim_glitch_no_sign_change.txt"))
     assert result["peak_mv"] == 999
     assert result["code_difference"] == 999
+    assert result["shift_lsb"] == 999
 
 
 @pytest.mark.parametrize("name", ["trim_glitch_code_range", "trim_glitch_code_fraction", "trim_glitch_no_codes",
