@@ -754,8 +754,8 @@ off.
      - 0.42 / 1
      - out at vss (under 25 kOhm at the slow corner); sum follows it through Rf
    * - strumdac_string
-     - 48 pfet_01v8_lvt of 20 um between the vrefh pin and t64
-     - 960 / 0.35
+     - 168 pfet_01v8 of 20 um between the vrefh pin and t64
+     - 3,360 / 0.18
      - string open at the top
    * - strumdac_selector
      - nfet_01v8_lvt in the well divider, one segment above vsn
@@ -776,8 +776,11 @@ vbp follows vddi down through AP's divider and stays above it, so no PMOS well i
 The feedforward device XMFF has its gate at vdd while off and its source and drain on mode_b, so it
 carries no current in either mode.
 
-Only a PMOS passes vrefh at 1 V with its gate at vss. Its drop shortens every tap step, by 0.087 %
-at the slow corner, and the selector's code-0 input is t64 below it. The transfer bench prints the
+Only a PMOS passes vrefh at 1 V with its gate at vss. While off, its gate at vdd rests only
+0.2 V above vrefh at the lowest supply, where an lvt device leaks about 1 nA/um at fs and 70 C,
+so the switch is a standard-vt device at 0.18 um, whose channel leaks less than its junctions.
+Near its threshold when cold, it needs 3,360 um for 20 Ohm at the slow corner. Its drop shortens
+every tap step, by 0.15 % at the slow corner, and the selector's code-0 input is t64 below it. The transfer bench prints the
 switch's share of the end-point LSB from the DC drop across it at codes 0 and 63 (row
 pd_switch_share).
 
@@ -801,7 +804,8 @@ extraction can move) before the macro's benches simulate its extraction.
    * - strumdac_string
      - eight columns of eight units running up and down in turn, a shorted dummy strip at
        each column end, taps in code order toward the selector, the power-down switch
-       (four cells of 12 fingers) in its own n-well beside the top of the string
+       (four cells of 42 fingers) in its own n-well beside the top of the string, with a
+       well tap down each side
      - tap INL over 40 samples at the slow corner, 0.1 LSB
    * - strumdac_selector
      - one band a tree level, NMOS in one p-well at vsn in deep n-well, PMOS in one n-well at
@@ -817,7 +821,7 @@ extraction can move) before the macro's benches simulate its extraction.
        NMOS rows each with its own channel below it, ties every 10 um
      - settling of vtrim after a code step from 0 to -32, 1 us
 
-The drawn areas are 49,807 um2 (amplifier), 26,348 um2 (selector), 7,170 um2 (string),
+The drawn areas are 49,807 um2 (amplifier), 26,348 um2 (selector), 8,404 um2 (string),
 3,506 um2 (gain network) and 13,904 um2 (trim), by each block's own configuration. The
 string is over its 6,000 um2 budget by its power-down switch, and the trim is nearly three
 times the 5,000 um2 first estimate (see the design notes); the blocks and the logic's

@@ -5,10 +5,10 @@ set units_per_column 8
 set columns 8
 
 # power-down switch, as in spice/strumdac_string.spice, in cells of switch_nf fingers
-set switch_fingers 48
+set switch_fingers 168
 set switch_width 20
-set switch_length 0.35
-set switch_nf 12
+set switch_length 0.18
+set switch_nf 42
 
 # strip geometry of the generated cell, strips across the column
 set strip_width 2.85
@@ -22,15 +22,16 @@ set track_pitch 0.42
 set track_width 0.2
 set channel_pitch 0.5
 
-# finger geometry of the generated switch cell, from its lower left corner
-set switch_cell_width 8.33
-set switch_cell_height 20.81
-set finger_pitch 0.64
+# finger geometry of the generated switch cell, from its lower left corner; gates under
+# 0.26 um get their contacts in turn at the top and the bottom, so each edge has a gate bar
+set switch_cell_width 20.81
+set switch_cell_height 21.0
+set finger_pitch 0.48
 set first_contact 0.325
-set contact_bottom 0.37
-set contact_top 20.25
-set gate_y 20.63
-set switch_pitch 21.0
+set contact_bottom 0.55
+set contact_top 20.45
+set gate_y [list 0.18 20.82]
+set switch_pitch 21.4
 set switch_bars 4
 
 proc ongrid {v} {return [expr {round($v * 200) / 200.0}]}
@@ -184,14 +185,15 @@ for {set c 0} {$c < $columns} {incr c} {
 # vrefh on a met2 trunk over the last contact and on_b on a met3 trunk over the gates
 set right [expr {$left + $columns * $column_pitch - $column_gap}]
 set x_t64 [expr {$right + 0.35}]
-set switch_left [expr {$x_t64 + 0.1}]
+set x_left_tap [expr {$x_t64 + 0.3}]
+set switch_left [expr {$x_left_tap + 0.62}]
 set x_vrefh [expr {$switch_left + $first_contact + $switch_nf * $finger_pitch}]
 set x_on [expr {$switch_left + $first_contact + ($switch_nf / 2 - 0.5) * $finger_pitch}]
 set top_bar [dict create]
 for {set d 0} {$d < $switch_fingers / $switch_nf} {incr d} {
     set y [expr {$strip_bottom + $d * $switch_pitch}]
     box 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt switch$d w $switch_width l $switch_length nf $switch_nf guard 0 topc 1 botc 0
+    magic::gencell sky130::sky130_fd_pr__pfet_01v8 switch$d w $switch_width l $switch_length nf $switch_nf guard 0
     select cell switch$d
     move to [ongrid $switch_left]um [ongrid $y]um
     lassign [box values] x1 y1 x2 y2
@@ -201,11 +203,14 @@ for {set d 0} {$d < $switch_fingers / $switch_nf} {incr d} {
         quit -noprompt
     }
 
-    set top_gate [expr {$y + $gate_y}]
     set x_gate [expr {$switch_left + $first_contact + 0.5 * $finger_pitch}]
-    rect metal1 [expr {$x_gate - 0.155}] [expr {$top_gate - 0.115}] [expr {$x_gate + ($switch_nf - 1) * $finger_pitch + 0.155}] [expr {$top_gate + 0.115}]
-    via via1 $x_on $top_gate 0.32
-    via via2 $x_on $top_gate 0.4
+    foreach gate $gate_y {
+        set y_gate [expr {$y + $gate}]
+        rect metal1 [expr {$x_gate - 0.155}] [expr {$y_gate - 0.115}] [expr {$x_gate + ($switch_nf - 1) * $finger_pitch + 0.155}] [expr {$y_gate + 0.115}]
+        via via1 $x_on $y_gate 0.32
+        via via2 $x_on $y_gate 0.4
+    }
+    set top_gate $y_gate
 
     # met2 bars across the contacts, vrefh on even ones and t64 on odd ones
     for {set b 0} {$b < $switch_bars} {incr b} {
@@ -229,16 +234,21 @@ vwire metal2 $x_vrefh $exit_bottom [dict get $top_bar vrefh]
 rect metal3 [expr {$x_on - 0.2}] $exit_bottom [expr {$x_on + 0.2}] [expr {$top_gate + 0.2}]
 lappend pins [list vrefh $x_vrefh metal2] [list on_b $x_on metal3]
 
-# well tap down the right side of the switch
+# well taps down both sides of the switch, since its cells are too wide for one tap to
+# keep every p-diff within 15 um (LU.3); a met1 bar over the top joins them
 set x_tap [expr {$switch_left + $switch_cell_width + 0.12}]
 set tap_bottom [expr {$strip_bottom + 0.2}]
 set tap_top [expr {$switch_top - 0.2}]
-rect nsubdiff $x_tap $tap_bottom [expr {$x_tap + 0.5}] $tap_top
-rect nsubdiffcont [expr {$x_tap + 0.165}] [expr {$tap_bottom + 0.2}] [expr {$x_tap + 0.335}] [expr {$tap_top - 0.2}]
-rect locali [expr {$x_tap + 0.085}] [expr {$tap_bottom + 0.1}] [expr {$x_tap + 0.415}] [expr {$tap_top - 0.1}]
-rect viali [expr {$x_tap + 0.165}] [expr {$tap_bottom + 0.2}] [expr {$x_tap + 0.335}] [expr {$tap_top - 0.2}]
-rect metal1 [expr {$x_tap + 0.1}] $exit_bottom [expr {$x_tap + 0.4}] [expr {$tap_top - 0.1}]
-rect nwell $switch_left $strip_bottom [expr {$x_tap + 0.68}] $switch_top
+foreach xt [list $x_left_tap $x_tap] {
+    rect nsubdiff $xt $tap_bottom [expr {$xt + 0.5}] $tap_top
+    rect nsubdiffcont [expr {$xt + 0.165}] [expr {$tap_bottom + 0.2}] [expr {$xt + 0.335}] [expr {$tap_top - 0.2}]
+    rect locali [expr {$xt + 0.085}] [expr {$tap_bottom + 0.1}] [expr {$xt + 0.415}] [expr {$tap_top - 0.1}]
+    rect viali [expr {$xt + 0.165}] [expr {$tap_bottom + 0.2}] [expr {$xt + 0.335}] [expr {$tap_top - 0.2}]
+    rect metal1 [expr {$xt + 0.1}] [expr {$tap_bottom + 0.1}] [expr {$xt + 0.4}] [expr {$switch_top + 0.45}]
+}
+rect metal1 [expr {$x_left_tap + 0.1}] [expr {$switch_top + 0.15}] [expr {$x_tap + 0.4}] [expr {$switch_top + 0.45}]
+rect metal1 [expr {$x_tap + 0.1}] $exit_bottom [expr {$x_tap + 0.4}] [expr {$tap_bottom + 0.1}]
+rect nwell [expr {$x_left_tap - 0.18}] $strip_bottom [expr {$x_tap + 0.68}] $switch_top
 lappend pins [list vdd [expr {$x_tap + 0.25}] metal1]
 
 # pins along the bottom edge, where the selector sits
