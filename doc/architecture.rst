@@ -754,7 +754,7 @@ off.
      - 0.42 / 1
      - out at vss (under 25 kOhm at the slow corner); sum follows it through Rf
    * - strumdac_string
-     - 168 pfet_01v8 of 20 um between the vrefh pin and t64
+     - 168 pfet_01v8 of 20 um between the vrefh pin and t64, n-well on vrefh
      - 3,360 / 0.18
      - string open at the top
    * - strumdac_selector
@@ -779,8 +779,9 @@ carries no current in either mode.
 Only a PMOS passes vrefh at 1 V with its gate at vss. While off, its gate at vdd rests only
 0.2 V above vrefh at the lowest supply, where an lvt device leaks about 1 nA/um at fs and 70 C,
 so the switch is a standard-vt device at 0.18 um, whose channel leaks less than its junctions.
-Near its threshold when cold, it needs 3,360 um for 20 Ohm at the slow corner. Its drop shortens
-every tap step, by 0.15 % at the slow corner, and the selector's code-0 input is t64 below it. The transfer bench prints the
+It works near its threshold when cold, so its n-well sits on vrefh, which takes the 0.2 V of
+body bias off it, and 3,360 um give 12 Ohm at the slow corner. Its drop shortens every tap step,
+by 0.09 % at the slow corner, and the selector's code-0 input is t64 below it. The transfer bench prints the
 switch's share of the end-point LSB from the DC drop across it at codes 0 and 63 (row
 pd_switch_share).
 
@@ -804,8 +805,8 @@ extraction can move) before the macro's benches simulate its extraction.
    * - strumdac_string
      - eight columns of eight units running up and down in turn, a shorted dummy strip at
        each column end, taps in code order toward the selector, the power-down switch
-       (four cells of 42 fingers) in its own n-well beside the top of the string, with a
-       well tap down each side
+       (four cells of 42 fingers) in its own n-well on vrefh beside the top of the string,
+       with a well tap down each side
      - tap INL over 40 samples at the slow corner, 0.1 LSB
    * - strumdac_selector
      - one band a tree level, NMOS in one p-well at vsn in deep n-well, PMOS in one n-well at

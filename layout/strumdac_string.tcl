@@ -187,6 +187,7 @@ set right [expr {$left + $columns * $column_pitch - $column_gap}]
 set x_t64 [expr {$right + 0.35}]
 set x_left_tap [expr {$x_t64 + 0.3}]
 set switch_left [expr {$x_left_tap + 0.62}]
+set x_tap [expr {$switch_left + $switch_cell_width + 0.12}]
 set x_vrefh [expr {$switch_left + $first_contact + $switch_nf * $finger_pitch}]
 set x_on [expr {$switch_left + $first_contact + ($switch_nf / 2 - 0.5) * $finger_pitch}]
 set top_bar [dict create]
@@ -220,7 +221,13 @@ for {set d 0} {$d < $switch_fingers / $switch_nf} {incr d} {
             set xc [expr {$switch_left + $first_contact + $i * $finger_pitch}]
             via via1 $xc $yb 0.32
         }
-        hwire metal2 $yb [expr {$net eq "t64" ? $x_t64 : $switch_left + $first_contact}] $xc
+        if {$net eq "t64"} {
+            hwire metal2 $yb $x_t64 $xc
+        } else {
+            hwire metal2 $yb [expr {$x_left_tap + 0.25}] [expr {$x_tap + 0.25}]
+            via via1 [expr {$x_left_tap + 0.25}] $yb 0.32
+            via via1 [expr {$x_tap + 0.25}] $yb 0.32
+        }
         dict set top_bar $net $yb
     }
 }
@@ -234,9 +241,8 @@ vwire metal2 $x_vrefh $exit_bottom [dict get $top_bar vrefh]
 rect metal3 [expr {$x_on - 0.2}] $exit_bottom [expr {$x_on + 0.2}] [expr {$top_gate + 0.2}]
 lappend pins [list vrefh $x_vrefh metal2] [list on_b $x_on metal3]
 
-# well taps down both sides of the switch, since its cells are too wide for one tap to
-# keep every p-diff within 15 um (LU.3); a met1 bar over the top joins them
-set x_tap [expr {$switch_left + $switch_cell_width + 0.12}]
+# well taps on vrefh down both sides of the switch, since its cells are too wide for one
+# tap to keep every p-diff within 15 um (LU.3); the vrefh bars reach them
 set tap_bottom [expr {$strip_bottom + 0.2}]
 set tap_top [expr {$switch_top - 0.2}]
 foreach xt [list $x_left_tap $x_tap] {
@@ -244,12 +250,9 @@ foreach xt [list $x_left_tap $x_tap] {
     rect nsubdiffcont [expr {$xt + 0.165}] [expr {$tap_bottom + 0.2}] [expr {$xt + 0.335}] [expr {$tap_top - 0.2}]
     rect locali [expr {$xt + 0.085}] [expr {$tap_bottom + 0.1}] [expr {$xt + 0.415}] [expr {$tap_top - 0.1}]
     rect viali [expr {$xt + 0.165}] [expr {$tap_bottom + 0.2}] [expr {$xt + 0.335}] [expr {$tap_top - 0.2}]
-    rect metal1 [expr {$xt + 0.1}] [expr {$tap_bottom + 0.1}] [expr {$xt + 0.4}] [expr {$switch_top + 0.45}]
+    rect metal1 [expr {$xt + 0.1}] [expr {$tap_bottom + 0.1}] [expr {$xt + 0.4}] [expr {$tap_top - 0.1}]
 }
-rect metal1 [expr {$x_left_tap + 0.1}] [expr {$switch_top + 0.15}] [expr {$x_tap + 0.4}] [expr {$switch_top + 0.45}]
-rect metal1 [expr {$x_tap + 0.1}] $exit_bottom [expr {$x_tap + 0.4}] [expr {$tap_bottom + 0.1}]
 rect nwell [expr {$x_left_tap - 0.18}] $strip_bottom [expr {$x_tap + 0.68}] $switch_top
-lappend pins [list vdd [expr {$x_tap + 0.25}] metal1]
 
 # pins along the bottom edge, where the selector sits
 foreach pin $pins {
