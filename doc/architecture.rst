@@ -781,9 +781,9 @@ Only a PMOS passes vrefh at 1 V with its gate at vss. While off, its gate at vdd
 so the switch is a standard-vt device at 0.18 um, whose channel leaks less than its junctions.
 It works near its threshold when cold, so its n-well sits on vrefh, which takes the 0.2 V of
 body bias off it, and 3,360 um give 12 Ohm at the slow corner. Its drop shortens every tap step,
-by 0.09 % at the slow corner, and the selector's code-0 input is t64 below it. The transfer bench prints the
-switch's share of the end-point LSB from the DC drop across it at codes 0 and 63 (row
-pd_switch_share).
+by 0.09 % at the slow corner, and the selector's code-0 input is t64 below it. The transfer
+bench prints the switch's share of the end-point LSB from the DC drop across it at codes 0 and
+63 (row pd_switch_share).
 
 Drawn core
 ----------

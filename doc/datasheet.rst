@@ -1175,12 +1175,13 @@ LVS (configuration signoff/strumdac_gain.toml).
 The string is drawn by layout/strumdac_string.tcl. Its 64 units are folded into eight
 columns of eight that run up and down in turn, so that a linear gradient along the string
 cancels between neighbouring columns. Each column is one res_high_po_2p85 cell turned across
-the column, with a shorted dummy strip at each end. Every tap comes down on met2 to the lower
-edge, where vrefl, t1 to t63 and vrefh are labelled in code order toward the selector. The
-power-down switch stands beside the top of the string in four cells of 42 fingers, in an
-n-well on vrefh with a tap down each side. The block is 90.3 um x 92.7 um (8,404 um2 as sign-off measures it,
-against a budget of 6,000 um2), passes both DRC decks and matches its schematic in LVS once the shorted dummies
-are dropped (configuration signoff/strumdac_string.toml).
+the column, with a shorted dummy strip at each end. Every tap comes down on met2 to the
+lower edge, where vrefl, t1 to t63 and vrefh are labelled in code order toward the selector.
+The power-down switch stands beside the top of the string in four cells of 42 fingers, in an
+n-well on vrefh with a tap down each side. The block is 90.3 um x 92.7 um (8,404 um2 as
+sign-off measures it, against a budget of 6,000 um2), passes both DRC decks and matches its
+schematic in LVS once the shorted dummies are dropped (configuration
+signoff/strumdac_string.toml).
 
 .. image:: img/strumdac_string_layout.png
 
