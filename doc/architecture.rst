@@ -649,48 +649,57 @@ microsecond. Switching inp between two settled trim nodes leaves the charge that
 0.28 pF shares with the node, and needs nodes of about 5 pF each.
 
 The inp side of the input stage is split instead. The always-on pair (i1a, i1b) and the
-common-mode sense unit i3 stay on inp, fed from vtrim through 400 kOhm and 1 pF as before. The
-fast-only pair (i1c, i1d) takes its gates from a node of its own, inpf, fed from a second trim
-output, vtrimf, through a network of the same kind. Neither node is switched: each holds its DC
-level through every mode change, and the fast-only pair joins with its gates already at the
-level that trims the fast mode. No charge is shared at the edge and no switch kicks either
-input.
+common-mode sense unit i3 stay on inp, fed from vtrim through 400 kOhm. The fast-only pair
+(i1c, i1d) takes its gates from a node of its own, inpf, fed from a second trim output, vtrimf,
+through another 400 kOhm. Neither node is switched: each holds its DC level through every mode
+change, and the fast-only pair joins with its gates already at the level that trims the fast
+mode.
 
 * In low-power mode only inp acts, and the offset is that of the low-power stage plus
-  V(vtrim) - V(vcm), as today.
-* In fast mode the first stage sees the transconductance-weighted mean of inp and inpf, about
-  half each, so the fast-mode offset is V_os,fast + (T_lp + T_f) / 2, where T_lp and T_f are
-  the two nodes' trim voltages. The fast code is searched after the low-power code, with inp
-  at the low-power trim, exactly as a user trims the part.
-* inpf's trim step is twice that of vtrim (about 1.38 mV), so that the fast-mode step stays
-  about 0.69 mV and every trim row keeps its limit. Its code reaches +-44 mV at inpf, which
-  holds 2 x T_fast - T_lp for offsets within the +-15 mV range and a difference between the
-  modes of a few mV.
-* inpf's network is sized by the kick balance: the joining pair's channel charge lands on inpf
-  with half the weight of inp, against the joining inn-side pair's on sum. It is 400 kOhm
-  and 1 pF, like inp's: on the mode bench at the fast corner (schematic, code 0) the glitch is
-  8.52 mV with one node, and 9.33, 8.61 and 8.10 mV with inpf at 0.24, 0.5 and 1 pF.
+  V(vtrim) - V(vcm), as before. inpf moves it by less than 1e-4 of its own trim voltage.
+* In fast mode the first stage sees a weighted mean of inp and inpf, so the fast-mode offset
+  is V_os,fast + w_lp T_lp + w_f T_f, where T_lp and T_f are the two nodes' trim voltages. The
+  weights were found from closed-loop operating points over the skew corners, 0 and 70 C and
+  both supplies: w_f 0.52 to 0.58 and w_lp 0.45 to 0.49, since inp reaches o1 only through o2
+  and the loads while i6 cancels its own current into o1. The fast code is searched after the
+  low-power code, with inp at the low-power trim, as a user trims the part.
+* inpf's trim step is twice that of vtrim (about 1.39 mV), so that the fast-mode step stays
+  near 0.7 mV and every trim row keeps its limit.
+* Each node has 0.5 pF to vss, and 2 pF joins the two. The leaving or joining pair's channel
+  charge lands on inpf, and on its own would leave the low-power pair on inp unbalanced against
+  the inn-side pair's kick on sum (at fs, 1.2 V, 70 C the fast-to-low-power peak rose from
+  10.9 to 12.6 mV on the schematic). The 2 pF shares that charge with inp, as the single 1 pF
+  node did, and holds the DC difference of the two trims.
 
-vtrimf comes from strumdac_trim_fast, the trim block drawn again with units of twice the
-length (Ru = 2.76 um) and Rtop and Rbot reset for the 11 / 12 balance, so that its string
-takes the same 0.3 uA. Both strings are opened by power-down. Each coarse tree ties its string
-to the vcm pin, so the pin carries up to about twice the single block's current.
+vtrimf comes from strumdac_trim_fast, the trim block with units of 3.73 um, whose resistance
+with its contacts is twice the 1.38 um unit's, and Rtop and Rbot of 36 and 40 segments with 4
+and 8 units, which keep the 11 / 12 balance and the string's 0.3 uA. Its layout is that of
+strumdac_trim, drawn by the same script from its own netlist. Both strings are opened by
+power-down. Each coarse tree ties its string to the vcm pin, and the fast block's imbalance
+current is twice the low-power block's, so the pin carries up to about three times the single
+block's current.
 
 The logic holds two trim registers, trim_lp and trim_fast, both reset to 0. A load writes trim
-into the register that fast selects, together with code, fast and en, as before. A load with
-en = 0 writes without waking the macro, so both codes can be written before the first wake:
-load (en = 0, fast = 0, trim = low-power code), load (en = 0, fast = 1, trim = fast code), then
-loads with en = 1 that carry the code of their own mode. tr[5:0] and tr_b[5:0] drive the
-low-power trim block and trf[5:0] and trf_b[5:0] the fast one.
+into the register that its own fast input selects, together with code, fast and en, as before.
+A load with en = 0 writes without waking the macro, so both codes must be written before the
+first wake: load (en = 0, fast = 0, trim = low-power code), load (en = 0, fast = 1, trim = fast
+code), then loads with en = 1 that carry the code of their own mode. tr[5:0] and tr_b[5:0]
+drive the low-power trim block and trf[5:0] and trf_b[5:0] the fast one.
 
-Row mode_glitch_trimmed judges it. For each of 40 mismatch samples at typical, and at the slow
-and fast corners on the samples with the largest code differences, the bench searches the
-low-power code and then the fast code on the trim bench's reduced netlist (amplifier, gain
-network, both trim blocks and the logic, with a tap source of the selector's impedance), then
-from reset loads both codes with en = 0, wakes the part in low-power mode, changes to fast and
-back, and prints the peak excursion in each direction, the first entry into each mode
-included, and the recovery to 0.5 LSB. The untrimmed mode_glitch keeps its row at trim code 0,
-and the crossings configuration simulates the drawn blocks from their extractions, so that
+The AP feedback divider moves to xhigh poly (four 270 um units of 2 Mohm, which the model gives
+without a temperature coefficient and with the same ratio), so that the second 400 kOhm
+resistor, the new capacitors and the extra channel tracks fit within the amplifier's 50,000 um2.
+
+Rows mode_glitch_trimmed and mode_shift_trimmed judge it. For each of 40 mismatch samples at
+typical, and the first 20 at the slow and fast corners, which hold the samples whose codes
+differ most between the modes, the bench searches the low-power code and then the fast code on
+the trim bench's reduced netlist (amplifier, gain network, both trim blocks and the logic, with
+a tap source of the selector's impedance). From reset it then loads both codes with en = 0,
+wakes the part in fast mode, enters low-power mode for the first time and fast mode again, and
+prints the peak excursion in each direction, the recovery to 0.5 LSB and the settled shift
+between the modes. A code written into the wrong register is caught by the logic bench (planted
+fault trim_register_by_held_mode). The untrimmed mode_glitch keeps its row at trim code 0, and
+the crossings configuration simulates the drawn blocks from their extractions, so that
 mode_glitch and mode_shift hold at every crossing on the drawn core.
 
 Low-power units

@@ -31,7 +31,8 @@ Pins
        current
    * - vcm
      - analog in
-     - 0.6 V; drives gates and the trim string's balance point (a few nA)
+     - 0.6 V; drives gates and the balance points of the two trim strings (up to about 75 nA
+       at the end trim codes, see Offset trim)
    * - out
      - analog out
      - 0.2 V + code x 12.5 mV into 10 pF
@@ -40,11 +41,12 @@ Pins
      - register clock, 50 MHz at most
    * - rst_n
      - digital in
-     - asynchronous reset, active low: code 0, low-power mode, powered down, trim 0; must
-       rise while load is low
+     - asynchronous reset, active low: code 0, low-power mode, powered down, both trim codes
+       0; must rise while load is low
    * - load
      - digital in
-     - sampled on the rising clk edge; when high, code, fast, en and trim are taken together
+     - sampled on the rising clk edge; when high, code, fast and en are taken together, and
+       trim into the register of the mode that fast selects
    * - code[5:0]
      - digital in
      - output code
@@ -56,7 +58,8 @@ Pins
      - 1 powers the macro up, 0 powers it down, taken with load
    * - trim[5:0]
      - digital in
-     - offset trim code, two's complement, taken with load; 0 adds no shift
+     - offset trim code of the mode that fast selects, two's complement, taken with load; 0
+       adds no shift
 
 Operating conditions
 --------------------
@@ -100,12 +103,14 @@ at the same voltages in both modes.
 Digital interface
 -----------------
 
-The code and the mode are held in seven flip-flops that are clocked through a clock gate
-(dlclkp_1) enabled by load. On a rising edge of clk with load high, code[5:0] and fast are
-taken together. While load is low the registers receive no clock edge, so the output holds
-whatever code and fast do. rst_n clears the registers at once to code 0 in low-power mode
-(0.2 V at out). It must rise while load is low, when the gate holds the register clock
-still, so the release of reset needs no timing.
+The code, the mode, the power state and the two trim codes are held in twenty flip-flops that
+are clocked through a clock gate (dlclkp_1) enabled by load. On a rising edge of clk with load
+high, code[5:0], fast and en are taken together, and trim[5:0] goes into the trim register of
+the mode that fast selects. The other mode's trim register keeps its code. While load is low
+the registers receive no clock edge, so the output holds whatever the inputs do. rst_n clears
+every register at once (code 0, low-power mode, powered down, both trim codes 0). It must rise
+while load is low, when the gate holds the register clock still, so the release of reset needs
+no timing.
 
 .. list-table::
    :header-rows: 1
@@ -122,6 +127,19 @@ still, so the release of reset needs no timing.
      - 1
      - 0 (low-power mode)
      - mode, mode_b (amplifier)
+   * - en_q
+     - 1
+     - 0 (powered down)
+     - on, on_b (every block); with code_q[5], the selector root's s[5], s_b[5], root_p and
+       root_p_b
+   * - trim_lp_q
+     - 6
+     - 0
+     - tr[5:0], tr_b[5:0] (low-power trim block); written by a load with fast = 0
+   * - trim_fast_q
+     - 6
+     - 0
+     - trf[5:0], trf_b[5:0] (fast trim block); written by a load with fast = 1
 
 The times below are in ns at the macro's pins, against the rising edge of clk. They include
 the clock gate's own delay and the clock tree inside the macro, and come from the routed
@@ -269,27 +287,49 @@ Offset trim
 -----------
 
 trim[5:0] adds a two's-complement code times about 0.67 mV to the amplifier's
-input-referred offset, so out moves by twice that. Code 0 adds nothing. The range is -32 to
-+31 steps, 20 mV or more each way. Each mode has its own code, because the units that
-switch with the mode carry their own mismatch, and the code is loaded with the mode. The
-trim string draws about 0.3 uA from the internal rail.
+input-referred offset in the mode that fast selects, so out moves by twice that. Code 0 adds
+nothing. The range is -32 to +31 steps, 20 mV or more each way. Each mode has its own code in a
+register of its own, because the units that switch with the mode carry their own mismatch.
 
-The code of each mode is found at test with the macro at the customer's supply and
-temperature:
+The low-power code drives a trim string whose output feeds inp, the gates of the input units
+that are on in both modes. The fast code drives a second string, with twice the step, whose
+output feeds inpf, the gates of the fast-only input units. Neither input is switched, so a mode
+change leaves both trim voltages where they are, and out moves by no more than the untrimmed
+mode glitch and the difference of the two modes' residuals. In fast mode both inputs act, with
+weights of about 0.45 (inp) and 0.55 (inpf), so the fast code is found with the low-power code
+already loaded. The two strings draw about 0.55 uA from the internal rail. Each ties its
+balance point to the vcm pin, which carries up to about 20 nA at the end codes of the
+low-power block and 55 nA at those of the fast block (trim bench, slow corner).
 
-1. Load the mode with code 32 and trim 0, and compare out with the ideal 0.6 V (or compare
-   the offset at sum where it can be reached).
+Both codes are written before the first wake, with loads that keep en = 0:
+
+1. rst_n, then a load with en = 0, fast = 0 and the low-power trim code.
+2. A load with en = 0, fast = 1 and the fast trim code.
+3. Loads with en = 1 from then on, each with the trim code of the mode that it selects.
+
+A load with en = 1 that carries a trim code writes it, so a part woken without step 2 enters
+fast mode for the first time with trim code 0 in that register.
+
+The codes are found at test with the macro at the customer's supply and temperature, the
+low-power code first:
+
+1. Load low-power mode with code 32 and trim 0, and compare out with the ideal 0.6 V (or
+   compare the offset at sum where it can be reached).
 2. Move the trim code by the sign of the error in halving steps (16, 8, 4, 2, 1, and one
    more step to reach -32), loading the mode and the candidate code each time.
 3. Of the two codes on either side of the sign change, keep the one with the smaller error.
-4. Store the code with the mode, and load both together from then on.
+4. With the low-power code stored, search the fast code the same way with loads in fast mode.
+5. Write both codes as above, and load each with its own mode from then on.
 
 The trim bench runs this search on 40 mismatch samples in each mode at the typical corner and
 judges the residual, its drift with the same code at 0 C, 70 C and 1.32 V, the step at every
 corner, mode and temperature, the range and the current (rows trim_residual, trim_drift,
-trim_step, trim_range and trim_current). A load that changes the mode also changes the trim
-code, and the new code reaches the amplifier's input through its 0.4 us filter, so out moves
-for about a microsecond by up to twice the difference of the two modes' trim voltages.
+trim_step, trim_range and trim_current). The trim glitch bench searches both codes of each
+sample in the same way, writes them through the logic from reset, and changes the mode with
+them (rows mode_glitch_trimmed, mode_glitch_trimmed_corners and mode_shift_trimmed). The plot
+below sets its 40 trimmed samples beside the untrimmed change at trim code 0.
+
+.. image:: img/mode_trimmed.png
 
 Characteristics
 ---------------

@@ -193,6 +193,38 @@ def trim_plot():
     figure.savefig(OUT / "trim.png")
 
 
+def edge_traces(folder, record, wave):
+    """{direction: (time from the edge in us, out less its level before in mV)} of one run."""
+    data = np.loadtxt(folder / wave)
+    traces = {}
+    for t_edge, direction in table(read_records(folder / record), "edge", 2):
+        before = data[(data[:, 0] >= t_edge - 1e-6) & (data[:, 0] < t_edge), 1].mean()
+        traces[int(direction)] = ((data[:, 0] - t_edge) * 1e6, (data[:, 1] - before) * 1e3)
+    return traces
+
+
+def trimmed_plot():
+    figure, axes = plt.subplots(1, 2, figsize=(8, 3.2), dpi=80, sharey=True)
+    folders = sorted((RUN / "trim_glitch").glob("typical_sample_*"))
+    if not folders:
+        raise SystemExit(f"no trim_glitch samples at typical in {RUN}")
+    for index, folder in enumerate(folders):
+        traces = edge_traces(folder, "trim_glitch.txt", "trim_glitch.dat")
+        for panel, direction in zip(axes, (0, 1)):
+            label = f"trimmed, {len(folders)} samples" if index == 0 else None
+            panel.plot(*traces[direction], color="tab:blue", alpha=0.3, linewidth=0.8, label=label)
+    untrimmed = edge_traces(RUN / "mode" / "typical_code_0", "glitch.txt", "glitch.dat")
+    for panel, direction, title in zip(axes, (0, 1), ("fast to low-power, code 0", "low-power to fast, code 0")):
+        panel.plot(*untrimmed[direction], color="tab:red", label="untrimmed, no mismatch")
+        panel.set(title=title, xlim=(-0.5, 4), ylim=(-15, 15), xlabel="time from the edge (us)")
+        panel.axhspan(-12.5, 12.5, color="0.9", zorder=0)
+        panel.grid(True, alpha=0.3)
+        panel.legend(fontsize=7)
+    axes[0].set(ylabel="out - level before (mV)")
+    figure.tight_layout()
+    figure.savefig(OUT / "mode_trimmed.png")
+
+
 if __name__ == "__main__":
     OUT.mkdir(parents=True, exist_ok=True)
     inl_plot()
@@ -202,3 +234,4 @@ if __name__ == "__main__":
     model_plot()
     power_plot()
     trim_plot()
+    trimmed_plot()
