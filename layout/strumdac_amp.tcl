@@ -60,14 +60,12 @@ set resistors {
     high  258  {vddi 3 sense 2 vss}
     high  258  {top2 3 sense 2 bottom2}
     high  258  {top3 3 sense 2 bottom3}
-    xhigh 270  {vbp 1 tap_well 3 vss}
+    high  2000 {vbp 1 tap_well 3 vss}
     high  1500 {vb 1 vb_low}
     high  1500 {vbt_high 1 vbt}
     high  800  {o1 1 o2}
     high  400  {vtrim 1 inp}
-    high  400  {vtrimf 1 inpf}
-    high  320  {an_tail 1 an_s1}
-    high  320  {an_tail 1 an_s2}
+    high  320  {an_s1 1 an_tail 1 an_s2}
     high  30   {comp 1 o1}
 }
 set bar_max 100
@@ -104,7 +102,7 @@ set array {
     i5 out4 out5 out6 out12 out13 out14 out15 out16 dummy
 }
 
-set ports {vcm sum out vdd vss mode mode_b on on_b vtrim vtrimf vddi}
+set ports {vcm sum out vdd vss mode mode_b on on_b vtrim inpf vddi}
 set pitch 0.7
 
 proc ongrid {v} {return [expr {round($v * 200) / 200.0}]}
@@ -322,7 +320,7 @@ foreach chain $chains {
         stub r $net $xb $yb
         if {$count ne ""} {incr k [expr {$count * $bars}]}
     }
-    set x [expr {$ox + $bx2 + 2}]
+    set x [expr {$ox + $bx2 + 1.5}]
     set ytop [expr {$field + $by2 - $by1}]
     if {![info exists field_top] || $ytop > $field_top} {set field_top $ytop}
 }

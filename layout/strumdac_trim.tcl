@@ -271,13 +271,16 @@ foreach line [split [read $f] "\n"] {
 }
 close $f
 
-# segments rb1, rb2, ... and rt1, rt2, ... go in the array; every shorter unit goes in the row
+# segments rb1, rb2, ..., rt1, rt2, ... and any output resistor ro1, ro2, ... go in the
+# array; every shorter unit goes in the row
 set segment_length [lindex [dict get $units rb1] 2]
 set bottom_count 0
 set top_count 0
+set output_count 0
 set row_units {}
 dict for {name unit} $units {
-    if {[regexp {^rb\d+$} $name]} {incr bottom_count} elseif {[regexp {^rt\d+$} $name]} {incr top_count} else {
+    if {[regexp {^rb\d+$} $name]} {incr bottom_count} elseif {[regexp {^rt\d+$} $name]} {incr top_count} \
+    elseif {[regexp {^ro\d+$} $name]} {incr output_count} else {
         lappend row_units $unit
         continue
     }
@@ -323,7 +326,12 @@ foreach device $devices {
     }
 }
 set nets_p [lsort -unique [concat $nets_p vdd]]
-set nets_n [lsort -unique [concat $nets_n vss rt0 rb$bottom_count $left $right]]
+set ends [list vss rt0 rb$bottom_count $left $right]
+if {$output_count} {
+    if {$output_count % 2} {error "the output resistor needs an even count of segments"}
+    lappend ends [lindex [dict get $units ro1] 0] [lindex [dict get $units ro$output_count] 1]
+}
+set nets_n [lsort -unique [concat $nets_n $ends]]
 set channel_p_top [channel p $nets_p 0]
 
 # pmos in one n-well on vdd, so the top switch is never forward-biased
@@ -390,10 +398,11 @@ for {set k 0} {$k <= $count} {incr k} {
     if {$net in $needed} {lappend risers [list $net $xm $y]}
 }
 
-# rbot and rtop in one array above, a dummy at each end; their far ends all at the bottom
+# rbot, rtop and the output resistor in one array above, a dummy at each end; their far ends
+# all at the bottom
 lassign [dict get $uinfo bbox] bx1 by1 bx2 by2
 set array_bottom [expr {$uy + $by2 + 3.0}]
-set bars [expr {$bottom_count + $top_count + 2}]
+set bars [expr {$bottom_count + $top_count + $output_count + 2}]
 lassign [place_corner res_high_po_0p35 [list w 0.35 l $segment_length nx $bars guard 0] 1.5 $array_bottom] ax ay ainfo
 lassign [pads $ainfo $ax $ay] abottom atop
 set alow [lindex $abottom 0 1]
@@ -402,14 +411,22 @@ foreach index [list 0 [expr {$bars - 1}]] {
     dummy [lindex $abottom $index 0] $alow $ahigh
     lappend risers [list vss [lindex $abottom $index 0] [expr {$alow - 0.3}]]
 }
-foreach {first last} [list 1 $bottom_count [expr {$bottom_count + 1}] [expr {$bottom_count + $top_count}]] {
+set chains [list 1 $bottom_count [expr {$bottom_count + 1}] [expr {$bottom_count + $top_count}]]
+set leads [list 1 rb$bottom_count $bottom_count $left [expr {$bottom_count + 1}] $right [expr {$bottom_count + $top_count}] rt0]
+if {$output_count} {
+    set first [expr {$bottom_count + $top_count + 1}]
+    set last [expr {$bottom_count + $top_count + $output_count}]
+    lappend chains $first $last
+    lappend leads $first [lindex [dict get $units ro1] 0] $last [lindex [dict get $units ro$output_count] 1]
+}
+foreach {first last} $chains {
     for {set k $first} {$k < $last} {incr k} {
         set xa [lindex $abottom $k 0]
         set xb [lindex $abottom [expr {$k + 1}] 0]
         if {($k - $first) % 2} {loop $xa $xb $alow -1} else {loop $xa $xb $ahigh 1}
     }
 }
-foreach {index net} [list 1 rb$bottom_count $bottom_count $left [expr {$bottom_count + 1}] $right [expr {$bottom_count + $top_count}] rt0] {
+foreach {index net} $leads {
     set xa [lindex $abottom $index 0]
     lappend risers [list $net $xa [lead $xa $alow -1]]
 }

@@ -106,12 +106,11 @@ XMB3 bottom3 mode vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=
 * nmos input and a wide mirror, so vbp can rise above vddi where the pmos is strong
 XAP sense tap_well ap_out vbt vdd vss strumdac_wellamp_n
 * feedback of 3/4 gives vbp a gain of only 4/3 over the replica drain
-* 8 Mohm in all, so the divider takes 0.12 uA of the 0.42 uA tail
-* xhigh poly, 270 um a unit, takes an eighth of the high poly's length for the same 2 Mohm
-XRF1 ap_out tap_well vss sky130_fd_pr__res_xhigh_po_0p35 L=270
-XRF2 tap_well rf2 vss sky130_fd_pr__res_xhigh_po_0p35 L=270
-XRF3 rf2 rf3 vss sky130_fd_pr__res_xhigh_po_0p35 L=270
-XRF4 rf3 vss vss sky130_fd_pr__res_xhigh_po_0p35 L=270
+* 7.4 Mohm in all, so the divider takes 0.12 uA of the 0.42 uA tail
+XRF1 ap_out tap_well vss sky130_fd_pr__res_high_po_0p35 L=2000
+XRF2 tap_well rf2 vss sky130_fd_pr__res_high_po_0p35 L=2000
+XRF3 rf2 rf3 vss sky130_fd_pr__res_high_po_0p35 L=2000
+XRF4 rf3 vss vss sky130_fd_pr__res_high_po_0p35 L=2000
 * 4 pF holds vbp against coupling from the cells
 XCP vbp vss sky130_fd_pr__cap_mim_m3_1 W=30 L=66
 

@@ -157,7 +157,7 @@ xrb37 rb36 rb37 vss sky130_fd_pr__res_high_po_0p35 l=46
 xrb38 rb37 rb38 vss sky130_fd_pr__res_high_po_0p35 l=46
 xrb39 rb38 rb39 vss sky130_fd_pr__res_high_po_0p35 l=46
 xrb40 rb39 rb40 vss sky130_fd_pr__res_high_po_0p35 l=46
-* fine tree, vtrimf to taps 24 to 31 by trim[2:0]
+* fine tree, vtf to taps 24 to 31 by trim[2:0]
 * it carries no dc current, so 4 um gates
 xf1_0n t24 trf_b0 f1_0 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xf1_0p t24 trf0 f1_0 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -183,10 +183,10 @@ xf2_2n f1_2 trf_b1 f2_1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.
 xf2_2p f1_2 trf1 f2_1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xf2_3n f1_3 trf1 f2_1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xf2_3p f1_3 trf_b1 f2_1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xf3_0n f2_0 trf_b2 vtrimf vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xf3_0p f2_0 trf2 vtrimf vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xf3_1n f2_1 trf2 vtrimf vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xf3_1p f2_1 trf_b2 vtrimf vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xf3_0n f2_0 trf_b2 vtf vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xf3_0p f2_0 trf2 vtf vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xf3_1n f2_1 trf2 vtf vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xf3_1p f2_1 trf_b2 vtf vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * coarse tree, vcm to taps 0, 8, ..., 56 by trim[5:3] read as signed (trf5, trf_b4, trf_b3)
 * the tap's imbalance current doubles with the step, to about 44 na at the end codes, but inpf
@@ -219,4 +219,16 @@ xc3_0n c2_0 trf_b5 vcm vss sky130_fd_pr__nfet_01v8_lvt w=36 l=0.15 ad=10.44 as=1
 xc3_0p c2_0 trf5 vcm vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=0.35 ad=10.44 as=10.44 pd=72.58 ps=72.58
 xc3_1n c2_1 trf5 vcm vss sky130_fd_pr__nfet_01v8_lvt w=36 l=0.15 ad=10.44 as=10.44 pd=72.58 ps=72.58
 xc3_1p c2_1 trf_b5 vcm vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=0.35 ad=10.44 as=10.44 pd=72.58 ps=72.58
+
+* output resistor, 8 segments of 20 ru, about 360 kohm: with the amplifier's 0.5 pF and 2 pF
+* at inpf it filters the tree as inp's 400 kohm does, and it lies here, beside the segments that
+* it matches, rather than in the amplifier
+xro1 vtf ro1 vss sky130_fd_pr__res_high_po_0p35 l=46
+xro2 ro1 ro2 vss sky130_fd_pr__res_high_po_0p35 l=46
+xro3 ro2 ro3 vss sky130_fd_pr__res_high_po_0p35 l=46
+xro4 ro3 ro4 vss sky130_fd_pr__res_high_po_0p35 l=46
+xro5 ro4 ro5 vss sky130_fd_pr__res_high_po_0p35 l=46
+xro6 ro5 ro6 vss sky130_fd_pr__res_high_po_0p35 l=46
+xro7 ro6 ro7 vss sky130_fd_pr__res_high_po_0p35 l=46
+xro8 ro7 vtrimf vss sky130_fd_pr__res_high_po_0p35 l=46
 .ends strumdac_trim_fast
