@@ -597,3 +597,58 @@ still just over both budgets. The wake, supply and linearity benches then took l
 through their settled spans too (50 ns, 100 ns and 50 ns at most). Wake at the slow corner in
 low-power mode (9.08 us), the supply current at typical (34.13 and 21.77 uA) and INL and DNL
 at the slow corner in low-power mode (0.181673 and 0.021708 LSB) read the same as in that run.
+
+Trimmed mode change
+-------------------
+
+With the fast-only input pair on its own trim node inpf and nothing joining it to inp, the
+fast-to-low-power edge grew worse: at fs, 1.2 V, 70 C on the schematic (code 0) the peak rose
+from 10.9 mV with one node to 12.6 mV, and the review of the change found the same at every
+skew corner but ff, 1.32 V, 70 C, the one corner that had sized inpf. The leaving pair's
+channel charge landed on inpf alone, while the inn-side pair's landed on sum, so the
+low-power pair on inp saw the kick as a differential step. The capacitor on inpf did not
+matter (0.24 to 4 pF gave the same 15.5 mV in the review's reduced circuit). 2 pF between inp
+and inpf now shares that charge, with 0.5 pF from each to vss, and holds the DC difference of
+the two trims: 11.27 and 11.24 mV rising and falling at the same corner, against 11.32 and
+10.86 mV with one node.
+
+The second 400 kOhm resistor, the coupling capacitor and a track for inpf in two channels and
+for vtrimf in the resistor channel took the amplifier to 260.9 x 198.6 um (51,798 um2) against
+its row's 50,000 um2. A first fix drew the AP feedback divider in xhigh poly (four 270 um units
+for 8 Mohm): the block came to 45,190 um2, then to 47,207 um2 once the capacitor bands, which
+had grown wider than the resistor field and reached into the risers (met3 spacing and MIM to
+via2 errors, and an LVS that merged nets), counted in the block's width. Under the sign-off
+header (compatibility mode hsa and a geometry scale of 1e-6) the bias loop bench at fs, 1.2 V,
+0 C in low-power mode then stopped on "out of range for ^" in a DC sweep; the same deck run by
+ngspice without that setup passes. Unlike the high poly model, the xhigh model computes its
+voltage coefficient in a behavioural expression. The divider is back in high poly. inpf's resistor moved into strumdac_trim_fast, as eight 46 um
+segments beside the ones that it matches (about 360 kOhm), the two AN tail resistors share one
+chain, and the resistor chains stand 1.5 um apart instead of 2 um: 248.2 x 197.2 um, 48,937
+um2, with DRC and LVS clean.
+
+Fast trim block
+---------------
+
+The plan's fast-block unit of 2.76 um is only 1.66 times the 1.38 um unit, because each unit
+carries its own contact resistance. 3.73 um gives 2.0008 times at tt; Rtop and Rbot are 36
+and 40 segments of 46 um with 4 and 8 units, which keep the 11 / 12 balance and 0.3 uA.
+
+The block's code step is twice the low-power block's on the same string, and it settles twice
+as slowly: 1.28 to 1.47 us to 0.1 mV after a step from code 0 to -32 on the extracted block,
+against 0.59 to 0.75 us. A mode change never loads a new fast code, so the fast block has its
+own row (trim_fast_settling, 2 us); wider tree gates only slowed it (1.19 us at 72 um coarse
+gates against 0.93 us at 36 um on the schematic at the slow corner).
+
+The layout is strumdac_trim's, drawn by the same script from the fast netlist. With the row
+starting where the low-power block's does, the risers of rb0 and rt36 from the array fell
+within 0.8 um of the fine tree's taps t24 to t27; the row now starts at 9.95 um.
+
+Trim glitch bench
+-----------------
+
+A sample takes about 50 s of CPU: about 18 s sets up the logic's 75 kit cells with their
+mismatch, the two code searches take some 14 operating points of 0.5 s, and the transient
+from reset to 26 us takes the rest. With reltol 1e-4 and a largest step of 50 ns the peaks
+move by 0.02 mV at most against reltol 1e-5 and 20 ns, in a third of the time; a largest step
+of 100 or 200 ns moved them by 2 mV. The wake to the first mode change cannot be shortened:
+out is within 0.5 mV of its settled level only 9.5 us after the wake at typical.

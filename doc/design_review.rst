@@ -14,10 +14,15 @@ dummies) were reviewed the same way (M1 to M3); that review ran after the change
 built and simulated, and its findings were answered with runs of the built netlist. The
 plan for the offset trim, the low-power unit split and the power-down was reviewed before
 it was built, by a reader who had only the specification and those sections, with hand
-calculations and single-device runs of the kit models (T1 to T9). Each row gives the failing case, its severity, the
-change made, and the bench or test that shows it now. Results are from the sign-off run
-named in the datasheet (the three corners, with the amplifier extracted where a bench
-contains it, and the crossings on the schematic), unless a row says otherwise.
+calculations and single-device runs of the kit models (T1 to T9). The trim and power-down
+release was reviewed as a circuit; this table holds the findings that the following release
+answers (H1, H2, H8 and H9), with those of the review of its plan (Q1 to Q3). The split of
+the amplifier's inp side that answers H1 was reviewed before it was built, by a reader who
+had only the specification and that section, with runs of a reduced circuit and of the kit
+models (S1 to S6). Each row gives the failing case, its severity, the change made, and the
+bench or test that shows it now. Results are from the sign-off run named in the datasheet
+(every drawn block from its extraction, at the three corners and at the crossings), unless a
+row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -443,3 +448,114 @@ contains it, and the crossings on the schematic), unless a row says otherwise.
      - None in the plan; the wake bench measures it.
      - wake bench, rows wake_fast and wake_lp at the three corners
      - wake_fast 8.0 us at the slow corner (extracted), against 10 us.
+   * - H1
+     - A load that changes the mode also changed the trim code, so out of a trimmed part moved
+       by twice the difference of the two modes' trim voltages for about a microsecond (about
+       12 mV for a sample with codes 11 and 2); mode_glitch was judged at trim code 0 only.
+     - Major
+     - The fast-only input pair takes its gates from a trim node of its own (inpf), fed by a
+       second trim block; neither node is switched, and each mode's code has its own register.
+     - trim glitch bench, rows mode_glitch_trimmed, mode_glitch_trimmed_corners and
+       mode_shift_trimmed
+     - @@H1
+   * - H2
+     - The string's power-down switch (lvt, gate at vdd) leaked 905 nA from vrefh to vrefl at
+       fs, 1.2 V, 70 C and 251 nA at ff, 1.2 V, 70 C, against 10 nA; no configuration ran the
+       power-down benches there.
+     - Major
+     - Standard-vt switch at 0.18 um, 168 fingers of 20 um, its n-well on vrefh; the
+       crossings configuration runs the powerdown bench at its five 70 C crossings.
+     - powerdown bench, rows pd_reference_current and pd_current_fast at the 70 C crossings;
+       pd_switch_share at the three corners
+     - @@H2
+   * - H8
+     - The merged extractions wrote parallel fingers as one kit device with m=, which ngspice
+       gives one mismatch draw for all copies, so the mismatch rows judged another circuit.
+     - Major
+     - Extractions keep every finger as its own device; the selector's fingers are joined
+       into one device of the summed width with nf fingers; the layout build refuses an
+       extracted kit mosfet under m=.
+     - offset rows, offset_sigma and inl_yield on the corrected extractions
+     - @@H8
+   * - H9
+     - On the extracted blocks the untrimmed mode change peaked at 13.95 mV at fs, 1.2 V,
+       70 C and 12.97 mV at ss, 1.2 V, 0 C with resistors low, at crossings that ran only the
+       amplifier's schematic.
+     - Major
+     - The crossings configuration simulates every drawn block from its extraction; @@H9c
+     - mode bench, rows mode_glitch and mode_shift at every crossing
+     - @@H9
+   * - Q1
+     - With a trim register per mode, both held code 0 after reset, so the first entry into
+       a mode threw out by the whole trim voltage of that mode.
+     - Major
+     - A load with en = 0 writes the register that its fast input selects without waking the
+       macro, so both codes are written before the first wake; the datasheet gives the
+       sequence, and the bench follows it from reset through the logic.
+     - trim glitch bench (its first entry into low-power mode is the first after reset);
+       logic bench and reset test
+     - @@Q1
+   * - Q2
+     - Switching inp between two settled trim nodes would leave about 22 % of their
+       difference on inp by charge sharing with its 0.28 pF.
+     - Major
+     - Neither trim node is switched.
+     - trim glitch bench
+     - No switch stands at inp or inpf (spice/strumdac_amp.spice).
+   * - Q3
+     - A trimmed row at typical alone would pass a fix that fails at the fast corner, where
+       the untrimmed glitch left 1.2 mV.
+     - Major
+     - The trimmed row also runs at the slow and fast corners on the first 20 samples, which
+       hold the four whose codes differ most between the modes at typical.
+     - row mode_glitch_trimmed_corners
+     - @@Q3
+   * - S1
+     - With inpf alone carrying the fast-only pair's kick, the fast-to-low-power edge rose at
+       fs, 1.2 V, 70 C from 13.51 to 15.52 mV (code 0) and from 8.77 to 11.54 mV (code 32) in
+       the review's reduced circuit, and at every skew corner but ff, 1.32 V, 70 C; the
+       capacitor on inpf made no difference.
+     - Fatal
+     - 2 pF joins inp and inpf, with 0.5 pF from each to vss; @@S1c
+     - mode bench at the corners and crossings, trim glitch bench
+     - @@S1
+   * - S2
+     - The new resistor, capacitors and tracks would take the amplifier past its 50,000 um2
+       (at least 50,840 um2 by the layout script's rules).
+     - Major
+     - inpf's 360 kOhm lies in the fast trim block, the AN tail resistors share a chain and
+       the resistor chains stand 1.5 um apart.
+     - row amp_area
+     - @@S2
+   * - S3
+     - The trimmed row would pass a logic that writes the trim into the register of the mode
+       already held, since most samples' codes differ by a few mV only.
+     - Major
+     - Planted fault trim_register_by_held_mode, which the logic bench catches; the trim
+       glitch bench also prints the settled shift between the modes (row mode_shift_trimmed).
+     - fault trim_register_by_held_mode (logic bench), row mode_shift_trimmed
+     - @@S3
+   * - S4
+     - The fast mode does not weight inp and inpf half and half: inpf 0.52 to 0.58 and inp
+       0.45 to 0.49 over the skew corners, temperatures and supplies.
+     - Minor
+     - The architecture gives the measured weights; the fast code is searched with the
+       low-power code held, so the weights set only the step.
+     - trim bench, rows trim_step and trim_range in fast mode
+     - @@S4
+   * - S5
+     - A 2.76 um unit is only 1.66 times the 1.38 um unit, because of its contacts, so the
+       fast step and range would not be twice the low-power block's.
+     - Minor
+     - Units of 3.73 um (2.0008 times at tt), Rtop and Rbot of 36 and 40 segments with 4 and
+       8 units.
+     - trim bench, rows trim_step and trim_range
+     - @@S5
+   * - S6
+     - A part woken with en = 1 before its fast code is written enters fast mode for the first
+       time with code 0 there; the bench's CPU time was not stated.
+     - Minor
+     - The datasheet makes the two loads with en = 0 the required sequence; the README gives
+       the bench's CPU time.
+     - datasheet, Offset trim; README, CI
+     - Stated there.

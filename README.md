@@ -1,11 +1,11 @@
 # strumdac
 
-strumdac is a 6-bit voltage-output DAC macro for SKY130 that sets the comparator thresholds and bias voltages of a low-voltage microcontroller. It runs from 1.2 to 1.32 V over 0 to 70 C and drives 0.2 V + code x 12.5 mV into 10 pF. A string of 64 res_high_po units between vrefl (0.2 V) and vrefh (1.0 V) is tapped by a binary tree of transmission gates, and an inverting amplifier (Rin, Rf and a lead capacitor around an inverter-based Vieru-Nauta OTA) places the output at 1.2 V minus the tap. Every inverter cell of the OTA runs from an internal rail vddi of about 1.145 V and is held at its trip point (vcm) by adaptive forward body bias on its wells. A pin selects a fast mode or a low-power mode. A 6-bit two's-complement trim, loaded with each mode, cancels the amplifier's offset by moving its non-inverting input along a short resistor string around vcm, and en powers the whole macro down, reference paths included. Every analog block (the amplifier with its bias network, the string, the selector, the gain network and the trim) is drawn in Magic by a short script of its own, and the macro is signed off from their extracted layouts.
+strumdac is a 6-bit voltage-output DAC macro for SKY130 that sets the comparator thresholds and bias voltages of a low-voltage microcontroller. It runs from 1.2 to 1.32 V over 0 to 70 C and drives 0.2 V + code x 12.5 mV into 10 pF. A string of 64 res_high_po units between vrefl (0.2 V) and vrefh (1.0 V) is tapped by a binary tree of transmission gates, and an inverting amplifier (Rin, Rf and a lead capacitor around an inverter-based Vieru-Nauta OTA) places the output at 1.2 V minus the tap. Every inverter cell of the OTA runs from an internal rail vddi of about 1.145 V and is held at its trip point (vcm) by adaptive forward body bias on its wells. A pin selects a fast mode or a low-power mode. A 6-bit two's-complement trim per mode, each held in a register of its own, cancels the amplifier's offset: the low-power code moves the non-inverting input inp of the always-on input units along a short resistor string around vcm, and the fast code moves inpf, the input of the fast-only units, along a second string, so that a mode change switches no trim voltage. en powers the whole macro down, reference paths included. Every analog block (the amplifier with its bias network, the string, the selector, the gain network and the two trims) is drawn in Magic by a short script of its own, and the macro is signed off from their extracted layouts.
 
 ```
  clk rst_n load code[5:0] fast en trim[5:0]
         |
-  +-----------+  s[5:0] s_b[5:0] root_p root_p_b mode mode_b on on_b tr[5:0] tr_b[5:0]
+  +-----------+  s[5:0] s_b[5:0] root_p root_p_b mode mode_b on on_b tr, tr_b, trf, trf_b
   |   ctrl    |-----------------------------------------------+
   +-----------+                                               |
  vrefh -+   t64 +-----------+         Rin              Rf     |
@@ -15,8 +15,11 @@ strumdac is a 6-bit voltage-output DAC macro for SKY130 that sets the comparator
                  wells vsn, vsp     inn  +-+---+---+  |     | |
                                          |  OTA    |--+-----+---- out (10 pF)
               +------+  vtrim            |         |
-      vcm --- | trim |---/\/\/-------inp +---------+
-              +------+ 400 kOhm, 1 pF
+      vcm --- | trim |---/\/\/-------inp +         |
+              +------+ 400 kOhm   2 pF  |         |
+              +------+  vtrimf           |         |
+      vcm --- | trim |---/\/\/------inpf +---------+
+              | fast | 360 kOhm  (2 pF joins inp and inpf)
                                        vbn | vbp | vddi
                                          +-------+------+
                                vcm ----> |  bias loop   | <-- mode, mode_b
