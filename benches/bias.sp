@@ -17,10 +17,10 @@ ron vdd on 1k
 ron_b 0 on_b 1k
 
 * the amplifier as in strumdac_amp, with ammeters in the well drives
-xbias vdd 0 vcm vddi vbn vbp mode mode_b on on_b an_out ap_out drive drive strumdac_bias
+xbias vdd 0 vcm vddi vbn vbp mode mode_b on on_b an_out ap_out drive drive mode_d_b strumdac_bias
 vwell_n an_out vbn 0
 vwell_p ap_out vbp 0
-xota vcm vcm sum out vdd vddi 0 vbn vbp mode mode_b strumdac_ota
+xota vcm vcm sum out vdd vddi 0 vbn vbp mode mode_b mode_d_b strumdac_ota
 cw_vddi vddi 0 20f
 cw_vbn vbn 0 20f
 cw_vbp vbp 0 20f

@@ -17,14 +17,14 @@ ron vdd on 1k
 ron_b 0 on_b 1k
 
 * the amplifier as in strumdac_amp, with a double-injection probe in each loop
-xbias vdd 0 vcm vddi vbn vbp mode mode_b on on_b an_out ap_out ar_out drive strumdac_bias
+xbias vdd 0 vcm vddi vbn vbp mode mode_b on on_b an_out ap_out ar_out drive mode_d_b strumdac_bias
 vinj_an vbn an_out dc 0 ac 0
 iinj_an 0 vbn dc 0 ac 0
 vinj_ap vbp ap_out dc 0 ac 0
 iinj_ap 0 vbp dc 0 ac 0
 vinj_ar drive ar_out dc 0 ac 0
 iinj_ar 0 drive dc 0 ac 0
-xota vcm vcm sum out vdd vddi 0 vbn vbp mode mode_b strumdac_ota
+xota vcm vcm sum out vdd vddi 0 vbn vbp mode mode_b mode_d_b strumdac_ota
 cw_vddi vddi 0 20f
 cw_vbn vbn 0 20f
 cw_vbp vbp 0 20f

@@ -5,9 +5,13 @@ set widest 5.0
 
 # row m: generator, w, l, drain, gate, source
 set row_m_n {
-    nfet_01v8     2   0.15 vssf1 mode vss
-    nfet_01v8     2   0.15 vssf2 mode vss
-    nfet_01v8     8   0.15 vssfo mode vss
+    nfet_01v8     2   0.15 vssf1 mode_d vss
+    nfet_01v8     2   0.15 vssf2 mode_d vss
+    nfet_01v8     4   0.15 vssfo mode vss
+    nfet_01v8     4   0.15 vssfd mode_d vss
+    nfet_01v8     0.42 6   mds mode vss
+    nfet_01v8     1   0.5  mode_d mds vss
+    nfet_01v8     1   0.15 mode_d_b mode_d vss
     nfet_01v8     1   0.15 bottom2 mode vss
     nfet_01v8     1   0.15 bottom3 mode vss
     nfet_01v8     2   4    vbt vbt vss
@@ -19,15 +23,20 @@ set row_m_n {
     nfet_01v8     2   4    ap_tail vbt vss
     nfet_01v8_lvt 4   1    ap_dmir sense ap_tail
     nfet_01v8_lvt 4   1    vbp tap_well ap_tail
-    nfet_01v8     5   9    mode_b drive mode_b
+    nfet_01v8     5   4.5  mode_b drive mode_b
+    nfet_01v8     5   4.5  mode_d_b drive mode_d_b
     nfet_01v8     1   0.15 vb_low on vss
     nfet_01v8     1   0.5  vbn on_b vss
     nfet_01v8     1   0.5  vddi on_b vss
 }
 set row_m_vdd {
-    pfet_01v8     4   0.15 vddf1 mode_b vddi
-    pfet_01v8     4   0.15 vddf2 mode_b vddi
-    pfet_01v8     16  0.15 vddfo mode_b vddi
+    pfet_01v8     4   0.15 vddf1 mode_d_b vddi
+    pfet_01v8     4   0.15 vddf2 mode_d_b vddi
+    pfet_01v8     8   0.15 vddfo mode_b vddi
+    pfet_01v8     8   0.15 vddfd mode_d_b vddi
+    pfet_01v8     0.42 2   mds mode vdd
+    pfet_01v8     2   0.5  mode_d mds vdd
+    pfet_01v8     2   0.15 mode_d_b mode_d vdd
     pfet_01v8_lvt 4   4    vb vb vdd
     pfet_01v8_lvt 40  0.5  vddi drive vdd
     pfet_01v8_lvt 4   4    an_tail vb vdd
@@ -78,7 +87,7 @@ set capacitors {
     {comp  out 30 50 1 inp vss 30 8.35 1 inpf vss 30 8.35 1}
     {inp   inpf 30 33.4 1}
     {vbn   vss 30 125 3}
-    {vbp   vss 30 66  1 drive vdd 30 33 1}
+    {vbp   vss 30 66  1 drive vdd 30 33 1 mds vss 30 16.7 1}
 }
 
 # inverter units: input, output, upper and lower rail
@@ -95,7 +104,8 @@ set units {
     q {vcm qrep vddi vss}
 }
 foreach k {1 2 3 4 5 6 7 8} {dict set units out$k {o1 out vddi vss}}
-foreach k {9 10 11 12 13 14 15 16} {dict set units out$k {o1 out vddfo vssfo}}
+foreach k {9 10 11 12} {dict set units out$k {o1 out vddfo vssfo}}
+foreach k {13 14 15 16} {dict set units out$k {o1 out vddfd vssfd}}
 
 # inputs and their common-mode partners about one centre, replica between dummies
 set array {

@@ -1,5 +1,5 @@
 .subckt strumdac_amp vcm sum out vdd vss mode mode_b on on_b vtrim vtrimf vddi
-xbias vdd vss vcm vddi vbn vbp mode mode_b on on_b vbn vbp drive drive strumdac_bias
+xbias vdd vss vcm vddi vbn vbp mode mode_b on on_b vbn vbp drive drive mode_d_b strumdac_bias
 
 * inp sits behind an impedance like that of sum, so that a mode change kicks both inputs
 * alike and the common-mode feedforward takes it out; it carries no dc current
@@ -13,5 +13,5 @@ xrpf vtrimf inpf vss sky130_fd_pr__res_high_po_0p35 l=400
 xcpf inpf vss sky130_fd_pr__cap_mim_m3_1 w=30 l=8.35
 xcx inp inpf sky130_fd_pr__cap_mim_m3_1 w=30 l=33.4
 
-xota inp inpf sum out vdd vddi vss vbn vbp mode mode_b strumdac_ota
+xota inp inpf sum out vdd vddi vss vbn vbp mode mode_b mode_d_b strumdac_ota
 .ends strumdac_amp

@@ -1,4 +1,4 @@
-.subckt strumdac_bias vdd vss vcm vddi vbn vbp mode mode_b on on_b an_out ap_out ar_out drive
+.subckt strumdac_bias vdd vss vcm vddi vbn vbp mode mode_b on on_b an_out ap_out ar_out drive mode_d_b
 * the loop amplifiers' outputs are ports apart from the nets that they drive, so that a bench
 * can break each loop there; strumdac_amp joins an_out to vbn, ap_out to vbp and ar_out to drive
 
@@ -27,8 +27,10 @@ XAR sense_rail vcm ar_out vbt vdd vss strumdac_biasamp_n
 * the gate is the dominant pole, far below the vddi pole; tied to vdd to hold the gate-source voltage
 XCG drive vdd sky130_fd_pr__cap_mim_m3_1 W=30 L=33
 * pulls the pass gate down as the fast-only units join, since the loop alone answers that
-* step only after a microsecond; an nmos gate, so the kick shrinks at 1.2 V where the gate sits lower
-XMFF mode_b drive mode_b vss sky130_fd_pr__nfet_01v8 W=5 L=9 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* step only after a microsecond; an nmos gate, so the kick shrinks at 1.2 V where the gate sits lower.
+* half follows mode_d_b, with the units that join late
+XMFF mode_b drive mode_b vss sky130_fd_pr__nfet_01v8 W=5 L=4.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMFD mode_d_b drive mode_d_b vss sky130_fd_pr__nfet_01v8 W=5 L=4.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * 11 over 12 units of 100 kohm sets vddi to 23/12 of vcm with 0.5 uA
 XRR1 vddi rr1 vss sky130_fd_pr__res_high_po_0p35 L=107
 XRR2 rr1 rr2 vss sky130_fd_pr__res_high_po_0p35 L=107
