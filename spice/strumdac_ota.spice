@@ -24,8 +24,8 @@ xcms mds vss sky130_fd_pr__cap_mim_m3_1 w=30 l=16.7
 * long channels limit the current through this inverter while mds passes its threshold
 xmdn mode_d mds vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmdp mode_d mds vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmen mode_d_b mode_d vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * drives the pmos switches and half of the pass gate's feedforward within a few ns
+xmen mode_d_b mode_d vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmep mode_d_b mode_d vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * input inverters
