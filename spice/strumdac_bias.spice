@@ -28,7 +28,7 @@ XAR sense_rail vcm ar_out vbt vdd vss strumdac_biasamp_n
 XCG drive vdd sky130_fd_pr__cap_mim_m3_1 W=30 L=33
 * pulls the pass gate down as the fast-only units join, since the loop alone answers that
 * step only after a microsecond; an nmos gate, so the kick shrinks at 1.2 V where the gate sits lower.
-* half follows mode_d_b, with the units that join late
+* two halves of the gate, one with each step of the mode change; 4.5 um long, so that both fit in row m
 XMFF mode_b drive mode_b vss sky130_fd_pr__nfet_01v8 W=5 L=4.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMFD mode_d_b drive mode_d_b vss sky130_fd_pr__nfet_01v8 W=5 L=4.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * 11 over 12 units of 100 kohm sets vddi to 23/12 of vcm with 0.5 uA
