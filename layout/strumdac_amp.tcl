@@ -330,7 +330,7 @@ foreach chain $chains {
         stub r $net $xb $yb
         if {$count ne ""} {incr k [expr {$count * $bars}]}
     }
-    set x [expr {$ox + $bx2 + 1.5}]
+    set x [expr {$ox + $bx2 + 1.0}]
     set ytop [expr {$field + $by2 - $by1}]
     if {![info exists field_top] || $ytop > $field_top} {set field_top $ytop}
 }
