@@ -56,17 +56,21 @@ flow: build/ctrl/strumdac_ctrl.v
 
 layout: build/layout/strumdac_amp.gds $(LVS) build/layout/strumdac_string.gds build/layout/strumdac_gain.gds $(LVS_GAIN)
 
-build/layout/strumdac_amp.gds: layout/strumdac_amp.tcl layout/merged_extraction.tcl
+# an extracted kit mosfet under m= would give all its copies one mismatch draw, so the build
+# refuses it and removes the layout
+build/layout/strumdac_amp.gds: layout/strumdac_amp.tcl layout/merged_extraction.tcl scripts/merge_fingers.py | venv
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/strumdac_amp.tcl > build/layout/magic.log 2>&1
 	@grep "strumdac_amp:" build/layout/magic.log
 	@test -s $@ && test -s build/layout/strumdac_amp.spice
+	$(PYTHON) scripts/merge_fingers.py --check build/layout/strumdac_amp.spice || { rm -f $@; exit 1; }
 
-build/layout/strumdac_string.gds: layout/strumdac_string.tcl layout/merged_extraction.tcl
+build/layout/strumdac_string.gds: layout/strumdac_string.tcl layout/merged_extraction.tcl scripts/merge_fingers.py | venv
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/strumdac_string.tcl > build/layout/strumdac_string.log 2>&1
 	@grep "strumdac_string:" build/layout/strumdac_string.log
 	@test -s $@ && test -s build/layout/strumdac_string.spice
+	$(PYTHON) scripts/merge_fingers.py --check build/layout/strumdac_string.spice || { rm -f $@; exit 1; }
 
 # the gain network reads its unit lengths from its schematic
 build/layout/strumdac_gain.gds: layout/strumdac_gain.tcl spice/strumdac_gain.spice
@@ -97,11 +101,12 @@ picture: doc/img/strumdac_trim_layout.png
 doc/img/strumdac_trim_layout.png: build/layout/strumdac_trim.gds | venv
 	$(PYTHON_EXE) scripts/layout_png.py $< $@
 
-build/layout/strumdac_trim.gds: layout/strumdac_trim.tcl spice/strumdac_trim.spice layout/merged_extraction.tcl
+build/layout/strumdac_trim.gds: layout/strumdac_trim.tcl spice/strumdac_trim.spice layout/merged_extraction.tcl scripts/merge_fingers.py | venv
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/strumdac_trim.tcl > build/layout/magic_trim.log 2>&1
 	@grep "strumdac_trim:" build/layout/magic_trim.log
 	@test -s $@ && test -s build/layout/strumdac_trim.spice
+	$(PYTHON) scripts/merge_fingers.py --check build/layout/strumdac_trim.spice || { rm -f $@; exit 1; }
 
 # the selector: its layout with the extracted netlist that the benches simulate (fingers
 # joined into nf devices), its LVS netlist and its picture
@@ -114,7 +119,7 @@ build/layout/strumdac_selector.gds: layout/strumdac_selector.tcl layout/merged_e
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/strumdac_selector.tcl > build/layout/strumdac_selector.log 2>&1
 	@grep "strumdac_selector:" build/layout/strumdac_selector.log
 	@test -s $@ && test -s build/layout/strumdac_selector.spice
-	$(PYTHON) scripts/merge_fingers.py build/layout/strumdac_selector.spice
+	$(PYTHON) scripts/merge_fingers.py build/layout/strumdac_selector.spice || { rm -f $@; exit 1; }
 
 $(SELECTOR_LVS): build/xschem/strumdac_tg.spice spice/strumdac_selector.spice
 	@mkdir -p build/lvs

@@ -2,8 +2,8 @@
 # with couplings under 0.2 fF left out, since ngspice's run time grows far faster than the
 # element count
 # every finger stays its own instance, because copies under one m= share a single mismatch
-# draw in ngspice; the Makefile joins the selector's fingers, too many to run one by one, into
-# nf devices afterwards
+# draw in ngspice. The Makefile joins the selector's fingers, too many to run one by one, into
+# nf devices afterwards.
 proc merged_extraction {cell folder} {
     cd $folder
     cellname rename $cell ${cell}_cells

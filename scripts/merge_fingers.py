@@ -3,6 +3,12 @@
 A finger group becomes one instance of the summed width with nf fingers, so the kit's
 mismatch term, which is sized by l x w x mult of the instance, gives it one draw for its
 whole area. Copies under m= would share the draw of a single finger.
+
+ngspice picks the model bin by the total width unless wnflag is set, which the hsa behaviour
+that signoff runs under does; without it a joined finger of 3 um took the bin for 9 um and
+20 % more current. The kit's corner shift of the threshold still reads the total width, which
+moved the amplifier's output by 0.15 mV at the slow corner, so only the selector, too large to
+run finger by finger, is joined.
 """
 
 import argparse
@@ -105,6 +111,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("netlist")
     parser.add_argument("-o", "--output", help="default: rewrite the netlist in place")
+    parser.add_argument("--check", action="store_true",
+                        help="write nothing; fail on a kit mosfet under m=, nf= or mult=")
     args = parser.parse_args(argv)
 
     with open(args.netlist) as handle:
@@ -113,6 +121,12 @@ def main(argv=None):
         merged = merge(lines)
     except NetlistError as error:
         sys.exit(f"{args.netlist}: {error}")
+
+    if args.check:
+        count = sum(1 for line in lines
+                    if line[:1] in "Xx" and any(DEVICE.match(word) for word in line.split()))
+        print(f"{args.netlist}: {count} kit mosfets, none under m=, nf= or mult=")
+        return
 
     with open(args.output or args.netlist, "w") as handle:
         handle.writelines(merged)

@@ -95,3 +95,28 @@ def test_command_rewrites_in_place_and_refuses_a_merged_netlist(tmp_path):
     assert "already merged" in str(failure.value)
     with pytest.raises(FileNotFoundError):
         main([str(tmp_path / "missing.spice")])
+
+
+def test_check_passes_single_fingers_and_writes_nothing(tmp_path, capsys):
+    netlist = tmp_path / "cell.spice"
+    text = "".join(HEAD + [
+        "X0 a g b vss sky130_fd_pr__nfet_01v8_lvt ad=0.435 pd=3.29 as=0.435 ps=3.29 w=3 l=0.5\n",
+        "X1 a g b vss sky130_fd_pr__nfet_01v8_lvt ad=0.435 pd=3.29 as=0.435 ps=3.29 w=3 l=0.5\n",
+        "X2 r1 r2 vss sky130_fd_pr__res_high_po_0p35 l=10 m=2\n",
+    ] + TAIL)
+    netlist.write_text(text)
+    main(["--check", str(netlist)])
+    assert netlist.read_text() == text
+    assert "2 kit mosfets" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("multiplier", ["M=48", "nf=2", "mult=4"])
+def test_check_refuses_copies_under_one_draw(tmp_path, multiplier):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text("".join(HEAD + [
+        "X1 t64 on_b vrefh vdd sky130_fd_pr__pfet_01v8_lvt ad=2.9 pd=20.29 as=5.8 ps=40.58"
+        f" w=20 l=0.35 {multiplier}\n",
+    ] + TAIL))
+    with pytest.raises(SystemExit) as failure:
+        main(["--check", str(netlist)])
+    assert "already merged" in str(failure.value)
