@@ -837,7 +837,8 @@ string is over its 6,000 um2 budget by its power-down switch, and the trim is ne
 times the 5,000 um2 first estimate (see the design notes); the blocks and the logic's
 3,600 um2 die stay within the macro's 0.12 mm2.
 
-The selector's fingers are merged into one instance a leaf in the netlist that the benches
-simulate, which its script extracts with Magic, since ngspice ran the separate fingers about
-15 times slower.
+The selector's fingers are joined into one device of the summed width with nf fingers in the
+netlist that the benches simulate, which its script extracts with Magic, since ngspice ran the
+separate fingers about 15 times slower. Such a device takes one mismatch draw for its whole
+area, where copies under a multiplier would share the draw of a single finger.
 

@@ -1239,11 +1239,12 @@ switch. The block is 191.5 um x 135.4 um (0.026 mm2), passes the kit's DRC decks
 error and matches its schematic in LVS (configuration signoff/strumdac_selector.toml).
 
 The benches simulate the selector from the netlist that the same script extracts:
-capacitance only, as signoff extracts it, but with the fingers of parallel leaves merged
-into one instance with a multiplier and the couplings under 0.2 fF (2 % of the
-capacitance) left out. With every finger a device of its own (1,536 of them), ngspice ran
-the selector bench about 15 times slower than on the schematic's 336 devices. Merged, the
-selector has 252 instances, and a linearity run takes about as long as on the schematic.
+capacitance only, as signoff extracts it, but with the fingers of each device joined into one
+device of the summed width with nf fingers, which takes one mismatch draw for its whole area,
+and the couplings under 0.2 fF (2 % of the capacitance) left out. With every finger a device of
+its own (1,536 of them), ngspice ran the selector bench about 15 times slower than on the
+schematic's 336 devices. Joined, the selector has 265 instances, and a linearity run takes
+about as long as on the schematic.
 
 .. image:: img/strumdac_selector_layout.png
 

@@ -652,3 +652,71 @@ from reset to 26 us takes the rest. With reltol 1e-4 and a largest step of 50 ns
 move by 0.02 mV at most against reltol 1e-5 and 20 ns, in a third of the time; a largest step
 of 100 or 200 ns moved them by 2 mV. The wake to the first mode change cannot be shortened:
 out is within 0.5 mV of its settled level only 9.5 us after the wake at typical.
+
+Two-step mode change
+--------------------
+
+On the extracted blocks the untrimmed mode change peaked at 13.7 mV at fs, 1.2 V, 70 C (code
+0), with the crossings now simulating every drawn block from its extraction. Switching each
+group of fast-only units on its own edge at that crossing (schematic, code 0) gave -10.3 mV
+(rising) and +9.2 mV (falling) from the output group's rails, +6.0 mV from the input group on
+o2 when it left, about +3.4 mV as a slow step from the gain network's switch and about 1 mV
+from the bias legs. When a group's rails connect, its units form their channels and draw that
+charge from o1 (12.6 mV in 4 ns), and the loop carries it to out. In low-power mode the floating
+rails settle near out, so at code 0 the PMOS channels form anew and the kick is upward, and at
+code 63 the NMOS ones and the kick downward. Holding vddi with 10 nF moved the peak only from
+11.3 to 10.9 mV, and the drawn wiring added to it (20 fF from mode to o1 moves out by about
+0.5 mV per fF).
+
+Three fixes failed. An RC on the rail switches' gates (100 ns to 1 us) or a 2 us ramp brought the
+peak only to 8 or 9 mV: the rail stays still and then joins abruptly at the end, because the unit
+current is exponential in the rail, and until then the units fight the others on lopsided rails
+while vddi sags. A 50 fF capacitor from mode_b to o1 turned code 0 from -11 to +14 mV and code 32
+to +28 mV, since the kick depends on the code. A poly resistor for the delay raised the extracted
+peak to 15.1 mV, because the channel orders its tracks by name and put mode beside o1 (20 fF) and
+the delayed edge beside inp and inpf (14 to 15 fF); a starved NMOS of l = 16 um with a MOS
+capacitor in row m then took the block to 51,695 um2.
+
+Half of the fast-only output units and both fast-only input groups now join about 0.4 us after
+the rest (up to about 1 us at the slow crossings), behind a starved inverter that charges 1 pF
+of MIM over the rows, with two restoring inverters that keep both edges sharp. The pass gate's
+feedforward is split the same way, since with all of it on the first edge vddi jumped 15 mV when
+the late group left. Each kick is half as large, and the loop recovers from the first before
+the second comes: on the extracted blocks at fs, 1.2 V, 70 C, code 0, 6.58 and 5.07 mV rising
+and falling against 13.73 and 12.55 mV, and 7.78 mV at most over the 13 crossings and three
+codes. At code 63 the falling edge at the fast corner rose from 6.40 to 7.32 mV, since the two
+groups no longer cancel in part. The amplifier's resistor chains now stand 1 um apart, which the
+kit's DRC decks pass, to keep the block at 49,526 um2.
+
+String power-down switch at 1.2 V and 70 C
+------------------------------------------
+
+The lvt switch (48 fingers of 20 um, l = 0.35 um, gate at vdd) leaked 904.6 nA from the
+references at fs, 1.2 V, 70 C against 10 nA: its gate rests only 0.2 V above vrefh, where an lvt
+device at 0.35 um leaks 0.95 nA/um. Longer lvt devices leaked 0.004 nA/um at 1 um, and stacked
+lvt devices 0.09 to 0.18 nA/um. A standard-vt device at 0.18 um leaks less in its channel than
+in its junctions at every 70 C corner (at 0.15 um it leaks 0.012 nA/um at ff and 70 C). With its
+n-well on vdd it needed 6.6e4 Ohm um at ss, 0 C and 1.06e5 Ohm um at sf, 0 C, and the slow
+corner's gain error reached 0.460 % with 3,360 um, against 0.5 %. With the n-well on vrefh the
+0.2 V of body bias is gone: 168 fingers of 20 um give 12 Ohm at the slow corner (share 0.090 %)
+and 0.58 nA from the references at fs, 1.2 V, 70 C. On the way the 42-finger cells were 20.8 um
+wide with a tap on one side only (52 LU.3 errors, now a tap down each side), the kit's generator
+puts gate contacts alternately at top and bottom below l = 0.26 um (a gate bar now runs along
+each edge), and a pin stub 0.1 um short of the tap strip left a well body open in LVS.
+
+One mismatch draw per device
+----------------------------
+
+The merged extractions wrote parallel fingers as one kit device with m=, which ngspice gives one
+mismatch draw for all copies: the low-power offset sigma at typical read 3.36 mV, against 3.06
+mV with every finger its own device (fast mode 2.05 and 2.00 mV, worst offsets 9.17 and 7.35 mV
+in low-power mode; 40 samples, signoff sim of the offset bench). The extractions now keep every
+finger (ext2spice merge none), the selector's fingers are joined into one device of the summed
+width with nf fingers (1,549 instances become 265), and the layout build fails on any extracted
+kit mosfet under m=, nf= or mult=. A joined device takes the model bin of its finger width only
+because the sign-off header's compatibility mode sets ngspice's wnflag: without it, 9 um in three
+fingers drew 28.2 uA against 23.6 uA for three separate fingers. At the slow corner the two still
+differ by 2 %, since the kit's corner threshold shift uses the total width, and joining the
+amplifier and the string moved a nominal slow output by 0.15 mV, so only the selector is joined.
+inl_yield at the slow corner stays 40 of 40 in both modes (worst INL 0.231 and 0.221 LSB before
+and after, low-power mode), and the linearity bench takes the same time.

@@ -300,7 +300,7 @@ row says otherwise.
      - Major
      - Configurations run side by side, each under GNU time; a CPU table per bench from the
        run folders; the selector, and since the trim release the amplifier, string and trim,
-       simulated from merged extractions.
+       simulated from the netlists that their layout scripts extract.
      - README's CPU table and the clean-clone run under /usr/bin/time -v
      - 31.2 minutes wall and 207.7 CPU-minutes on 8 cores with the trim and power-down
        benches (budget 30 minutes and 200).
