@@ -5,7 +5,10 @@ set generator {n nfet_01v8_lvt p pfet_01v8_lvt}
 
 # bands, level 0 at the inputs: parallel leaves per branch and fingers per leaf
 set copies {1 1 2 2 4 4}
-set fingers {2 4 4 8 8 16}
+# no pmos finger under 6 um: off at fs and 70 C, an lvt pmos leaks 16 nA/um at 1.5 um against
+# 5 nA/um at 6 um, and with 1.5 um root fingers the deselected half's leakage into tap cut the
+# step at code 32 to 4.5 mV there
+set fingers {n {2 4 4 8 8 16} p {2 4 4 4 4 4}}
 set levels 6
 set leaf_pitch 2.4
 
@@ -108,7 +111,7 @@ proc place {gen params x y} {
 # device geometry relative to the bottom of its diffusion: strips, gate pads, width
 proc device {region band} {
     global generator length fingers leaf_w
-    set nf [lindex $fingers $band]
+    set nf [lindex [dict get $fingers $region] $band]
     set params [list w [expr {double($leaf_w) / $nf}] l [dict get $length $region] nf $nf guard 0 topc 1 botc 0]
     set gen [dict get $generator $region]
     set info [generate $gen $params]
@@ -210,7 +213,7 @@ foreach region {n p} {
         set c [lindex $copies $band]
         set yc $y
         set y_d [expr {$yc + 1.4}]
-        set w [expr {double($leaf_w) / [lindex $fingers $band]}]
+        set w [expr {double($leaf_w) / [lindex [dict get $fingers $region] $band]}]
         set pad_low [expr {$y_d + $w + [dict get $dev pad_low]}]
         set bar_top [expr {$pad_low + 0.5}]
         set y_sel [list [expr {$bar_top + 0.7}] [expr {$bar_top + 1.5}]]

@@ -12,7 +12,9 @@ UNIT_STRIPS = 3
 UNIT_LENGTH = 4.01
 
 # parallel gates per tree level, level 0 at the taps; the upper levels hold few
-# gates, so widening them there is cheap (worst path 6.7 kOhm at the slow corner)
+# gates, so widening them there is cheap (worst path 6.7 kOhm at the slow corner).
+# The layout draws no pmos finger under 6 um, so the 24 um gates written here show the
+# drawn pmos' off leakage, which is three times higher per um in 1.5 um fingers at fs and 70 C
 GATES_PER_LEVEL = [1, 1, 2, 2, 4, 4]
 COUNT_WORDS = {1: "one gate", 2: "two gates", 4: "four gates"}
 

@@ -48,3 +48,5 @@ C {devices/iopin.sym} 240 -290 0 0 {name=p6 lab=vsp}
 T {lvt pair, nmos l 0.5 and pmos at minimum l for low on resistance} 40 -440 0 0 0.3 0.3 {}
 T {w 24 on both gives about 2 kOhm peak at a 0.65 V tap at the slow corner,
 so the six-level path stays under 8 kOhm with the upper levels doubled} 40 -410 0 0 0.3 0.3 {}
+T {the pmos is drawn in fingers of 6 um or more, since an off lvt pmos of 1.5 um
+leaks three times more per um at fs and 70 C, which this 24 um device does not show} 40 -530 0 0 0.3 0.3 {}
