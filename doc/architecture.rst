@@ -831,7 +831,7 @@ extraction can move) before the macro's benches simulate its extraction.
        NMOS rows each with its own channel below it, ties every 10 um
      - settling of vtrim after a code step from 0 to -32, 1 us
 
-The drawn areas are 49,807 um2 (amplifier), 26,348 um2 (selector), 8,404 um2 (string),
+The drawn areas are 49,807 um2 (amplifier), 28,391 um2 (selector), 8,404 um2 (string),
 3,506 um2 (gain network) and 13,904 um2 (trim), by each block's own configuration. The
 string is over its 6,000 um2 budget by its power-down switch, and the trim is nearly three
 times the 5,000 um2 first estimate (see the design notes); the blocks and the logic's

@@ -88,7 +88,7 @@ Each drawn block has a configuration of its own of kind analog, and each ends SI
 |---|---|---|---|---|
 | strumdac_amp | signoff/strumdac_amp.toml | 254.4 x 195.8 um | 49,807 um2, against the row's 50,000 um2 | out within 25 mV of vcm on the extracted layout, 0.22 mV at most |
 | strumdac_string | signoff/strumdac_string.toml | 77.0 x 92.7 um | 7,170 um2, against 6,000 um2 | tap INL over 40 samples at the slow corner, 0.051 LSB at most against 0.1 LSB |
-| strumdac_selector | signoff/strumdac_selector.toml | 194.5 x 135.4 um | 26,348 um2, against 35,000 um2 | selector_share 0.090 LSB at most against 0.15 LSB |
+| strumdac_selector | signoff/strumdac_selector.toml | 194.5 x 145.9 um | 28,391 um2, against 35,000 um2 | selector_share 0.090 LSB at most against 0.15 LSB |
 | strumdac_gain | signoff/strumdac_gain.toml | 60.1 x 58.3 um | 3,506 um2, against 6,000 um2 | capacitance at sum, Cf excluded, 0.15 pF at most against 0.33 pF |
 | strumdac_trim | signoff/strumdac_trim.toml | 71.2 x 195.2 um | 13,904 um2, against a first estimate of 5,000 um2 | vtrim within 0.1 mV 0.75 us at most after a code step, against 1 us |
 
