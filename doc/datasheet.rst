@@ -1228,18 +1228,18 @@ signoff/strumdac_string.toml).
 strumdac_selector is drawn by layout/strumdac_selector.tcl from the same device generators.
 Its 168 leaves sit in six bands, one for each level of the tree, with the inputs t1 to t64
 on the lower edge in code order and tap on the upper edge. Every NMOS sits in one isolated
-p-well at vsn inside a deep n-well tied to vdd, and every PMOS in one n-well at vsp,
-4.8 um clear of the deep n-well. Each NMOS band holds 128 fingers (2 to 16 for each leaf,
-by level). No PMOS finger is narrower than 6 um (2 or 4 for each leaf), because an off lvt
+p-well at vsn inside a deep n-well tied to vdd, and every PMOS in one n-well at vsp, 4.8 um
+clear of the deep n-well. Each NMOS band holds 128 fingers (2 to 16 for each leaf, by
+level). No PMOS finger is narrower than 6 um (2 or 4 for each leaf), because an off lvt
 PMOS in 1.5 um fingers leaks three times more per um than one in 6 um fingers at fs and
 70 C, which at the root moved tap by 8 mV at code 32. The leaves of every band are spread
 over the same width, and each node of the tree runs on one met2 track between two bands.
-The node then rises to met4 in a column of its own, which joins
-the NMOS and PMOS halves. The select lines run along each band on met3 and leave on met4
-at the right edge. The well divider (twelve res_high_po_0p35 bars) stands at the left, and
-the space above the jumper between the fifth and sixth bars is kept clear for a power-down
-switch. The block is 194.5 um x 145.9 um (0.028 mm2), passes the kit's DRC decks with no
-error and matches its schematic in LVS (configuration signoff/strumdac_selector.toml).
+The node then rises to met4 in a column of its own, which joins the NMOS and PMOS halves.
+The select lines run along each band on met3 and leave on met4 at the right edge. The well
+divider (twelve res_high_po_0p35 bars) stands at the left, and the space above the jumper
+between the fifth and sixth bars is kept clear for a power-down switch. The block is
+194.5 um x 145.9 um (0.028 mm2), passes the kit's DRC decks with no error and matches its
+schematic in LVS (configuration signoff/strumdac_selector.toml).
 
 The benches simulate the selector from the netlist that the same script extracts:
 capacitance only, as signoff extracts it, but with the fingers of parallel leaves merged
