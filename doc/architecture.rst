@@ -686,9 +686,17 @@ first wake: load (en = 0, fast = 0, trim = low-power code), load (en = 0, fast =
 code), then loads with en = 1 that carry the code of their own mode. tr[5:0] and tr_b[5:0]
 drive the low-power trim block and trf[5:0] and trf_b[5:0] the fast one.
 
-The AP feedback divider moves to xhigh poly (four 270 um units of 2 Mohm, which the model gives
-without a temperature coefficient and with the same ratio), so that the second 400 kOhm
-resistor, the new capacitors and the extra channel tracks fit within the amplifier's 50,000 um2.
+inpf's 360 kOhm lies in strumdac_trim_fast, as eight segments of its string's kind, so that the
+amplifier keeps within its 50,000 um2 with the new capacitors and channel tracks.
+
+The fast-only units join and leave in two steps. When a group's rails connect, its units form
+their channels with charge drawn from o1, and the loop carries that kick to out; on the drawn
+blocks at fs, 1.2 V, 70 C this alone reached 13.7 mV, and it adds to any trimmed change. Half of
+the fast-only output units (xo9 to xo12) switch on mode, and the other half (xo13 to xo16) with
+both fast-only input groups on mode_d, a copy of mode delayed by about 0.4 us (up to about 1 us
+at the slow crossings) by a starved inverter charging 1 pF, with sharp edges from two
+restoring inverters. The pass gate's feedforward is split the same way. Each kick is then
+half as large, and the loop recovers from the first before the second comes.
 
 Rows mode_glitch_trimmed and mode_shift_trimmed judge it. For each of 40 mismatch samples at
 typical, and the first 20 at the slow and fast corners, which hold the samples whose codes

@@ -794,9 +794,11 @@ of a unit's resistance (0.192) from a run of one strip at the slow corner. No dr
 Crossings
 ---------
 
-The same run judges the short benches on the schematic at thirteen crossings of the supply,
-temperature and process ranges (signoff/strumdac_crossings.toml), with the limits of the
-rows above.
+The same run judges the short benches at thirteen crossings of the supply, temperature and
+process ranges (signoff/strumdac_crossings.toml), with the limits of the rows above. Every
+drawn block is simulated from its extraction there, as at the three corners; the bias and loop
+benches take the OTA and the bias network apart from their schematics. The powerdown bench runs
+at the five 70 C crossings.
 
 .. list-table::
    :header-rows: 1

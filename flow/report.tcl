@@ -43,14 +43,14 @@ foreach corner $::env(CORNERS) {
 # requirement, its hold slack is minus its hold requirement, and an output's slacks
 # give its clock-to-output delay.
 set_input_delay 0 -clock clk [get_ports {code[*] fast en trim[*] load}]
-set_output_delay 0 -clock clk [get_ports {s[*] s_b[*] mode mode_b on on_b tr[*] tr_b[*] root_p root_p_b}]
+set_output_delay 0 -clock clk [get_ports {s[*] s_b[*] mode mode_b on on_b tr[*] tr_b[*] trf[*] trf_b[*] root_p root_p_b}]
 foreach corner $::env(CORNERS) {
   foreach {group pattern} {code code[*] fast fast en en trim trim[*] load load} {
     set ports [get_ports $pattern]
     puts $out "input $corner $group [worst_slack_of max $corner -from $ports]\
       [worst_slack_of min $corner -from $ports]"
   }
-  foreach {group pattern} {s s[*] s_b s_b[*] mode mode mode_b mode_b on on on_b on_b tr tr[*] tr_b tr_b[*] root_p root_p root_p_b root_p_b} {
+  foreach {group pattern} {s s[*] s_b s_b[*] mode mode mode_b mode_b on on on_b on_b tr tr[*] tr_b tr_b[*] trf trf[*] trf_b trf_b[*] root_p root_p root_p_b root_p_b} {
     set ports [get_ports $pattern]
     puts $out "output $corner $group [worst_slack_of max $corner -to $ports]\
       [worst_slack_of min $corner -to $ports]"

@@ -8,7 +8,7 @@ from .records import MeasureError
 
 DESIGN = "strumdac_ctrl"
 INPUTS = ("code", "fast", "en", "trim", "load")
-OUTPUTS = ("s", "s_b", "mode", "mode_b", "on", "on_b", "tr", "tr_b", "root_p", "root_p_b")
+OUTPUTS = ("s", "s_b", "mode", "mode_b", "on", "on_b", "tr", "tr_b", "trf", "trf_b", "root_p", "root_p_b")
 END = "end"
 
 # the kit cells that the RTL instantiates by name
@@ -27,6 +27,8 @@ for _index in range(5):
 for _index in range(6):
     KEPT[f"trim_drive[{_index}].true_drive"] = "sky130_fd_sc_hd__buf_1"
     KEPT[f"trim_drive[{_index}].complement_drive"] = "sky130_fd_sc_hd__inv_1"
+    KEPT[f"trim_drive[{_index}].fast_true_drive"] = "sky130_fd_sc_hd__buf_1"
+    KEPT[f"trim_drive[{_index}].fast_complement_drive"] = "sky130_fd_sc_hd__inv_1"
 
 DRT_COUNT = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.")
 

@@ -12,6 +12,9 @@ COLUMNS = ("isup", "irefh", "irefl", "out", "vddi", "vbn", "vbp", "vsn", "vsp", 
 
 # below this the macro was not running before the edge, so the edge or the bench is wrong
 RUNNING_CURRENT = 1e-6
+# the running current is averaged over time in this span before the edge, where the wake has
+# settled; a plain mean of the samples would follow the dense time steps around the wake
+RUNNING_SPAN = 1e-6
 
 
 def powerdown(path):
@@ -25,11 +28,12 @@ def powerdown(path):
     if not 0 < edge < t0 < t1 <= time[-1]:
         raise MeasureError(f"{path}: edge and window out of order")
 
-    before = time < edge
+    before = (time >= edge - RUNNING_SPAN) & (time < edge)
     window = (time >= t0) & (time <= t1)
     if before.sum() < 2 or window.sum() < 2:
         raise MeasureError(f"{path}: no samples before the edge or in the window")
-    running = -float(np.mean(wave["isup"][before]))
+    span = time[before]
+    running = -float(np.trapezoid(wave["isup"][before], span) / (span[-1] - span[0]))
     if running < RUNNING_CURRENT:
         raise MeasureError(f"{path}: {running:.3g} A before the edge, so the macro was not on")
 

@@ -24,6 +24,7 @@ COMMAND_VIEWS = {
     "logic": "RTL, gate-level",
     "flow": "routed",
     "trim": "extracted",
+    "trim_glitch": "extracted",
 }
 
 

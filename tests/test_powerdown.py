@@ -27,6 +27,12 @@ def test_off_levels_and_the_worst_of_each(name, irefh, irefl, forward, worst_wel
     assert figures["idd_on_ua"] == pytest.approx(20.0, rel=1e-3)
 
 
+@pytest.mark.parametrize("name, running", [("pd_uneven_late_on", 20 * 0.81 / 0.91), ("pd_uneven_early_on", 20 * 0.1 / 0.91)])
+def test_running_current_is_a_mean_over_time(name, running):
+    # the samples span 1.0 to 1.91 us; a plain mean of them would read 1.8 and 18.2 uA
+    assert powerdown(CASES / f"{name}.txt")["idd_on_ua"] == pytest.approx(running, rel=0.02)
+
+
 @pytest.mark.parametrize("name", ["pd_swapped", "pd_no_wave", "pd_short", "record_empty"])
 def test_swapped_edge_and_broken_records_fail(name):
     with pytest.raises(MeasureError):

@@ -189,6 +189,17 @@ def powerdown_cases():
     write("pd_no_wave.txt", record)
     np.savetxt(HERE / "pd_short.dat", powerdown_wave(time, 2e-6, 50e-9, 1e-9, 1e-9, 0.0, {})[:, :-2], fmt="%.9e")
     write("pd_short.txt", record)
+    # in the last microsecond before the edge, 0.1 us at 0 A in 100 samples, then 0.9 us at
+    # 20 uA in 10; and the other way round
+    for name, (first, second) in {"pd_uneven_late_on": (0.0, -20e-6), "pd_uneven_early_on": (-20e-6, 0.0)}.items():
+        dense = np.linspace(1e-6, 1.1e-6, 100, endpoint=False)
+        sparse = np.linspace(1.1e-6, 2e-6, 10, endpoint=False)
+        uneven = np.concatenate([np.linspace(0, 1e-6, 10, endpoint=False), dense, sparse, time[time >= 2e-6]])
+        wave = powerdown_wave(uneven, 2e-6, 50e-9, 1e-9, 1e-9, 0.0, {})
+        before = uneven < 2e-6
+        wave[before, 1] = np.where(uneven[before] < 1.1e-6, first, second)
+        np.savetxt(HERE / f"{name}.dat", wave, fmt="%.9e")
+        write(f"{name}.txt", record)
 
 
 def wake_cases():
@@ -249,6 +260,8 @@ def flow_report(setup, hold, antennas=0, cells=None, last=True, extra=()):
     for k in range(6):
         kept[f"trim_drive\\[{k}\\].true_drive"] = "buf_1"
         kept[f"trim_drive\\[{k}\\].complement_drive"] = "inv_1"
+        kept[f"trim_drive\\[{k}\\].fast_true_drive"] = "buf_1"
+        kept[f"trim_drive\\[{k}\\].fast_complement_drive"] = "inv_1"
     kept.update(cells or {})
     lines = [f"library {corner} {name}" for corner, name in libraries.items()]
     lines += [f"cell {name} sky130_fd_sc_hd__{cell}" for name, cell in kept.items()]
@@ -269,6 +282,8 @@ def flow_report(setup, hold, antennas=0, cells=None, last=True, extra=()):
                   f"output {corner} on_b {20 - 4.5 * scale:.6f} {3.9 * scale:.6f}",
                   f"output {corner} tr {20 - 4.7 * scale:.6f} {4.2 * scale:.6f}",
                   f"output {corner} tr_b {20 - 4.3 * scale:.6f} {3.6 * scale:.6f}",
+                  f"output {corner} trf {20 - 4.7 * scale:.6f} {4.2 * scale:.6f}",
+                  f"output {corner} trf_b {20 - 4.3 * scale:.6f} {3.6 * scale:.6f}",
                   f"output {corner} root_p {20 - 4.8 * scale:.6f} {4.4 * scale:.6f}",
                   f"output {corner} root_p_b {20 - 4.9 * scale:.6f} {4.5 * scale:.6f}"]
     lines += list(extra)

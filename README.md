@@ -97,7 +97,7 @@ Each drawn block has a configuration of its own of kind analog, and each ends SI
 
 The string is 19 % over its area budget, since its strips alone take about 5,990 um2 and its power-down switch about 870 um2; the trim is nearly three times its first estimate (doc/design_notes.rst). The blocks together take about 0.1 mm2 of the macro's 0.12 mm2. The selector is simulated from the netlist that its layout script extracts with Magic, with the fingers of each device joined into one device of the summed width with nf fingers, because 1,536 separate fingers made ngspice about 15 times slower (datasheet, Layout).
 
-The short benches also run at thirteen crossings of the supply, temperature and process ranges (signoff/strumdac_crossings.toml, schematic). Their results are in the datasheet. The amplifier's rows (INL, DNL, phase margin, mode shift and mode glitch) are met at every crossing, the glitch at 11.3 mV at most (fs, 70 C). At the skew corners sf and fs, and at ff with 1.2 V and 70 C, a well loop leaves its range, and at fs the NMOS well exceeds its forward-bias window; those rows are listed in `signoff/pending` with their figures and the three attempts recorded in doc/design_notes.rst.
+The short benches also run at thirteen crossings of the supply, temperature and process ranges (signoff/strumdac_crossings.toml), with every drawn block simulated from its extraction, and the powerdown bench at the five 70 C crossings. Their results are in the datasheet. The amplifier's rows (INL, DNL, phase margin, mode shift and mode glitch) and the power-down rows are met at every crossing, the glitch at @@XG mV at most. At the skew corners sf and fs, and at ff with 1.2 V and 70 C, a well loop leaves its range, and at fs the NMOS well exceeds its forward-bias window; those rows are listed in `signoff/pending` with their figures and the three attempts recorded in doc/design_notes.rst.
 
 The rows that are not met are listed in `signoff/pending`, which CI prints; all of them are crossing rows. The datasheet (doc/datasheet.rst) gives the pins, operating conditions, digital timing, power-up and mode change, power-down, the offset trim and its procedure, characteristics, the model's agreement, crossings, mismatch results and curves, doc/architecture.rst the design, doc/design_review.rst the reviews, and doc/design_notes.rst the failures met on the way.
 
@@ -167,7 +167,7 @@ The tests of the measurement scripts:
 
     make test
 
-Both build the Python environment (build/venv, with numpy, scipy, matplotlib and pytest) where it is missing. `make layout` draws the amplifier, the string, the selector, the gain network and the offset trim into build/layout and writes their LVS netlists, `make picture` renders a picture of each into doc/img, and `make mismatch` runs the offset, linearity and transfer benches over 40 mismatch samples at the three corners, which is too long for CI. `make trim-sweep` runs the trim bench over two more seeds of 40 samples at the three corners (build/trim).
+Both build the Python environment (build/venv, with numpy, scipy, matplotlib and pytest) where it is missing. `make layout` draws the amplifier, the string, the selector, the gain network and the two offset trims into build/layout and writes their LVS netlists, `make picture` renders a picture of each into doc/img, and `make mismatch` runs the offset, linearity and transfer benches over 40 mismatch samples at the three corners, which is too long for CI. `make trim-sweep` runs the trim bench over two more seeds of 40 samples at the three corners (build/trim).
 
 The behavioural model (model/strumdac.va) is compiled by `make model` into build/model/strumdac.osdi. Its bench, `signoff sim signoff/strumdac.toml model --corner typical`, fits the model's parameters from block runs at that corner and compares its INL with the transistors'. `make model-settling` compares the model's full-scale settling with the transistor settling bench at the three corners (build/model/settling.txt), and `make model-yield` runs the model over 1000 string-mismatch draws a mode at the slow corner (build/model/yield.txt).
 
@@ -183,7 +183,7 @@ The project needs the machine's tools where they are installed: ngspice 45, xsch
 |---|---|
 | xschem/ | leaf cells: unit inverter, transmission gate, the three loop amplifiers |
 | spice/ | hand-written subcircuits of the levels above, and the string and selector typed out by scripts/gen_string_selector.py |
-| layout/ | the Magic scripts that draw strumdac_amp, strumdac_string, strumdac_selector, strumdac_gain and strumdac_trim |
+| layout/ | the Magic scripts that draw strumdac_amp, strumdac_string, strumdac_selector, strumdac_gain, strumdac_trim and (with strumdac_trim's script) strumdac_trim_fast |
 | rtl/, synth/ | the control logic in SystemVerilog and its Yosys script |
 | tb/ | the logic's self-checking testbench and reset test for Icarus |
 | flow/ | the stock OpenROAD flow's configuration, constraints and run script for the logic |
