@@ -236,12 +236,17 @@ settled output agrees with the same core's DC output at that code and mode withi
 current over some 30 us after the wake at the slow corner.
 
 The mode is loaded together with the code. A change of mode with the code held moves the
-settled output by 0.10 LSB (typical), 0.26 LSB (slow) and 0.16 LSB (fast) at most, at codes 0
-and 63. While the mode changes, out stays within 7.9 mV (typical), 9.9 mV (slow) and 11.3 mV
-(fast) of its level before the edge, in either direction, at codes 0, 32 and 63 (mode bench,
-sign-off run, every block extracted). A supply step between 1.2 and 1.32 V in 1 us moves out by
-7.5 mV at most (supply_step bench). The fast-mode idle current is
-1.56 to 1.59 times the low-power one over the three corners (function bench).
+settled output by 0.09 LSB (typical), 0.24 LSB (slow) and 0.16 LSB (fast) at most, at codes 0
+and 63. Half of the fast-only output units switch with the mode, and the rest of the fast-only
+units about 0.4 us later (up to about 1 us at the slow crossings), so that out recovers from
+the first step before the second comes. While the mode changes, out stays within 4.6 mV
+(typical), 5.1 mV (slow) and 7.4 mV (fast) of its level before the edge, in either direction,
+at codes 0, 32 and 63 and trim code 0 (mode bench, sign-off run, every block extracted), and
+within 7.9 mV at every crossing. A trimmed part whose codes were written as under Offset trim
+stays within 5.3 mV over 40 mismatch samples at typical and 9.2 mV over 8 samples at the slow
+and fast corners (trim glitch bench). A supply step between 1.2 and 1.32 V in 1 us moves out
+by 8.2 mV at most (supply_step bench). The fast-mode idle current is 1.54 to 1.58 times the
+low-power one over the three corners (function bench).
 After any load the output settles within the times of the rows settle_fast and settle_lp
 below.
 
@@ -330,6 +335,10 @@ them (rows mode_glitch_trimmed, mode_glitch_trimmed_corners and mode_shift_trimm
 below sets its 40 trimmed samples beside the untrimmed change at trim code 0.
 
 .. image:: img/mode_trimmed.png
+
+Mode changes at code 0, typical, every block extracted (sign-off run named in README.md): the
+40 trimmed samples of the trim glitch bench, each from its own searched codes, and the mode
+bench's untrimmed change without mismatch. The grey band is 1 LSB.
 
 Characteristics
 ---------------

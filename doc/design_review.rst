@@ -457,7 +457,9 @@ row says otherwise.
        second trim block; neither node is switched, and each mode's code has its own register.
      - trim glitch bench, rows mode_glitch_trimmed, mode_glitch_trimmed_corners and
        mode_shift_trimmed
-     - @@H1
+     - mode_glitch_trimmed 5.28 mV at most over 40 samples at typical; 9.18 mV at most over
+       samples 1 to 8 at the slow and fast corners (slow, sample 2); mode_shift_trimmed
+       0.20 LSB at most.
    * - H2
      - The string's power-down switch (lvt, gate at vdd) leaked 905 nA from vrefh to vrefl at
        fs, 1.2 V, 70 C and 251 nA at ff, 1.2 V, 70 C, against 10 nA; no configuration ran the
@@ -467,7 +469,9 @@ row says otherwise.
        crossings configuration runs the powerdown bench at its five 70 C crossings.
      - powerdown bench, rows pd_reference_current and pd_current_fast at the 70 C crossings;
        pd_switch_share at the three corners
-     - @@H2
+     - 0.40 nA at fs, 1.2 V, 70 C and 2.47 nA at most over the five 70 C crossings (sf_hot),
+       against 10 nA; vdd current while off 968 nA at most (fs_hot), against 1 uA;
+       pd_switch_share 0.090 % at most (slow).
    * - H8
      - The merged extractions wrote parallel fingers as one kit device with m=, which ngspice
        gives one mismatch draw for all copies, so the mismatch rows judged another circuit.
@@ -476,15 +480,20 @@ row says otherwise.
        into one device of the summed width with nf fingers; the layout build refuses an
        extracted kit mosfet under m=.
      - offset rows, offset_sigma and inl_yield on the corrected extractions
-     - @@H8
+     - offset_sigma 3.02 and 2.09 mV in low-power and fast mode at typical (3.36 and 2.05 mV
+       on the m= extraction, same seeds, design notes); worst offset 8.05 mV; inl_yield 40
+       of 40 in both modes at the slow corner.
    * - H9
      - On the extracted blocks the untrimmed mode change peaked at 13.95 mV at fs, 1.2 V,
        70 C and 12.97 mV at ss, 1.2 V, 0 C with resistors low, at crossings that ran only the
        amplifier's schematic.
      - Major
-     - The crossings configuration simulates every drawn block from its extraction; @@H9c
+     - The crossings configuration simulates every drawn block from its extraction; the fast-only units join and leave in two steps about 0.4 us apart, behind a
+       delayed copy of mode, with the pass gate's feedforward split the same way.
      - mode bench, rows mode_glitch and mode_shift at every crossing
-     - @@H9
+     - mode_glitch 7.87 mV at most over the 13 crossings and codes 0, 32 and 63 (sf_cold,
+       code 63), where fs, 1.2 V, 70 C read 13.7 mV before; mode_shift 0.446 LSB at most
+       (ss_lo_cold_rlow, code 63).
    * - Q1
      - With a trim register per mode, both held code 0 after reset, so the first entry into
        a mode threw out by the whole trim voltage of that mode.
@@ -494,7 +503,9 @@ row says otherwise.
        sequence, and the bench follows it from reset through the logic.
      - trim glitch bench (its first entry into low-power mode is the first after reset);
        logic bench and reset test
-     - @@Q1
+     - The bench's first edge is the first entry into low-power mode after reset: 4.06 mV at
+       most at typical over 40 samples; the logic bench and the reset test end with no
+       failure.
    * - Q2
      - Switching inp between two settled trim nodes would leave about 22 % of their
        difference on inp by charge sharing with its 0.28 pF.
@@ -509,16 +520,19 @@ row says otherwise.
      - The trimmed row also runs at the slow and fast corners on the first 20 samples, which
        hold the four whose codes differ most between the modes at typical.
      - row mode_glitch_trimmed_corners
-     - @@Q3
+     - 9.18 mV at most over samples 1 to 8 at the slow and fast corners. At typical the codes
+       of samples 3 and 10 differ most (10 steps), then samples 39 (9) and 27 (8); the first
+       eight hold sample 3 only.
    * - S1
      - With inpf alone carrying the fast-only pair's kick, the fast-to-low-power edge rose at
        fs, 1.2 V, 70 C from 13.51 to 15.52 mV (code 0) and from 8.77 to 11.54 mV (code 32) in
        the review's reduced circuit, and at every skew corner but ff, 1.32 V, 70 C; the
        capacitor on inpf made no difference.
      - Fatal
-     - 2 pF joins inp and inpf, with 0.5 pF from each to vss; @@S1c
+     - 2 pF joins inp and inpf, with 0.5 pF from each to vss; the fast-only units join and leave in two steps (H9).
      - mode bench at the corners and crossings, trim glitch bench
-     - @@S1
+     - mode_glitch 7.36 mV at most at the three corners and 7.87 mV at the crossings;
+       trimmed 9.18 mV at most.
    * - S2
      - The new resistor, capacitors and tracks would take the amplifier past its 50,000 um2
        (at least 50,840 um2 by the layout script's rules).
@@ -526,7 +540,7 @@ row says otherwise.
      - inpf's 360 kOhm lies in the fast trim block, the AN tail resistors share a chain and
        the resistor chains stand 1.5 um apart.
      - row amp_area
-     - @@S2
+     - amp_area 49,526 um2.
    * - S3
      - The trimmed row would pass a logic that writes the trim into the register of the mode
        already held, since most samples' codes differ by a few mV only.
@@ -534,7 +548,8 @@ row says otherwise.
      - Planted fault trim_register_by_held_mode, which the logic bench catches; the trim
        glitch bench also prints the settled shift between the modes (row mode_shift_trimmed).
      - fault trim_register_by_held_mode (logic bench), row mode_shift_trimmed
-     - @@S3
+     - The planted fault fails logic_bench (956 failures over the RTL and netlist runs);
+       mode_shift_trimmed 0.20 LSB at most.
    * - S4
      - The fast mode does not weight inp and inpf half and half: inpf 0.52 to 0.58 and inp
        0.45 to 0.49 over the skew corners, temperatures and supplies.
@@ -542,7 +557,8 @@ row says otherwise.
      - The architecture gives the measured weights; the fast code is searched with the
        low-power code held, so the weights set only the step.
      - trim bench, rows trim_step and trim_range in fast mode
-     - @@S4
+     - trim_step 0.66 to 0.71 mV and trim_range 20.45 mV or more in both modes at the three
+       corners.
    * - S5
      - A 2.76 um unit is only 1.66 times the 1.38 um unit, because of its contacts, so the
        fast step and range would not be twice the low-power block's.
@@ -550,7 +566,7 @@ row says otherwise.
      - Units of 3.73 um (2.0008 times at tt), Rtop and Rbot of 36 and 40 segments with 4 and
        8 units.
      - trim bench, rows trim_step and trim_range
-     - @@S5
+     - As S4.
    * - S6
      - A part woken with en = 1 before its fast code is written enters fast mode for the first
        time with code 0 there; the bench's CPU time was not stated.

@@ -83,21 +83,21 @@ Every figure below comes from the sign-off run made on 2026-12-25 of commit 99aa
 | trim_range | min 15 | 20.4 | 20.4 | 20.6 | mV | extracted |
 | trim_current | max 1 | 0.293 | 0.266 | 0.335 | uA | extracted |
 
-The table is typed out by `scripts/results_table.py` from that run's values.csv. The netlist column says what each row's bench simulated: extracted where the bench runs the drawn blocks from their extracted layouts (amplifier, string, selector, gain network and trim, each with capacitance only, all but the gain network from the netlists that their layout scripts extract, every finger a device of its own and the selector's fingers joined into nf devices; the logic is its mapped netlist), amplifier schematic where the bias and loop benches take the OTA and bias network apart from their schematics with the gain network extracted, the Verilog-A model against the transistors, the logic's RTL and gate-level netlist in Icarus, or the routed logic in the stock flow. Every row of signoff/strumdac.toml is met, and that configuration ends SIGNOFF PASS. In the same run every planted fault was caught: cross_pair_strong (the OTA's cross-coupled pair doubled, in the netlist and the layout script) made the offset row fail, string_unit_long (one string unit typed ten times its length) made model_linearity fail, load_gate_bypassed (the load gate's enable tied high) and en_reset_high (en's register reset to 1) made logic_bench fail, divider_switch_shorted (the selector's well divider drawn closed over its power-down switch) made pd_current_typical fail, and pmos_in_deep_nwell (a replica PMOS moved into the deep n-well), string_dummy_open (a string dummy left unshorted) and pmos_well_on_deep_nwell (the selector's PMOS well drawn onto the deep n-well ring) made LVS of their blocks fail.
+The table is typed out by `scripts/results_table.py` from that run's values.csv. The netlist column says what each row's bench simulated: extracted where the bench runs the drawn blocks from their extracted layouts (amplifier, string, selector, gain network and trim, each with capacitance only, all but the gain network from the netlists that their layout scripts extract, every finger a device of its own and the selector's fingers joined into nf devices; the logic is its mapped netlist), amplifier schematic where the bias and loop benches take the OTA and bias network apart from their schematics with the gain network extracted, the Verilog-A model against the transistors, the logic's RTL and gate-level netlist in Icarus, or the routed logic in the stock flow. Every row of signoff/strumdac.toml is met, and that configuration ends SIGNOFF PASS. In the same run every planted fault was caught: cross_pair_strong (the OTA's cross-coupled pair doubled, in the netlist and the layout script) made the offset row fail, string_unit_long (one string unit typed ten times its length) made model_linearity fail, load_gate_bypassed (the load gate's enable tied high), en_reset_high (en's register reset to 1) and trim_register_by_held_mode (the trim written into the register of the mode already held) made logic_bench fail, divider_switch_shorted (the selector's well divider drawn closed over its power-down switch) made pd_current_typical fail, and pmos_in_deep_nwell (a replica PMOS moved into the deep n-well), string_dummy_open (a string dummy left unshorted) and pmos_well_on_deep_nwell (the selector's PMOS well drawn onto the deep n-well ring) made LVS of their blocks fail.
 
 Each drawn block has a configuration of its own of kind analog, and each ends SIGNOFF PASS with no DRC error, an LVS match, a capacitance-only extraction and one row that the extraction can move:
 
 | block | configuration | size | area, against its budget | row |
 |---|---|---|---|---|
-| strumdac_amp | signoff/strumdac_amp.toml | 254.4 x 195.8 um | 49,807 um2, against the row's 50,000 um2 | out within 25 mV of vcm on the extracted layout, 0.22 mV at most |
-| strumdac_string | signoff/strumdac_string.toml | 77.0 x 92.7 um | 7,170 um2, against 6,000 um2 | tap INL over 40 samples at the slow corner, 0.051 LSB at most against 0.1 LSB |
-| strumdac_selector | signoff/strumdac_selector.toml | 194.5 x 145.9 um | 28,391 um2, against 35,000 um2 | selector_share 0.090 LSB at most against 0.15 LSB |
+| strumdac_amp | signoff/strumdac_amp.toml | 245.1 x 202.1 um | 49,526 um2, against the row's 50,000 um2 | out within 25 mV of vcm on the extracted layout, 0.22 mV at most |
+| strumdac_string | signoff/strumdac_string.toml | 90.3 x 92.7 um | 8,404 um2, against 6,000 um2 | tap INL over 40 samples at the slow corner, 0.075 LSB at most against 0.1 LSB |
+| strumdac_selector | signoff/strumdac_selector.toml | 194.5 x 145.9 um | 28,391 um2, against 35,000 um2 | selector_share 0.089 LSB at most against 0.15 LSB |
 | strumdac_gain | signoff/strumdac_gain.toml | 60.1 x 58.3 um | 3,506 um2, against 6,000 um2 | capacitance at sum, Cf excluded, 0.15 pF at most against 0.33 pF |
-| strumdac_trim | signoff/strumdac_trim.toml | 71.2 x 195.2 um | 13,904 um2, against a first estimate of 5,000 um2 | vtrim within 0.1 mV 0.75 us at most after a code step, against 1 us |
+| strumdac_trim, strumdac_trim_fast | signoff/strumdac_trim.toml | 71.2 x 195.2 um and 72.6 x 199.3 um | 13,904 and 14,557 um2, against a first estimate of 5,000 um2 each | vtrim within 0.1 mV 0.75 us at most after a code step, against 1 us; vtrimf 1.53 us at most, against 2 us |
 
-The string is 19 % over its area budget, since its strips alone take about 5,990 um2 and its power-down switch about 870 um2; the trim is nearly three times its first estimate (doc/design_notes.rst). The blocks together take about 0.1 mm2 of the macro's 0.12 mm2. The selector is simulated from the netlist that its layout script extracts with Magic, with the fingers of each device joined into one device of the summed width with nf fingers, because 1,536 separate fingers made ngspice about 15 times slower (datasheet, Layout).
+The areas are those that each configuration's report gives (the layout scripts print their own bounding boxes, which differ by a few um2). The string is 40 % over its area budget, since its strips alone take about 5,990 um2 and its power-down switch, now 168 standard-vt fingers of 20 um, about 2,100 um2; each trim is nearly three times its first estimate (doc/design_notes.rst). The blocks and the logic's 3,600 um2 together take about 0.122 mm2, over the macro's 0.12 mm2 target, by the second trim block and the selector's wider PMOS fingers. The selector is simulated from the netlist that its layout script extracts with Magic, with the fingers of each device joined into one device of the summed width with nf fingers, because 1,536 separate fingers made ngspice about 15 times slower (datasheet, Layout).
 
-The short benches also run at thirteen crossings of the supply, temperature and process ranges (signoff/strumdac_crossings.toml), with every drawn block simulated from its extraction, and the powerdown bench at the five 70 C crossings. Their results are in the datasheet. The amplifier's rows (INL, DNL, phase margin, mode shift and mode glitch) and the power-down rows are met at every crossing, the glitch at @@XG mV at most. At the skew corners sf and fs, and at ff with 1.2 V and 70 C, a well loop leaves its range, and at fs the NMOS well exceeds its forward-bias window; those rows are listed in `signoff/pending` with their figures and the three attempts recorded in doc/design_notes.rst.
+The short benches also run at thirteen crossings of the supply, temperature and process ranges (signoff/strumdac_crossings.toml), with every drawn block simulated from its extraction, and the powerdown bench at the five 70 C crossings. Their results are in the datasheet. The amplifier's rows (INL, DNL, phase margin, mode shift and mode glitch) and the power-down rows are met at every crossing, the glitch at 7.87 mV at most (sf, 0 C, code 63). At the skew corners sf and fs, and at ff with 1.2 V and 70 C, a well loop leaves its range, and at fs the NMOS well exceeds its forward-bias window; those rows are listed in `signoff/pending` with their figures and the three attempts recorded in doc/design_notes.rst.
 
 The rows that are not met are listed in `signoff/pending`, which CI prints; all of them are crossing rows. The datasheet (doc/datasheet.rst) gives the pins, operating conditions, digital timing, power-up and mode change, power-down, the offset trim and its procedure, characteristics, the model's agreement, crossings, mismatch results and curves, doc/architecture.rst the design, doc/design_review.rst the reviews, and doc/design_notes.rst the failures met on the way.
 
