@@ -1208,10 +1208,18 @@ generators. The NMOS of the inverter units and the replica sit in one row in an 
 p-well inside the deep n-well, with the input inverters and their common-mode partners
 interdigitated about a common centre and dummies at the row ends and around the replica.
 Every PMOS on vbp sits in one n-well 4.5 um clear of the deep n-well. The resistors are
-res_high_po_0p35 bars, and the MIM capacitors (vddi, vbn, vbp, the pass gate, the Miller
-capacitor, inp's capacitor) lie over the devices and resistors. The block is
-257.6 um x 192.2 um (49,531 um2, 0.050 mm2), passes the kit's DRC decks with no error and matches its schematic in LVS
-(configuration signoff/strumdac_amp.toml).
+res_high_po_0p35 bars 1 um apart, and the MIM capacitors (vddi, vbn, vbp, the pass gate, the
+Miller capacitor, the capacitors of inp and inpf and the one between them, and the delayed
+mode edge's 1 pF) lie over the devices and resistors. The block is 245.1 um x 202.1 um
+(49,526 um2 as signoff measures it), passes the kit's DRC decks with no error and matches its
+schematic in LVS (configuration signoff/strumdac_amp.toml).
+
+The two offset trims are drawn by one script, layout/strumdac_trim.tcl, which reads the devices,
+ports and unit lengths from each block's netlist (layout/strumdac_trim_fast.tcl sets the fast
+block and its row's start). The coarse and fine trees sit in a PMOS and an NMOS row, the unit
+string in a row of its own with a dummy at each end, and Rtop, Rbot and, in the fast block, the
+360 kOhm output resistor in one array of 46 um bars above. strumdac_trim is 13,904 um2 and
+strumdac_trim_fast 14,557 um2; both pass DRC and LVS (configuration signoff/strumdac_trim.toml).
 
 .. image:: img/strumdac_amp_layout.png
 

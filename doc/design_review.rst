@@ -575,3 +575,13 @@ row says otherwise.
        the bench's CPU time.
      - datasheet, Offset trim; README, CI
      - Stated there.
+   * - X1
+     - Found while the string's switch was redesigned: at sf, 1.2 V, 0 C in low-power mode
+       copies of the transfer deck (model corner changed, schematic string) read a zero error
+       of 0.475 LSB and a gain error of 1.37 %, against 0.25 LSB and 0.5 %; the earlier switch
+       gave 0.452 LSB and 1.335 %, and fast mode reads 0.217 LSB and 0.365 %. No configuration
+       runs the transfer bench at the crossings.
+     - Major
+     - None yet.
+     - None: the crossings configuration has no transfer rows.
+     - Open.
