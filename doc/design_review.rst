@@ -19,7 +19,8 @@ release was reviewed as a circuit; this table holds the findings that the follow
 answers (H1, H2, H8 and H9), with those of the review of its plan (Q1 to Q3). The split of
 the amplifier's inp side that answers H1 was reviewed before it was built, by a reader who
 had only the specification and that section, with runs of a reduced circuit and of the kit
-models (S1 to S6). Each row gives the failing case, its severity, the change made, and the
+models (S1 to S6). X1 is a miss that a run found while that release was built, and it is still
+open. Each row gives the failing case, its severity, the change made, and the
 bench or test that shows it now. Results are from the sign-off run named in the datasheet
 (every drawn block from its extraction, at the three corners and at the crossings), unless a
 row says otherwise.
