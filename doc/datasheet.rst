@@ -338,7 +338,7 @@ below sets its 40 trimmed samples beside the untrimmed change at trim code 0.
 
 Mode changes at code 0, typical, every block extracted (sign-off run named in README.md): the
 40 trimmed samples of the trim glitch bench, each from its own searched codes, and the mode
-bench's untrimmed change without mismatch. The grey band is 1 LSB.
+bench's untrimmed change without mismatch. The grey band spans +-1 LSB.
 
 Characteristics
 ---------------
@@ -368,30 +368,30 @@ before a mode change or a 1 us supply step between 1.2 and 1.32 V, in both direc
      - netlist
    * - function_typical
      - max 1
-     - 0.165
+     - 0.188
      -
      -
      - LSB
      - extracted
    * - function
      - max 1
-     - 0.165
-     - 0.246
-     - 0.173
+     - 0.188
+     - 0.244
+     - 0.187
      - LSB
      - extracted
    * - inl
      - max 1
-     - 0.168
+     - 0.169
      - 0.182
-     - 0.176
+     - 0.182
      - LSB
      - extracted
    * - dnl
      - max 0.5
-     - 0.0189
-     - 0.0229
-     - 0.0338
+     - 0.0191
+     - 0.023
+     - 0.0339
      - LSB
      - extracted
    * - inl_yield
@@ -403,49 +403,49 @@ before a mode change or a 1 us supply step between 1.2 and 1.32 V, in both direc
      - extracted
    * - offset
      - max 25
-     - 9.17
+     - 8.05
      -
      -
      - mV
      - extracted
    * - offset_sigma (stretch)
      - max 3
-     - 3.36
+     - 3.02
      -
      -
      - mV
      - extracted
    * - phase_margin
      - min 55
-     - 75.2
-     - 75.9
-     - 71.3
+     - 74.7
+     - 75.7
+     - 70.4
      - deg
      - extracted
    * - settle_fast
      - max 2
-     - 0.696
-     - 1.09
-     - 0.48
+     - 0.764
+     - 1.37
+     - 0.507
      - us
      - extracted
    * - settle_lp
      - max 20
-     - 0.992
-     - 1.77
+     - 1.33
+     - 1.68
      - 1.03
      - us
      - extracted
    * - supply_fast
      - max 60
-     - 34.1
+     - 34.4
      -
      -
      - uA
      - extracted
    * - supply_lp
      - max 25
-     - 21.8
+     - 22.1
      -
      -
      - uA
@@ -459,16 +459,16 @@ before a mode change or a 1 us supply step between 1.2 and 1.32 V, in both direc
      - amplifier schematic, gain network extracted
    * - startup
      - max 100
-     - 8.01
-     - 11
-     - 5.64
+     - 7.27
+     - 10.1
+     - 5.06
      - us
      - extracted
    * - model_inl
      - max 0.25
-     - 0.0507
-     - 0.0573
-     - 0.0529
+     - 0.032
+     - 0.0563
+     - 0.0223
      - LSB
      - model, extracted
    * - logic_bench
@@ -487,7 +487,7 @@ before a mode change or a 1 us supply step between 1.2 and 1.32 V, in both direc
      - RTL, gate-level
    * - logic_setup_slack
      - min 0
-     - 4.47
+     - 0.546
      -
      -
      - ns
@@ -508,16 +508,16 @@ before a mode change or a 1 us supply step between 1.2 and 1.32 V, in both direc
      - routed
    * - selector_share
      - max 0.15
-     - 0.0455
-     - 0.0895
-     - 0.0244
+     - 0.0448
+     - 0.0893
+     - 0.024
      - LSB
      - extracted
    * - trip_error
      - max 20
      - 0.0731
      - 0.0746
-     - 0.0462
+     - 0.0461
      - mV
      - amplifier schematic, gain network extracted
    * - rail_ripple
@@ -530,29 +530,29 @@ before a mode change or a 1 us supply step between 1.2 and 1.32 V, in both direc
    * - junction_current
      - max 1
      - 0.000241
-     - 0.000913
+     - 0.000915
      - 0.0178
      - %
      - amplifier schematic, gain network extracted
    * - zero_error
      - max 0.25
-     - 0.104
-     - 0.126
-     - 0.0866
+     - 0.125
+     - 0.129
+     - 0.108
      - LSB
      - extracted
    * - gain_error
      - max 0.5
-     - 0.194
-     - 0.398
-     - 0.386
+     - 0.227
+     - 0.412
+     - 0.329
      - %
      - extracted
    * - mode_ratio
      - min 1.5
      - 1.57
-     - 1.56
-     - 1.59
+     - 1.54
+     - 1.58
      -
      - extracted
    * - an_range
@@ -578,9 +578,9 @@ before a mode change or a 1 us supply step between 1.2 and 1.32 V, in both direc
      - amplifier schematic, gain network extracted
    * - startup_state
      - max 1
-     - 0.000352
-     - 0.0262
-     - 0.000674
+     - 0.000119
+     - 0.0306
+     - 0.000362
      - LSB
      - extracted
    * - forward_bias_hot
@@ -599,35 +599,56 @@ before a mode change or a 1 us supply step between 1.2 and 1.32 V, in both direc
      - amplifier schematic, gain network extracted
    * - mode_shift
      - max 0.5
-     - 0.0961
-     - 0.258
-     - 0.157
+     - 0.0943
+     - 0.237
+     - 0.158
      - LSB
      - extracted
    * - mode_glitch
      - max 12.5
-     - 7.94
-     - 9.94
-     - 11.3
+     - 4.57
+     - 5.08
+     - 7.36
      - mV
+     - extracted
+   * - mode_glitch_trimmed
+     - max 12.5
+     - 5.28
+     -
+     -
+     - mV
+     - extracted
+   * - mode_glitch_trimmed_corners
+     - max 12.5
+     -
+     - 9.18
+     - 7.26
+     - mV
+     - extracted
+   * - mode_shift_trimmed
+     - max 0.5
+     - 0.202
+     -
+     -
+     - LSB
      - extracted
    * - supply_step
      - max 12.5
-     - 4.95
-     - 7.55
-     - 6.15
+     - 5.81
+     - 8.2
+     - 7.16
      - mV
      - extracted
    * - model_linearity
      - max 1
-     - 0.207
+     - 0.194
      - 0.224
-     - 0.219
+     - 0.198
      - LSB
      - model, extracted
    * - pd_current_typical
      - max 100
-     - 4.45
+     - 3.39
      -
      -
      - nA
@@ -636,84 +657,84 @@ before a mode change or a 1 us supply step between 1.2 and 1.32 V, in both direc
      - max 1000
      -
      -
-     - 320
+     - 332
      - nA
      - extracted
    * - pd_reference_current
      - max 10
-     - 1.58
-     - 1.17
-     - 6.72
+     - 0.23
+     - 0.327
+     - 2.03
      - nA
      - extracted
    * - pd_out
      - max 10
-     - 0.00459
-     - 0.00307
-     - 0.0375
+     - 0.00191
+     - 0.000583
+     - 0.0326
      - mV
      - extracted
    * - pd_wells
      - max 0.1
-     - -6.87e-09
-     - 2.15e-05
-     - -3.64e-09
+     - -6.91e-09
+     - 3.66e-05
+     - -2.7e-09
      - V
      - extracted
    * - wake_fast
      - max 10
-     - 5.57
-     - 8.81
-     - 3.08
+     - 4.47
+     - 7.3
+     - 2.17
      - us
      - extracted
    * - wake_lp
      - max 25
-     - 5.75
-     - 9.08
-     - 3.25
+     - 5.11
+     - 8.11
+     - 2.76
      - us
      - extracted
    * - pd_switch_share
      - max 0.5
-     - 0.0808
-     - 0.0875
-     - 0.084
+     - 0.0524
+     - 0.0897
+     - 0.0362
      - %
      - extracted
    * - trim_residual
      - max 1
-     - 0.335
+     - 0.367
      -
      -
      - mV
      - extracted
    * - trim_drift
      - max 2
-     - 0.421
+     - 0.435
      -
      -
      - mV
      - extracted
    * - trim_step
      - 0.5 to 0.95
-     - 0.661 to 0.668
-     - 0.658 to 0.661
-     - 0.667 to 0.675
+     - 0.661 to 0.691
+     - 0.658 to 0.709
+     - 0.667 to 0.685
      - mV
      - extracted
    * - trim_range
      - min 15
      - 20.4
-     - 20.4
-     - 20.6
+     - 20.5
+     - 20.7
      - mV
      - extracted
    * - trim_current
      - max 1
-     - 0.293
-     - 0.266
-     - 0.335
+     - 0.585
+     - 0.532
+     - 0.67
      - uA
      - extracted
 
@@ -832,60 +853,60 @@ at the five 70 C crossings.
    * - inl
      - max 1
      - 0.175
-     - 0.193
-     - 0.17
-     - 0.167
+     - 0.19
+     - 0.169
+     - 0.166
      - 0.212
-     - 0.164
+     - 0.163
      - 0.181
-     - 0.192
-     - 0.159
+     - 0.19
+     - 0.157
      - 0.206
-     - 0.172
-     - 0.179
-     - 0.199
+     - 0.171
+     - 0.178
+     - 0.195
      - LSB
-     - schematic
+     - extracted
    * - dnl
      - max 0.5
      - 0.0202
-     - 0.0565
-     - 0.0189
-     - 0.0237
-     - 0.0274
-     - 0.0247
-     - 0.0199
-     - 0.0267
+     - 0.0589
      - 0.0187
+     - 0.0234
+     - 0.0279
      - 0.0245
-     - 0.0192
-     - 0.0194
-     - 0.201
+     - 0.02
+     - 0.0278
+     - 0.0186
+     - 0.0247
+     - 0.0191
+     - 0.0193
+     - 0.209
      - LSB
-     - schematic
+     - extracted
    * - phase_margin
      - min 55
-     - 81.3
-     - 81.3
-     - 78.4
-     - 83.2
-     - 73.6
+     - 74.5
+     - 72.7
+     - 70.4
+     - 74.1
      - 65.8
-     - 78
-     - 83.1
-     - 77.4
-     - 76.4
-     - 80.2
-     - 86
-     - 85.3
+     - 65.6
+     - 72.3
+     - 79
+     - 68.1
+     - 69.9
+     - 73.4
+     - 77.6
+     - 80.8
      - deg
-     - schematic
+     - extracted
    * - bias_loop_margin
      - min 55
      - 78.1
      - 0
      - 81.9
-     - 80.5
+     - 80.6
      - 72.8
      - 0
      - 0
@@ -896,11 +917,11 @@ at the five 70 C crossings.
      - 84.5
      - 0
      - deg
-     - schematic
+     - amplifier schematic, gain network extracted
    * - trip_error
      - max 20
      - 0.0873
-     - 0.0513
+     - 0.0512
      - 0.0733
      - 0.0671
      - 0.0681
@@ -910,27 +931,27 @@ at the five 70 C crossings.
      - 0.0782
      - 12.6
      - 11.5
-     - 0.0158
+     - 0.0157
      - 18
      - mV
-     - schematic
+     - amplifier schematic, gain network extracted
    * - junction_current
      - max 1
-     - 0.000761
+     - 0.000765
      - 0.0145
-     - 7.84e-05
-     - 0.00837
+     - 8.24e-05
+     - 0.00838
      - 0.00166
-     - 0.00804
+     - 0.00805
      - 0.0121
      - 0.229
-     - 8.42e-05
+     - 8.83e-05
      - 0.0051
      - 0.0298
-     - 0.0246
+     - 0.0245
      - 1.04
      - %
-     - schematic
+     - amplifier schematic, gain network extracted
    * - an_range
      - min 30
      - 54.3
@@ -947,7 +968,7 @@ at the five 70 C crossings.
      - 296
      - 202
      - mV
-     - schematic
+     - amplifier schematic, gain network extracted
    * - ap_range
      - min 30
      - 430
@@ -964,7 +985,7 @@ at the five 70 C crossings.
      - 36.5
      - -108
      - mV
-     - schematic
+     - amplifier schematic, gain network extracted
    * - ar_range
      - min 30
      - 351
@@ -981,7 +1002,7 @@ at the five 70 C crossings.
      - 277
      - 184
      - mV
-     - schematic
+     - amplifier schematic, gain network extracted
    * - rail_ripple
      - max 1
      - 0
@@ -995,10 +1016,10 @@ at the five 70 C crossings.
      - 0
      - 0
      - 0
-     - 0.008
+     - 0.007
      - 0.01
      - mV
-     - schematic
+     - amplifier schematic, gain network extracted
    * - forward_bias_hot
      - max 0.35
      -
@@ -1015,7 +1036,7 @@ at the five 70 C crossings.
      -
      - 0.44
      - V
-     - schematic
+     - amplifier schematic, gain network extracted
    * - forward_bias_cold
      - max 0.5
      - 0.409
@@ -1032,7 +1053,7 @@ at the five 70 C crossings.
      - 0.482
      -
      - V
-     - schematic
+     - amplifier schematic, gain network extracted
    * - forward_bias_room
      - max 0.44
      -
@@ -1049,41 +1070,75 @@ at the five 70 C crossings.
      -
      -
      - V
-     - schematic
+     - amplifier schematic, gain network extracted
    * - mode_shift
      - max 0.5
-     - 0.185
+     - 0.19
+     - 0.143
+     - 0.12
      - 0.145
-     - 0.119
-     - 0.145
-     - 0.437
-     - 0.2
-     - 0.193
-     - 0.167
-     - 0.136
-     - 0.374
-     - 0.078
+     - 0.446
+     - 0.199
+     - 0.194
      - 0.162
-     - 0.152
+     - 0.137
+     - 0.387
+     - 0.0771
+     - 0.158
+     - 0.14
      - LSB
-     - schematic
+     - extracted
    * - mode_glitch
      - max 12.5
-     - 8.34
-     - 9.15
+     - 7.64
      - 6.26
-     - 10
-     - 8.42
-     - 9.22
-     - 7.31
-     - 7.79
-     - 9.45
-     - 7.55
-     - 7.72
-     - 6.13
-     - 11.3
+     - 4.58
+     - 6.5
+     - 7.76
+     - 6.46
+     - 4.83
+     - 5.74
+     - 7.4
+     - 7.87
+     - 4.91
+     - 5.03
+     - 6.81
      - mV
-     - schematic
+     - extracted
+   * - pd_reference_current
+     - max 10
+     -
+     - 1.89
+     -
+     - 1.11
+     -
+     - 2
+     -
+     -
+     -
+     -
+     - 2.47
+     -
+     - 0.399
+     - nA
+     - extracted
+   * - pd_current_fast
+     - max 1000
+     -
+     - 307
+     -
+     - 41.5
+     -
+     - 332
+     -
+     -
+     -
+     -
+     - 4.3
+     -
+     - 968
+     - nA
+     - extracted
 
 The amplifier's own rows hold at every crossing. At the skew corners sf and fs the two wells
 lack the authority to hold both loops inside their ranges (the trip point itself stays

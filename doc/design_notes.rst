@@ -646,9 +646,11 @@ within 0.8 um of the fine tree's taps t24 to t27; the row now starts at 9.95 um.
 Trim glitch bench
 -----------------
 
-A sample takes about 50 s of CPU: about 18 s sets up the logic's 75 kit cells with their
-mismatch, the two code searches take some 14 operating points of 0.5 s, and the transient
-from reset to 26 us takes the rest. With reltol 1e-4 and a largest step of 50 ns the peaks
+A sample took about 50 s of CPU on the schematic blocks: about 18 s sets up the logic's 75 kit
+cells with their mismatch, the two code searches take some 14 operating points of 0.5 s, and
+the transient from reset to 26 us takes the rest. On the extracted blocks the set-up, the
+operating points (about 4 s each at the fast corner) and the transient all grow, to about two
+CPU-minutes a sample: 114.6 CPU-minutes for the 56 samples of the clean-clone run of d4b1adf. With reltol 1e-4 and a largest step of 50 ns the peaks
 move by 0.02 mV at most against reltol 1e-5 and 20 ns, in a third of the time; a largest step
 of 100 or 200 ns moved them by 2 mV. The wake to the first mode change cannot be shortened:
 out is within 0.5 mV of its settled level only 9.5 us after the wake at typical.

@@ -28,60 +28,63 @@ strumdac is a 6-bit voltage-output DAC macro for SKY130 that sets the comparator
 
 ## Results
 
-Every figure below comes from the sign-off run made on 2026-12-25 of commit 99aa67f in a clean clone with an empty HOME, as CI runs it (later commits change documents and the scripts that type them out) (`.ci/run` on 8 cores: 31.2 minutes wall and 207.7 CPU-minutes, user plus system, under `/usr/bin/time -v`). Corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.2 V, 0 C, resistors and capacitors high) and fast (ff, 1.32 V, 70 C, low). Where a row is judged in both modes, the worst mode is given.
+Every figure below comes from the sign-off run made on 2026-12-25 of commit d4b1adf in a clean clone with an empty HOME, as CI runs it (later commits change documents, plots and the scripts that type them out) (`.ci/run` on 8 cores: 75.1 minutes wall and 514.5 CPU-minutes, user plus system, under `/usr/bin/time -v`). An earlier clean-clone run of that release, before the flow and power-down benches' fixes, failed those two benches; the rows compared between the two runs (mode, trimmed glitch, offset, trim and the string switch's share) read the same. Corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.2 V, 0 C, resistors and capacitors high) and fast (ff, 1.32 V, 70 C, low). Where a row is judged in both modes, the worst mode is given.
 
 | row | limit | typical | slow | fast | unit | netlist |
 |---|---|---|---|---|---|---|
-| function_typical | max 1 | 0.165 |  |  | LSB | extracted |
-| function | max 1 | 0.165 | 0.246 | 0.173 | LSB | extracted |
-| inl | max 1 | 0.168 | 0.182 | 0.176 | LSB | extracted |
-| dnl | max 0.5 | 0.0189 | 0.0229 | 0.0338 | LSB | extracted |
+| function_typical | max 1 | 0.188 |  |  | LSB | extracted |
+| function | max 1 | 0.188 | 0.244 | 0.187 | LSB | extracted |
+| inl | max 1 | 0.169 | 0.182 | 0.182 | LSB | extracted |
+| dnl | max 0.5 | 0.0191 | 0.023 | 0.0339 | LSB | extracted |
 | inl_yield | min 0.95 |  | 1 |  |  | extracted |
-| offset | max 25 | 9.17 |  |  | mV | extracted |
-| offset_sigma (stretch) | max 3 | 3.36 |  |  | mV | extracted |
-| phase_margin | min 55 | 75.2 | 75.9 | 71.3 | deg | extracted |
-| settle_fast | max 2 | 0.696 | 1.09 | 0.48 | us | extracted |
-| settle_lp | max 20 | 0.992 | 1.77 | 1.03 | us | extracted |
-| supply_fast | max 60 | 34.1 |  |  | uA | extracted |
-| supply_lp | max 25 | 21.8 |  |  | uA | extracted |
+| offset | max 25 | 8.05 |  |  | mV | extracted |
+| offset_sigma (stretch) | max 3 | 3.02 |  |  | mV | extracted |
+| phase_margin | min 55 | 74.7 | 75.7 | 70.4 | deg | extracted |
+| settle_fast | max 2 | 0.764 | 1.37 | 0.507 | us | extracted |
+| settle_lp | max 20 | 1.33 | 1.68 | 1.03 | us | extracted |
+| supply_fast | max 60 | 34.4 |  |  | uA | extracted |
+| supply_lp | max 25 | 22.1 |  |  | uA | extracted |
 | bias_loop_margin | min 55 | 82.4 | 79.5 | 84.1 | deg | amplifier schematic, gain network extracted |
-| startup | max 100 | 8.01 | 11 | 5.64 | us | extracted |
-| model_inl | max 0.25 | 0.0507 | 0.0573 | 0.0529 | LSB | model, extracted |
+| startup | max 100 | 7.27 | 10.1 | 5.06 | us | extracted |
+| model_inl | max 0.25 | 0.032 | 0.0563 | 0.0223 | LSB | model, extracted |
 | logic_bench | max 0 | 0 |  |  |  | RTL, gate-level |
 | logic_reset | max 0 | 0 |  |  |  | RTL, gate-level |
-| logic_setup_slack | min 0 | 4.47 |  |  | ns | routed |
+| logic_setup_slack | min 0 | 0.546 |  |  | ns | routed |
 | logic_hold_slack | min 0 | 0.247 |  |  | ns | routed |
 | logic_route | max 0 | 0 |  |  |  | routed |
-| selector_share | max 0.15 | 0.0455 | 0.0895 | 0.0244 | LSB | extracted |
-| trip_error | max 20 | 0.0731 | 0.0746 | 0.0462 | mV | amplifier schematic, gain network extracted |
+| selector_share | max 0.15 | 0.0448 | 0.0893 | 0.024 | LSB | extracted |
+| trip_error | max 20 | 0.0731 | 0.0746 | 0.0461 | mV | amplifier schematic, gain network extracted |
 | rail_ripple | max 1 | 0 | 0 | 0 | mV | amplifier schematic, gain network extracted |
-| junction_current | max 1 | 0.000241 | 0.000913 | 0.0178 | % | amplifier schematic, gain network extracted |
-| zero_error | max 0.25 | 0.104 | 0.126 | 0.0866 | LSB | extracted |
-| gain_error | max 0.5 | 0.194 | 0.398 | 0.386 | % | extracted |
-| mode_ratio | min 1.5 | 1.57 | 1.56 | 1.59 |  | extracted |
+| junction_current | max 1 | 0.000241 | 0.000915 | 0.0178 | % | amplifier schematic, gain network extracted |
+| zero_error | max 0.25 | 0.125 | 0.129 | 0.108 | LSB | extracted |
+| gain_error | max 0.5 | 0.227 | 0.412 | 0.329 | % | extracted |
+| mode_ratio | min 1.5 | 1.57 | 1.54 | 1.58 |  | extracted |
 | an_range | min 30 | 89.6 | 69.2 | 128 | mV | amplifier schematic, gain network extracted |
 | ap_range | min 30 | 174 | 326 | 64.8 | mV | amplifier schematic, gain network extracted |
 | ar_range | min 30 | 258 | 296 | 106 | mV | amplifier schematic, gain network extracted |
-| startup_state | max 1 | 0.000352 | 0.0262 | 0.000674 | LSB | extracted |
+| startup_state | max 1 | 0.000119 | 0.0306 | 0.000362 | LSB | extracted |
 | forward_bias_hot | max 0.35 |  |  | 0.283 | V | amplifier schematic, gain network extracted |
 | forward_bias_cold | max 0.5 |  | 0.415 |  | V | amplifier schematic, gain network extracted |
-| mode_shift | max 0.5 | 0.0961 | 0.258 | 0.157 | LSB | extracted |
-| mode_glitch | max 12.5 | 7.94 | 9.94 | 11.3 | mV | extracted |
-| supply_step | max 12.5 | 4.95 | 7.55 | 6.15 | mV | extracted |
-| model_linearity | max 1 | 0.207 | 0.224 | 0.219 | LSB | model, extracted |
-| pd_current_typical | max 100 | 4.45 |  |  | nA | extracted |
-| pd_current_fast | max 1000 |  |  | 320 | nA | extracted |
-| pd_reference_current | max 10 | 1.58 | 1.17 | 6.72 | nA | extracted |
-| pd_out | max 10 | 0.00459 | 0.00307 | 0.0375 | mV | extracted |
-| pd_wells | max 0.1 | -6.87e-09 | 2.15e-05 | -3.64e-09 | V | extracted |
-| wake_fast | max 10 | 5.57 | 8.81 | 3.08 | us | extracted |
-| wake_lp | max 25 | 5.75 | 9.08 | 3.25 | us | extracted |
-| pd_switch_share | max 0.5 | 0.0808 | 0.0875 | 0.084 | % | extracted |
-| trim_residual | max 1 | 0.335 |  |  | mV | extracted |
-| trim_drift | max 2 | 0.421 |  |  | mV | extracted |
-| trim_step | 0.5 to 0.95 | 0.661 to 0.668 | 0.658 to 0.661 | 0.667 to 0.675 | mV | extracted |
-| trim_range | min 15 | 20.4 | 20.4 | 20.6 | mV | extracted |
-| trim_current | max 1 | 0.293 | 0.266 | 0.335 | uA | extracted |
+| mode_shift | max 0.5 | 0.0943 | 0.237 | 0.158 | LSB | extracted |
+| mode_glitch | max 12.5 | 4.57 | 5.08 | 7.36 | mV | extracted |
+| mode_glitch_trimmed | max 12.5 | 5.28 |  |  | mV | extracted |
+| mode_glitch_trimmed_corners | max 12.5 |  | 9.18 | 7.26 | mV | extracted |
+| mode_shift_trimmed | max 0.5 | 0.202 |  |  | LSB | extracted |
+| supply_step | max 12.5 | 5.81 | 8.2 | 7.16 | mV | extracted |
+| model_linearity | max 1 | 0.194 | 0.224 | 0.198 | LSB | model, extracted |
+| pd_current_typical | max 100 | 3.39 |  |  | nA | extracted |
+| pd_current_fast | max 1000 |  |  | 332 | nA | extracted |
+| pd_reference_current | max 10 | 0.23 | 0.327 | 2.03 | nA | extracted |
+| pd_out | max 10 | 0.00191 | 0.000583 | 0.0326 | mV | extracted |
+| pd_wells | max 0.1 | -6.91e-09 | 3.66e-05 | -2.7e-09 | V | extracted |
+| wake_fast | max 10 | 4.47 | 7.3 | 2.17 | us | extracted |
+| wake_lp | max 25 | 5.11 | 8.11 | 2.76 | us | extracted |
+| pd_switch_share | max 0.5 | 0.0524 | 0.0897 | 0.0362 | % | extracted |
+| trim_residual | max 1 | 0.367 |  |  | mV | extracted |
+| trim_drift | max 2 | 0.435 |  |  | mV | extracted |
+| trim_step | 0.5 to 0.95 | 0.661 to 0.691 | 0.658 to 0.709 | 0.667 to 0.685 | mV | extracted |
+| trim_range | min 15 | 20.4 | 20.5 | 20.7 | mV | extracted |
+| trim_current | max 1 | 0.585 | 0.532 | 0.67 | uA | extracted |
 
 The table is typed out by `scripts/results_table.py` from that run's values.csv. The netlist column says what each row's bench simulated: extracted where the bench runs the drawn blocks from their extracted layouts (amplifier, string, selector, gain network and trim, each with capacitance only, all but the gain network from the netlists that their layout scripts extract, every finger a device of its own and the selector's fingers joined into nf devices; the logic is its mapped netlist), amplifier schematic where the bias and loop benches take the OTA and bias network apart from their schematics with the gain network extracted, the Verilog-A model against the transistors, the logic's RTL and gate-level netlist in Icarus, or the routed logic in the stock flow. Every row of signoff/strumdac.toml is met, and that configuration ends SIGNOFF PASS. In the same run every planted fault was caught: cross_pair_strong (the OTA's cross-coupled pair doubled, in the netlist and the layout script) made the offset row fail, string_unit_long (one string unit typed ten times its length) made model_linearity fail, load_gate_bypassed (the load gate's enable tied high), en_reset_high (en's register reset to 1) and trim_register_by_held_mode (the trim written into the register of the mode already held) made logic_bench fail, divider_switch_shorted (the selector's well divider drawn closed over its power-down switch) made pd_current_typical fail, and pmos_in_deep_nwell (a replica PMOS moved into the deep n-well), string_dummy_open (a string dummy left unshorted) and pmos_well_on_deep_nwell (the selector's PMOS well drawn onto the deep n-well ring) made LVS of their blocks fail.
 
@@ -103,54 +106,57 @@ The rows that are not met are listed in `signoff/pending`, which CI prints; all 
 
 ### CI time
 
-CI runs the six configurations side by side, each under GNU time, and prints this table at its end (`scripts/cpu_table.py`). The last line of each configuration is measured (user plus system CPU time of `signoff run` and everything it started). A bench's figure is the sum of its run folders' spans, one thread a run; runs that waited for a core while the configurations ran side by side make it larger than the bench's CPU time, so the bench figures add up to more than the measured totals.
+CI runs the seven configurations side by side, each under GNU time, and prints this table at its end (`scripts/cpu_table.py`). The last line of each configuration is measured (user plus system CPU time of `signoff run` and everything it started). A bench's figure is the sum of its run folders' spans, one thread a run; runs that waited for a core while the configurations ran side by side make it larger than the bench's CPU time, so the bench figures add up to more than the measured totals.
 
 | configuration | bench or fault | runs | CPU-minutes |
 |---|---|---|---|
 | strumdac | bias | 6 | 0.2 |
-| strumdac | bias_loop | 6 | 3.4 |
-| strumdac | flow | 1 | 1.0 |
-| strumdac | function | 3 | 25.3 |
-| strumdac | linearity | 86 | 111.1 |
+| strumdac | bias_loop | 6 | 4.1 |
+| strumdac | flow | 1 | 1.1 |
+| strumdac | function | 3 | 52.3 |
+| strumdac | linearity | 86 | 230.8 |
 | strumdac | logic | 1 | 0.0 |
-| strumdac | mode | 9 | 2.2 |
-| strumdac | model | 6 | 7.9 |
-| strumdac | offset | 80 | 1.3 |
-| strumdac | powerdown | 9 | 7.4 |
+| strumdac | mode | 9 | 5.3 |
+| strumdac | model | 6 | 12.7 |
+| strumdac | offset | 80 | 1.7 |
+| strumdac | powerdown | 9 | 13.7 |
 | strumdac | selector | 3 | 0.5 |
-| strumdac | settling | 6 | 2.7 |
-| strumdac | stability | 6 | 0.5 |
-| strumdac | startup | 6 | 8.9 |
-| strumdac | supply | 2 | 3.9 |
-| strumdac | supply_step | 12 | 3.0 |
-| strumdac | transfer | 6 | 1.1 |
-| strumdac | trim | 92 | 4.7 |
-| strumdac | wake | 6 | 7.0 |
-| strumdac | fault cross_pair_strong | 81 | 11.0 |
-| strumdac | fault divider_switch_shorted | 4 | 5.1 |
+| strumdac | settling | 6 | 4.4 |
+| strumdac | stability | 6 | 0.8 |
+| strumdac | startup | 6 | 19.6 |
+| strumdac | supply | 2 | 5.4 |
+| strumdac | supply_step | 12 | 7.1 |
+| strumdac | transfer | 6 | 2.4 |
+| strumdac | trim | 92 | 10.4 |
+| strumdac | trim_glitch | 56 | 114.6 |
+| strumdac | wake | 6 | 7.7 |
+| strumdac | fault cross_pair_strong | 81 | 21.9 |
+| strumdac | fault divider_switch_shorted | 4 | 11.8 |
 | strumdac | fault en_reset_high | 1 | 0.0 |
 | strumdac | fault load_gate_bypassed | 1 | 0.0 |
-| strumdac | fault string_unit_long | 1 | 5.9 |
-| strumdac_amp | amp_drawn | 3 | 0.4 |
+| strumdac | fault string_unit_long | 1 | 11.9 |
+| strumdac | fault trim_register_by_held_mode | 1 | 0.0 |
+| strumdac_amp | amp_drawn | 3 | 0.6 |
 | strumdac_amp | fault pmos_in_deep_nwell | 1 | 0.2 |
-| strumdac_crossings | bias | 26 | 1.5 |
-| strumdac_crossings | bias_loop | 26 | 25.0 |
-| strumdac_crossings | linearity | 26 | 33.4 |
-| strumdac_crossings | mode | 39 | 14.1 |
-| strumdac_crossings | stability | 26 | 6.2 |
+| strumdac_crossings | bias | 26 | 1.9 |
+| strumdac_crossings | bias_loop | 26 | 33.8 |
+| strumdac_crossings | linearity | 26 | 78.4 |
+| strumdac_crossings | mode | 39 | 53.9 |
+| strumdac_crossings | powerdown | 5 | 12.3 |
+| strumdac_crossings | stability | 26 | 14.2 |
 | strumdac_gain | gain_sum | 6 | 0.1 |
-| strumdac_selector | selector | 3 | 1.1 |
-| strumdac_selector | fault pmos_well_on_deep_nwell | 1 | 0.7 |
-| strumdac_string | string | 40 | 0.8 |
+| strumdac_selector | selector | 3 | 0.5 |
+| strumdac_selector | fault pmos_well_on_deep_nwell | 1 | 0.8 |
+| strumdac_string | string | 40 | 1.5 |
 | strumdac_string | fault string_dummy_open | 1 | 0.1 |
-| strumdac_trim | trim_settle | 3 | 0.7 |
-| strumdac | whole configuration, measured | | 164.6 (30.6 wall) |
-| strumdac_amp | whole configuration, measured | | 0.6 (0.7 wall) |
-| strumdac_crossings | whole configuration, measured | | 39.5 (10.2 wall) |
+| strumdac_trim | trim_settle | 3 | 1.1 |
+| strumdac | whole configuration, measured | | 413.2 (74.4 wall) |
+| strumdac_amp | whole configuration, measured | | 0.7 (0.7 wall) |
+| strumdac_crossings | whole configuration, measured | | 96.9 (25.9 wall) |
 | strumdac_gain | whole configuration, measured | | 0.1 (0.2 wall) |
-| strumdac_selector | whole configuration, measured | | 1.3 (1.5 wall) |
-| strumdac_string | whole configuration, measured | | 0.4 (0.4 wall) |
-| strumdac_trim | whole configuration, measured | | 0.4 (0.3 wall) |
+| strumdac_selector | whole configuration, measured | | 1.2 (1.3 wall) |
+| strumdac_string | whole configuration, measured | | 0.8 (0.4 wall) |
+| strumdac_trim | whole configuration, measured | | 0.9 (0.5 wall) |
 
 ## Use
 
@@ -171,7 +177,7 @@ Both build the Python environment (build/venv, with numpy, scipy, matplotlib and
 
 The behavioural model (model/strumdac.va) is compiled by `make model` into build/model/strumdac.osdi. Its bench, `signoff sim signoff/strumdac.toml model --corner typical`, fits the model's parameters from block runs at that corner and compares its INL with the transistors'. `make model-settling` compares the model's full-scale settling with the transistor settling bench at the three corners (build/model/settling.txt), and `make model-yield` runs the model over 1000 string-mismatch draws a mode at the slow corner (build/model/yield.txt).
 
-CI (`.ci/run`) runs `make all`, `make test` and `make signoff`, which calls `signoff run` on every configuration in signoff/ side by side. The whole CI run took 31.2 minutes wall on 8 cores and 207.7 CPU-minutes (`/usr/bin/time -v bash .ci/run` in a clean clone with an empty HOME). This is over the budget of 30 minutes and 200 CPU-minutes. A later run of the code of the current commit took 37.6 minutes and 241.8 CPU-minutes.
+CI (`.ci/run`) runs `make all`, `make test` and `make signoff`, which calls `signoff run` on every configuration in signoff/ side by side. The whole CI run of commit d4b1adf took 75.1 minutes wall on 8 cores and 514.5 CPU-minutes (`/usr/bin/time -v bash .ci/run` in a clean clone with an empty HOME), far over the budget of 30 minutes and 200 CPU-minutes; an earlier run of the same release took 65.6 minutes and 454.7 CPU-minutes. Most of the growth since the trim release is the trim glitch bench (56 samples of two to three CPU-minutes each on the extracted blocks, of which some 18 s goes to setting up the logic's kit cells with their mismatch; see the table) and the crossings configuration, which now simulates every drawn block from its extraction.
 
 ## Tools
 
