@@ -722,3 +722,29 @@ differ by 2 %, since the kit's corner threshold shift uses the total width, and 
 amplifier and the string moved a nominal slow output by 0.15 mV, so only the selector is joined.
 inl_yield at the slow corner stays 40 of 40 in both modes (worst INL 0.231 and 0.221 LSB before
 and after, low-power mode), and the linearity bench takes the same time.
+
+Selector PMOS fingers at fs, 1.2 V, 70 C
+----------------------------------------
+
+With the crossings on the extracted blocks, the linearity bench at fs, 1.2 V, 70 C read a DNL of
+0.638 LSB at code 32, where the root changes halves: out stepped by 4.49 mV instead of 12.5 mV
+and the reference current rose by 0.8 uA (the schematic selector reads 0.20 LSB there). The
+root's PMOS were drawn as 16 fingers of 1.5 um, and level 4's as 3 um fingers. Off lvt PMOS at
+fs and 70 C leak 16.2 and 13.5 nA/um at those widths against 4.9 nA/um at 24 um, so the
+deselected half, which the lower levels still join to one string tap, leaked through the root
+into tap and joined two taps of the string. The schematic with the root's PMOS as 1.5 um
+fingers reproduced it (5.28 mV step). Every selector PMOS is now drawn in fingers of 6 um or
+more (5.35 nA/um): DNL 0.225 LSB there on the extracted blocks, for 2,040 um2 more. A longer
+root gate would have added about 0.5 kOhm to the 7 kOhm worst path, and a standard-vt PMOS
+reaches 200 kOhm at ss, 0 C.
+
+Benches of the first clean-clone run
+------------------------------------
+
+The first clean-clone run of this release failed two benches. The flow's check that the RTL's
+kit cells survive unchanged listed the new fast trim drivers, which it did not yet know, as
+changed; the flow now keeps and reports them, with trf and trf_b among its outputs. The
+power-down bench at the slow corner, code 0, read 0.39 uA of running current before its edge
+and stopped: it took the plain mean of the samples, which the dense time steps of the wake at
+the start of the run dominated, where the supply current averaged over time in the settled
+microsecond before the edge is 15.1 uA. It is now that time-weighted mean.

@@ -15,17 +15,23 @@ SETTLED = 1e-6
 DIRECTIONS = {1: "rise", 0: "fall"}
 
 
+def level_before(time, volts, t_edge):
+    """Mean of volts over the BEFORE span that ends at t_edge; None with fewer than two samples."""
+    before = volts[(time >= t_edge - BEFORE) & (time < t_edge)]
+    return float(before.mean()) if before.size >= 2 else None
+
+
 def excursion(time, volts, t_edge, t_next):
     """Peak distance from the level before t_edge, and the recovery time in seconds.
 
     The interval stops short of t_next, whose own edge may already show in the sample there.
     """
     window = (time >= t_edge) & (time < t_next)
-    before = volts[(time >= t_edge - BEFORE) & (time < t_edge)]
+    before = level_before(time, volts, t_edge)
     settled = volts[window & (time > t_next - SETTLED)]
-    if before.size < 2 or settled.size < 2:
+    if before is None or settled.size < 2:
         raise MeasureError(f"too few samples around the edge at {t_edge}")
-    peak = float(np.max(np.abs(volts[window] - before.mean())))
+    peak = float(np.max(np.abs(volts[window] - before)))
     t_stop = float(time[window][-1])
     return peak, settle_time(time, volts, t_edge, t_stop, float(settled.mean()))
 

@@ -73,10 +73,15 @@ def run_main(measure, record, argv=None):
     else:
         print("measure error: no record named and no SIGNOFF_DIR", file=sys.stderr)
         return 2
+    return print_or_fail("measure", lambda: measure(path))
+
+
+def print_or_fail(name, figures):
+    """Print figures() for a command line, or its MeasureError on stderr with exit code 1."""
     try:
-        figures = measure(path)
+        result = figures()
     except MeasureError as error:
-        print(f"measure error: {error}", file=sys.stderr)
+        print(f"{name} error: {error}", file=sys.stderr)
         return 1
-    print_figures(figures)
+    print_figures(result)
     return 0

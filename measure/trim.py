@@ -6,7 +6,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from .records import MeasureError, print_figures, read_records, table
+from .records import MeasureError, print_or_fail, read_records, table
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "trim.sp"
@@ -307,16 +307,5 @@ def measure_run(folder, header, netlist, vdd, temp, fast):
     return folder / RECORD
 
 
-def main():
-    try:
-        record = measure_run(*environment())
-        result = figures(record)
-    except MeasureError as error:
-        print(f"trim error: {error}", file=sys.stderr)
-        return 1
-    print_figures(result)
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(print_or_fail("trim", lambda: figures(measure_run(*environment()))))

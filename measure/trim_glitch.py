@@ -4,9 +4,9 @@ import os
 import sys
 from pathlib import Path
 
-from .glitch import BEFORE, excursions
-from .records import MeasureError, print_figures, read_records, table
-from .trim import FAILED, HIGHEST, LOWEST, SimulationError, Session, search, two_complement
+from .glitch import excursions, level_before
+from .records import MeasureError, print_or_fail, read_records, table
+from .trim import FAILED, HIGHEST, LOWEST, SimulationError, Session, search_codes, two_complement
 from .waves import read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -53,18 +53,16 @@ class Bench:
         names += [f"{prefix}_b{bit}" for prefix in self.codes for bit in range(6)]
         return [f"alter vx_{name} dc = 0" for name in names]
 
-    def offset(self, code):
-        self.codes[self.lines] = code
-        return self.session.values(self.overrides() + [
-            "op", "let offset = v(sum) - v(vcm)", "echo @@value $&offset"], 1)[0]
-
-    def search(self, fast):
-        """Code of the mode's own block, with the other block held; None without a sign change."""
+    def mode(self, fast):
+        # the overrides of every operating point carry the mode
         self.fast = fast
-        self.lines = "trf" if fast else "tr"
-        found = search(self.offset)
-        self.codes[self.lines] = 0 if found is None else found
-        return found
+        return []
+
+    def offset(self, code):
+        """Offset v(sum) - v(vcm) at a code of the block in self.lines, as a one-figure tuple."""
+        self.codes[self.lines] = code
+        return tuple(self.session.values(self.overrides() + [
+            "op", "let offset = v(sum) - v(vcm)", "echo @@value $&offset"], 1))
 
 
 def figures(path):
@@ -95,10 +93,10 @@ def shift(path):
     wave = read_wrdata(Path(path).with_suffix(".dat"), 2)
     for t_edge, direction in table(read_records(path), "edge", 2, path):
         # an edge into fast mode (1) leaves low-power mode, and the other way round
-        before = wave[(wave[:, 0] >= t_edge - BEFORE) & (wave[:, 0] < t_edge), 1]
-        if before.size < 2:
+        before = level_before(wave[:, 0], wave[:, 1], t_edge)
+        if before is None:
             raise MeasureError(f"{path}: too few samples before the edge at {t_edge}")
-        levels["lp" if direction == 1 else "fast"] = float(before.mean())
+        levels["lp" if direction == 1 else "fast"] = before
     millivolts = (levels["fast"] - levels["lp"]) * 1e3
     return {"shift_mv": millivolts, "shift_lsb": abs(millivolts) / LSB_MV}
 
@@ -125,8 +123,8 @@ def measure_run(folder, header, netlist, cells, vdd):
     session = Session(folder, deck, "trim_glitch")
     try:
         bench = Bench(session, vdd)
-        low_power = bench.search(0)
-        fast = bench.search(1) if low_power is not None else None
+        low_power, fast, _, _ = search_codes(bench, session, 1)
+        fast = fast if low_power is not None else None
         codes = [FAILED if code is None else code for code in (low_power, fast)]
         lines = [f"codes {codes[0]:g} {codes[1]:g}"]
         if FAILED not in codes:
@@ -142,15 +140,5 @@ def measure_run(folder, header, netlist, cells, vdd):
     return folder / RECORD
 
 
-def main():
-    try:
-        result = figures(measure_run(*environment()))
-    except MeasureError as error:
-        print(f"trim_glitch error: {error}", file=sys.stderr)
-        return 1
-    print_figures(result)
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(print_or_fail("trim_glitch", lambda: figures(measure_run(*environment()))))

@@ -11,6 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from measure.dac import codes_from, errors_lsb  # noqa: E402
+from measure.glitch import level_before  # noqa: E402
 from measure.records import one, read_records, table  # noqa: E402
 
 RUN = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/strumdac/spec")
@@ -78,14 +79,21 @@ def settling_plot():
     figure.savefig(OUT / "settling.png")
 
 
+def edge_traces(folder, record, wave):
+    """{direction: (time from the edge in us, out less its level before in mV)} of one run."""
+    data = np.loadtxt(folder / wave)
+    traces = {}
+    for t_edge, direction in table(read_records(folder / record), "edge", 2):
+        before = level_before(data[:, 0], data[:, 1], t_edge)
+        traces[int(direction)] = ((data[:, 0] - t_edge) * 1e6, (data[:, 1] - before) * 1e3)
+    return traces
+
+
 def step_panel(axes, bench, folder_of, title):
     for corner in CORNERS:
-        folder = RUN / bench / folder_of(corner)
-        wave = np.loadtxt(folder / "glitch.dat")
-        edges = sorted(table(read_records(folder / "glitch.txt"), "edge", 2))
-        for panel, (t_edge, _) in zip(axes, edges):
-            before = wave[(wave[:, 0] >= t_edge - 1e-6) & (wave[:, 0] < t_edge), 1].mean()
-            panel.plot((wave[:, 0] - t_edge) * 1e6, (wave[:, 1] - before) * 1e3, label=corner)
+        traces = edge_traces(RUN / bench / folder_of(corner), "glitch.txt", "glitch.dat")
+        for panel, direction in zip(axes, (1, 0)):
+            panel.plot(*traces[direction], label=corner)
     for panel, edge in zip(axes, title):
         panel.set(title=edge, xlim=(-0.5, 4), ylim=(-15, 15))
         panel.axhspan(-12.5, 12.5, color="0.9", zorder=0)
@@ -191,16 +199,6 @@ def trim_plot():
         panel.legend(fontsize=6)
     figure.tight_layout()
     figure.savefig(OUT / "trim.png")
-
-
-def edge_traces(folder, record, wave):
-    """{direction: (time from the edge in us, out less its level before in mV)} of one run."""
-    data = np.loadtxt(folder / wave)
-    traces = {}
-    for t_edge, direction in table(read_records(folder / record), "edge", 2):
-        before = data[(data[:, 0] >= t_edge - 1e-6) & (data[:, 0] < t_edge), 1].mean()
-        traces[int(direction)] = ((data[:, 0] - t_edge) * 1e6, (data[:, 1] - before) * 1e3)
-    return traces
 
 
 def trimmed_plot():
