@@ -74,7 +74,7 @@ Operating conditions
    * - Temperature
      - 0 to 70 C
    * - vrefh, vrefl, vcm
-     - 1.0 V, 0.2 V and 0.6 V, each through 100 Ohm or less
+     - 1.0 V, 0.2 V and 0.6 V, each through 100 Ohm
    * - Load on out
      - 10 pF
 
@@ -247,8 +247,9 @@ stays within 5.3 mV over 40 mismatch samples at typical and 9.2 mV over 8 sample
 and fast corners (trim glitch bench). A supply step between 1.2 and 1.32 V in 1 us moves out
 by 8.2 mV at most (supply_step bench). The fast-mode idle current is 1.54 to 1.58 times the
 low-power one over the three corners (function bench).
-After any load the output settles within the times of the rows settle_fast and settle_lp
-below.
+After a load that changes the code or the mode, the output settles within the times of the
+rows settle_fast and settle_lp below, once the bias loops have settled after a wake. A step
+loaded sooner after a wake settles more slowly.
 
 Power-down
 ----------
@@ -321,7 +322,10 @@ low-power code first:
 1. Load low-power mode with code 32 and trim 0, and compare out with the ideal 0.6 V (or
    compare the offset at sum where it can be reached).
 2. Move the trim code by the sign of the error in halving steps (16, 8, 4, 2, 1, and one
-   more step to reach -32), loading the mode and the candidate code each time.
+   more step to reach -32), loading the mode and the candidate code each time. Compare out
+   only after it has settled from each load. The trim voltage reaches the OTA's inputs
+   through the filter at the amplifier's trim input, so a change of trim code settles more
+   slowly than a code step.
 3. Of the two codes on either side of the sign change, keep the one with the smaller error.
 4. With the low-power code stored, search the fast code the same way with loads in fast mode.
 5. Write both codes as above, and load each with its own mode from then on.
@@ -353,8 +357,10 @@ model, extracted where it compared the Verilog-A model with the transistors, RTL
 for the Icarus benches, and routed for the flow. Every row is met. The logic rows are judged
 once, by the logic bench and the flow at their own Liberty corners. zero_error is code 0's
 distance from 0.2 V and gain_error the end-point step's from 12.5 mV, without mismatch
-(transfer bench). mode_glitch and supply_step are the largest distance of out from its level
-before a mode change or a 1 us supply step between 1.2 and 1.32 V, in both directions.
+(transfer bench). The gain network is set for 100 Ohm at each reference pin, so with a
+stiffer source the gain is high and both rows fail. mode_glitch and supply_step are the
+largest distance of out from its level before a mode change or a 1 us supply step between
+1.2 and 1.32 V, in both directions.
 
 .. list-table::
    :header-rows: 1

@@ -20,10 +20,10 @@ answers (H1, H2, H8 and H9), with those of the review of its plan (Q1 to Q3). Th
 the amplifier's inp side that answers H1 was reviewed before it was built, by a reader who
 had only the specification and that section, with runs of a reduced circuit and of the kit
 models (S1 to S6). X1 is a miss that a run found while that release was built, and it is still
-open. Each row gives the failing case, its severity, the change made, and the
-bench or test that shows it now. Results are from the sign-off run named in the datasheet
-(every drawn block from its extraction, at the three corners and at the crossings), unless a
-row says otherwise.
+open. X2 narrows three statements of the datasheet. Each row gives the failing case, its
+severity, the change made, and the bench or test that shows it now. Results are from the
+sign-off run named in the datasheet (every drawn block from its extraction, at the three
+corners and at the crossings), unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -586,3 +586,10 @@ row says otherwise.
      - None yet.
      - None: the crossings configuration has no transfer rows.
      - Open.
+   * - X2
+     - The datasheet claimed its zero and gain errors for reference sources below 100 Ohm, and
+       the settling rows after a trim load and soon after a wake.
+     - Minor
+     - Statements narrowed.
+     - datasheet, Operating conditions, Power-up and mode change, Offset trim
+     - Stated there.

@@ -28,7 +28,7 @@ strumdac is a 6-bit voltage-output DAC macro for SKY130 that sets the comparator
 
 ## Results
 
-Every figure below comes from the sign-off run made on 2026-12-25 of commit d4b1adf in a clean clone with an empty HOME, as CI runs it (later commits change documents, plots and the scripts that type them out, and commit cb3729f moves the trim and trim glitch benches onto shared helpers without changing what they simulate: `signoff sim` of both at typical, samples 1 and 2, gives that run's figures to the printed digit, and `make test` passes; CI was not run again on it) (`.ci/run` on 8 cores: 75.1 minutes wall and 514.5 CPU-minutes, user plus system, under `/usr/bin/time -v`). An earlier clean-clone run of that release, before the flow and power-down benches' fixes, failed those two benches; the rows compared between the two runs (mode, trimmed glitch, offset, trim and the string switch's share) read the same. Corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.2 V, 0 C, resistors and capacitors high) and fast (ff, 1.32 V, 70 C, low). Where a row is judged in both modes, the worst mode is given.
+Every figure below comes from the sign-off run made on 2026-12-25 of commit d4b1adf in a clean clone with an empty HOME, as CI runs it (later commits change documents, plots and the scripts that type them out, and commit cb3729f moves the trim and trim glitch benches onto shared helpers without changing what they simulate: `signoff sim` of both at typical, samples 1 and 2, gives that run's figures to the printed digit, and `make test` passes; CI was not run again on it) (`.ci/run` on 8 cores: 75.1 minutes wall and 514.5 CPU-minutes, user plus system, under `/usr/bin/time -v`). An earlier clean-clone run of that release, before the flow and power-down benches' fixes, failed those two benches; the rows compared between the two runs (mode, trimmed glitch, offset, trim and the string switch's share) read the same. Corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.2 V, 0 C, resistors and capacitors high) and fast (ff, 1.32 V, 70 C, low). Each bench drives the reference pins that it uses through 100 Ohm, the source for which the gain network is set, so with a stiffer source zero_error and gain_error fail. Where a row is judged in both modes, the worst mode is given.
 
 | row | limit | typical | slow | fast | unit | netlist |
 |---|---|---|---|---|---|---|
