@@ -748,3 +748,16 @@ power-down bench at the slow corner, code 0, read 0.39 uA of running current bef
 and stopped: it took the plain mean of the samples, which the dense time steps of the wake at
 the start of the run dominated, where the supply current averaged over time in the settled
 microsecond before the edge is 15.1 uA. It is now that time-weighted mean.
+
+Function bench time-out under a full CI load
+--------------------------------------------
+
+A clean-clone CI run of commit 7c102ee (93.2 minutes wall, 636 CPU-minutes on 8 cores) stopped
+the function bench at all three corners when it had not finished after 20 minutes, the
+bench's time-out. Alone, the typical run takes 9.0 minutes (`signoff sim`, every drawn block
+extracted, the sign-off run's figures). Its 10,655 equations cost about 30 ms an iteration
+over 5,510 time points, of which 648 were rejected, so a run is set by the size of the matrix.
+reltol 1e-3 gave 3,686 points and every output within 14 uV but saved under a fifth of the
+time. The run slows with every other simulation on the machine: 10.6 minutes beside one more
+ngspice run, and more than twice the time alone while every core of a CI run is busy. The
+time-out is now 30 minutes, the largest that signoff allows.
