@@ -28,7 +28,7 @@ strumdac is a 6-bit voltage-output DAC macro for SKY130 that sets the comparator
 
 ## Results
 
-Every figure below comes from the sign-off run made on 2026-12-25 of commit d4b1adf in a clean clone with an empty HOME, as CI runs it (later commits change documents, plots and the scripts that type them out, and commit cb3729f moves the trim and trim glitch benches onto shared helpers without changing what they simulate: `signoff sim` of both at typical, samples 1 and 2, gives that run's figures to the printed digit, and `make test` passes; CI was not run again on it) (`.ci/run` on 8 cores: 75.1 minutes wall and 514.5 CPU-minutes, user plus system, under `/usr/bin/time -v`). An earlier clean-clone run of that release, before the flow and power-down benches' fixes, failed those two benches; the rows compared between the two runs (mode, trimmed glitch, offset, trim and the string switch's share) read the same. Corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.2 V, 0 C, resistors and capacitors high) and fast (ff, 1.32 V, 70 C, low). Each bench drives the reference pins that it uses through 100 Ohm, the source for which the gain network is set, so with a stiffer source zero_error and gain_error fail. Where a row is judged in both modes, the worst mode is given.
+Every figure below comes from the sign-off run made on 2026-12-25 of commit d4b1adf in a clean clone with an empty HOME, as CI runs it (`.ci/run` on 8 cores: 75.1 minutes wall and 514.5 CPU-minutes, user plus system, under `/usr/bin/time -v`). The clean-clone CI run of commit 128808a on 2026-12-26, which adds the move of the trim and trim glitch benches onto shared helpers, the function bench's longer time-out and changes to documents and plots, passed and typed out every row below to the same printed digits except pd_wells at the slow corner (3.64e-05 V). An earlier clean-clone run of that release, before the flow and power-down benches' fixes, failed those two benches; the rows compared between the two runs (mode, trimmed glitch, offset, trim and the string switch's share) read the same. Corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.2 V, 0 C, resistors and capacitors high) and fast (ff, 1.32 V, 70 C, low). Each bench drives the reference pins that it uses through 100 Ohm, the source for which the gain network is set, so with a stiffer source zero_error and gain_error fail. Where a row is judged in both modes, the worst mode is given.
 
 | row | limit | typical | slow | fast | unit | netlist |
 |---|---|---|---|---|---|---|
@@ -106,57 +106,57 @@ The rows that are not met are listed in `signoff/pending`, which CI prints; all 
 
 ### CI time
 
-CI runs the seven configurations side by side, each under GNU time, and prints this table at its end (`scripts/cpu_table.py`). The last line of each configuration is measured (user plus system CPU time of `signoff run` and everything it started). A bench's figure is the sum of its run folders' spans, one thread a run; runs that waited for a core while the configurations ran side by side make it larger than the bench's CPU time, so the bench figures add up to more than the measured totals.
+CI runs the seven configurations side by side, each under GNU time, and prints this table at its end (`scripts/cpu_table.py`), here from the clean-clone run of commit 128808a. The last line of each configuration is measured (user plus system CPU time of `signoff run` and everything it started). A bench's figure is the sum of its run folders' spans, one thread a run; runs that waited for a core while the configurations ran side by side make it larger than the bench's CPU time, so the bench figures add up to more than the measured totals.
 
 | configuration | bench or fault | runs | CPU-minutes |
 |---|---|---|---|
-| strumdac | bias | 6 | 0.2 |
-| strumdac | bias_loop | 6 | 4.1 |
-| strumdac | flow | 1 | 1.1 |
-| strumdac | function | 3 | 52.3 |
-| strumdac | linearity | 86 | 230.8 |
+| strumdac | bias | 6 | 0.4 |
+| strumdac | bias_loop | 6 | 7.0 |
+| strumdac | flow | 1 | 1.4 |
+| strumdac | function | 3 | 74.6 |
+| strumdac | linearity | 86 | 352.4 |
 | strumdac | logic | 1 | 0.0 |
-| strumdac | mode | 9 | 5.3 |
-| strumdac | model | 6 | 12.7 |
-| strumdac | offset | 80 | 1.7 |
-| strumdac | powerdown | 9 | 13.7 |
-| strumdac | selector | 3 | 0.5 |
-| strumdac | settling | 6 | 4.4 |
-| strumdac | stability | 6 | 0.8 |
-| strumdac | startup | 6 | 19.6 |
-| strumdac | supply | 2 | 5.4 |
-| strumdac | supply_step | 12 | 7.1 |
-| strumdac | transfer | 6 | 2.4 |
-| strumdac | trim | 92 | 10.4 |
-| strumdac | trim_glitch | 56 | 114.6 |
-| strumdac | wake | 6 | 7.7 |
-| strumdac | fault cross_pair_strong | 81 | 21.9 |
-| strumdac | fault divider_switch_shorted | 4 | 11.8 |
-| strumdac | fault en_reset_high | 1 | 0.0 |
-| strumdac | fault load_gate_bypassed | 1 | 0.0 |
-| strumdac | fault string_unit_long | 1 | 11.9 |
-| strumdac | fault trim_register_by_held_mode | 1 | 0.0 |
-| strumdac_amp | amp_drawn | 3 | 0.6 |
-| strumdac_amp | fault pmos_in_deep_nwell | 1 | 0.2 |
-| strumdac_crossings | bias | 26 | 1.9 |
-| strumdac_crossings | bias_loop | 26 | 33.8 |
-| strumdac_crossings | linearity | 26 | 78.4 |
-| strumdac_crossings | mode | 39 | 53.9 |
-| strumdac_crossings | powerdown | 5 | 12.3 |
-| strumdac_crossings | stability | 26 | 14.2 |
+| strumdac | mode | 9 | 7.0 |
+| strumdac | model | 6 | 22.8 |
+| strumdac | offset | 80 | 3.8 |
+| strumdac | powerdown | 9 | 16.8 |
+| strumdac | selector | 3 | 0.7 |
+| strumdac | settling | 6 | 9.3 |
+| strumdac | stability | 6 | 2.1 |
+| strumdac | startup | 6 | 31.4 |
+| strumdac | supply | 2 | 8.4 |
+| strumdac | supply_step | 12 | 8.8 |
+| strumdac | transfer | 6 | 3.5 |
+| strumdac | trim | 92 | 15.8 |
+| strumdac | trim_glitch | 56 | 148.5 |
+| strumdac | wake | 6 | 8.3 |
+| strumdac | fault cross_pair_strong | 81 | 34.3 |
+| strumdac | fault divider_switch_shorted | 4 | 12.4 |
+| strumdac | fault en_reset_high | 1 | 0.1 |
+| strumdac | fault load_gate_bypassed | 1 | 0.1 |
+| strumdac | fault string_unit_long | 1 | 17.3 |
+| strumdac | fault trim_register_by_held_mode | 1 | 0.1 |
+| strumdac_amp | amp_drawn | 3 | 0.9 |
+| strumdac_amp | fault pmos_in_deep_nwell | 1 | 0.3 |
+| strumdac_crossings | bias | 26 | 3.8 |
+| strumdac_crossings | bias_loop | 26 | 58.9 |
+| strumdac_crossings | linearity | 26 | 120.2 |
+| strumdac_crossings | mode | 39 | 65.0 |
+| strumdac_crossings | powerdown | 5 | 18.5 |
+| strumdac_crossings | stability | 26 | 23.8 |
 | strumdac_gain | gain_sum | 6 | 0.1 |
-| strumdac_selector | selector | 3 | 0.5 |
-| strumdac_selector | fault pmos_well_on_deep_nwell | 1 | 0.8 |
-| strumdac_string | string | 40 | 1.5 |
-| strumdac_string | fault string_dummy_open | 1 | 0.1 |
-| strumdac_trim | trim_settle | 3 | 1.1 |
-| strumdac | whole configuration, measured | | 413.2 (74.4 wall) |
-| strumdac_amp | whole configuration, measured | | 0.7 (0.7 wall) |
-| strumdac_crossings | whole configuration, measured | | 96.9 (25.9 wall) |
-| strumdac_gain | whole configuration, measured | | 0.1 (0.2 wall) |
-| strumdac_selector | whole configuration, measured | | 1.2 (1.3 wall) |
-| strumdac_string | whole configuration, measured | | 0.8 (0.4 wall) |
-| strumdac_trim | whole configuration, measured | | 0.9 (0.5 wall) |
+| strumdac_selector | selector | 3 | 0.9 |
+| strumdac_selector | fault pmos_well_on_deep_nwell | 1 | 1.2 |
+| strumdac_string | string | 40 | 2.4 |
+| strumdac_string | fault string_dummy_open | 1 | 0.2 |
+| strumdac_trim | trim_settle | 3 | 2.0 |
+| strumdac | whole configuration, measured | | 609.9 (108.8 wall) |
+| strumdac_amp | whole configuration, measured | | 1.1 (1.0 wall) |
+| strumdac_crossings | whole configuration, measured | | 146.4 (38.6 wall) |
+| strumdac_gain | whole configuration, measured | | 0.2 (0.3 wall) |
+| strumdac_selector | whole configuration, measured | | 2.1 (2.0 wall) |
+| strumdac_string | whole configuration, measured | | 1.2 (0.7 wall) |
+| strumdac_trim | whole configuration, measured | | 1.6 (0.8 wall) |
 
 ## Use
 
@@ -177,7 +177,7 @@ Both build the Python environment (build/venv, with numpy, scipy, matplotlib and
 
 The behavioural model (model/strumdac.va) is compiled by `make model` into build/model/strumdac.osdi. Its bench, `signoff sim signoff/strumdac.toml model --corner typical`, fits the model's parameters from block runs at that corner and compares its INL with the transistors'. `make model-settling` compares the model's full-scale settling with the transistor settling bench at the three corners (build/model/settling.txt), and `make model-yield` runs the model over 1000 string-mismatch draws a mode at the slow corner (build/model/yield.txt).
 
-CI (`.ci/run`) runs `make all`, `make test` and `make signoff`, which calls `signoff run` on every configuration in signoff/ side by side. The whole CI run of commit d4b1adf took 75.1 minutes wall on 8 cores and 514.5 CPU-minutes (`/usr/bin/time -v bash .ci/run` in a clean clone with an empty HOME), far over the budget of 30 minutes and 200 CPU-minutes; an earlier run of the same release took 65.6 minutes and 454.7 CPU-minutes. Most of the growth since the trim release is the trim glitch bench (56 samples of two to three CPU-minutes each on the extracted blocks, of which some 18 s goes to setting up the logic's kit cells with their mismatch; see the table) and the crossings configuration, which now simulates every drawn block from its extraction.
+CI (`.ci/run`) runs `make all`, `make test` and `make signoff`, which calls `signoff run` on every configuration in signoff/ side by side. The whole CI run of commit 128808a took 110.1 minutes wall on 8 cores and 763.8 CPU-minutes (`/usr/bin/time -v bash .ci/run` in a clean clone with an empty HOME), far over the budget of 30 minutes and 200 CPU-minutes and close to the hard limit of 120 minutes. The two runs of commit d4b1adf took 75.1 minutes and 514.5 CPU-minutes, and 65.6 minutes and 454.7 CPU-minutes. The same benches took up to half as long again on the later day (linearity 352.4 CPU-minutes against 230.8), and a run of commit 7c102ee that day (93.2 minutes, 636 CPU-minutes) failed because the function bench overran its 20-minute time-out at every corner (doc/design_notes.rst). In the passing run the three function runs took 23.9 to 26.5 minutes against the 30 minutes now allowed. Most of the growth since the trim release is the trim glitch bench (56 samples of two to three CPU-minutes each on the extracted blocks, of which some 18 s goes to setting up the logic's kit cells with their mismatch; see the table) and the crossings configuration, which now simulates every drawn block from its extraction.
 
 ## Tools
 
