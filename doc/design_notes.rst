@@ -754,10 +754,11 @@ Function bench time-out under a full CI load
 
 A clean-clone CI run of commit 7c102ee (93.2 minutes wall, 636 CPU-minutes on 8 cores) stopped
 the function bench at all three corners when it had not finished after 20 minutes, the
-bench's time-out. Alone, the typical run takes 9.0 minutes (`signoff sim`, every drawn block
-extracted, the sign-off run's figures). Its 10,655 equations cost about 30 ms an iteration
-over 5,510 time points, of which 648 were rejected, so a run is set by the size of the matrix.
-reltol 1e-3 gave 3,686 points and every output within 14 uV but saved under a fifth of the
-time. The run slows with every other simulation on the machine: 10.6 minutes beside one more
-ngspice run, and more than twice the time alone while every core of a CI run is busy. The
+bench's time-out. Alone, the typical run takes 9.0 minutes (`signoff sim` in that clone, every
+drawn block extracted, the sign-off run's figures). Copies of its deck run by hand in ngspice
+show why: its 10,655 equations cost about 30 ms an iteration over 5,510 time points, of which
+648 were rejected, so a run is set by the size of the matrix, and reltol 1e-3 gave 3,686
+points and every output within 14 uV but saved under a fifth of the time. The run slows with
+every other simulation on the machine: 10.6 minutes for the copy beside one more ngspice run,
+and more than twice the time alone while every core of a CI run is busy. The
 time-out is now 30 minutes, the largest that signoff allows.

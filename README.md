@@ -28,7 +28,7 @@ strumdac is a 6-bit voltage-output DAC macro for SKY130 that sets the comparator
 
 ## Results
 
-Every figure below comes from the sign-off run made on 2026-12-25 of commit d4b1adf in a clean clone with an empty HOME, as CI runs it (`.ci/run` on 8 cores: 75.1 minutes wall and 514.5 CPU-minutes, user plus system, under `/usr/bin/time -v`). The clean-clone CI run of commit 128808a on 2026-12-26, which adds the move of the trim and trim glitch benches onto shared helpers, the function bench's longer time-out and changes to documents and plots, passed and typed out every row below to the same printed digits except pd_wells at the slow corner (3.64e-05 V). An earlier clean-clone run of that release, before the flow and power-down benches' fixes, failed those two benches; the rows compared between the two runs (mode, trimmed glitch, offset, trim and the string switch's share) read the same. Corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.2 V, 0 C, resistors and capacitors high) and fast (ff, 1.32 V, 70 C, low). Each bench drives the reference pins that it uses through 100 Ohm, the source for which the gain network is set, so with a stiffer source zero_error and gain_error fail. Where a row is judged in both modes, the worst mode is given.
+Every figure below comes from the sign-off run made on 2026-12-25 of commit d4b1adf in a clean clone with an empty HOME, as CI runs it (`.ci/run` on 8 cores: 75.1 minutes wall and 514.5 CPU-minutes, user plus system, under `/usr/bin/time -v`). An earlier clean-clone run of that release, before the flow and power-down benches' fixes, failed those two benches; the rows compared between the two runs (mode, trimmed glitch, offset, trim and the string switch's share) read the same. The clean-clone CI run of commit 128808a on 2026-12-26, which adds the move of the trim and trim glitch benches onto shared helpers, the function bench's longer time-out and changes to documents and plots, passed and typed out every row below to the same printed digits except pd_wells at the slow corner (3.64e-05 V). Corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.2 V, 0 C, resistors and capacitors high) and fast (ff, 1.32 V, 70 C, low). Each bench drives the reference pins that it uses through 100 Ohm, the source for which the gain network is set, so with a stiffer source zero_error and gain_error fail. Where a row is judged in both modes, the worst mode is given.
 
 | row | limit | typical | slow | fast | unit | netlist |
 |---|---|---|---|---|---|---|
@@ -177,7 +177,7 @@ Both build the Python environment (build/venv, with numpy, scipy, matplotlib and
 
 The behavioural model (model/strumdac.va) is compiled by `make model` into build/model/strumdac.osdi. Its bench, `signoff sim signoff/strumdac.toml model --corner typical`, fits the model's parameters from block runs at that corner and compares its INL with the transistors'. `make model-settling` compares the model's full-scale settling with the transistor settling bench at the three corners (build/model/settling.txt), and `make model-yield` runs the model over 1000 string-mismatch draws a mode at the slow corner (build/model/yield.txt).
 
-CI (`.ci/run`) runs `make all`, `make test` and `make signoff`, which calls `signoff run` on every configuration in signoff/ side by side. The whole CI run of commit 128808a took 110.1 minutes wall on 8 cores and 763.8 CPU-minutes (`/usr/bin/time -v bash .ci/run` in a clean clone with an empty HOME), far over the budget of 30 minutes and 200 CPU-minutes and close to the hard limit of 120 minutes. The two runs of commit d4b1adf took 75.1 minutes and 514.5 CPU-minutes, and 65.6 minutes and 454.7 CPU-minutes. The same benches took up to half as long again on the later day (linearity 352.4 CPU-minutes against 230.8), and a run of commit 7c102ee that day (93.2 minutes, 636 CPU-minutes) failed because the function bench overran its 20-minute time-out at every corner (doc/design_notes.rst). In the passing run the three function runs took 23.9 to 26.5 minutes against the 30 minutes now allowed. Most of the growth since the trim release is the trim glitch bench (56 samples of two to three CPU-minutes each on the extracted blocks, of which some 18 s goes to setting up the logic's kit cells with their mismatch; see the table) and the crossings configuration, which now simulates every drawn block from its extraction.
+CI (`.ci/run`) runs `make all`, `make test` and `make signoff`, which calls `signoff run` on every configuration in signoff/ side by side. The whole CI run of commit 128808a took 110.1 minutes wall on 8 cores and 763.8 CPU-minutes (`/usr/bin/time -v bash .ci/run` in a clean clone with an empty HOME), far over the budget of 30 minutes and 200 CPU-minutes and close to the hard limit of 120 minutes. The two runs of commit d4b1adf took 75.1 minutes and 514.5 CPU-minutes, and 65.6 minutes and 454.7 CPU-minutes. The same benches took up to half as long again on the later day (linearity 352.4 CPU-minutes against 230.8), and a run of commit 7c102ee that day (93.2 minutes, 636 CPU-minutes) failed because the function bench overran its 20-minute time-out at every corner (design notes, Function bench time-out under a full CI load). In the passing run the three function runs took 23.9 to 26.5 minutes against the 30 minutes now allowed. Most of the growth since the trim release is the trim glitch bench (56 samples of two to three CPU-minutes each on the extracted blocks, of which some 18 s goes to setting up the logic's kit cells with their mismatch; see the table) and the crossings configuration, which now simulates every drawn block from its extraction.
 
 ## Tools
 
